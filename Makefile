@@ -4,7 +4,7 @@ SPEC ?= specs/lpf5.tcl
 KEARC := bin/kearc
 CONFIG := signoff/lpf5.toml
 
-.PHONY: all cells bank string signoff measure test clean
+.PHONY: all cells bank string signoff measure start-time test clean
 
 all: signoff
 
@@ -23,8 +23,13 @@ signoff: cells
 
 # Measure the extracted bank
 measure: bank
-	signoff extract $(CONFIG) kearc_bank_k1
+	signoff extract $(CONFIG) kearc_bank_k1 kearc_cap_unit
 	tclsh benches/bank_measure.tcl build/extracted/kearc_bank_k1.spice
+
+# Refresh the start-time page from a new measurement
+start-time: bank
+	signoff extract $(CONFIG) kearc_bank_k1 kearc_cap_unit
+	tclsh benches/bank_measure.tcl build/extracted/kearc_bank_k1.spice page=doc/start_time.md
 
 test:
 	tests/run

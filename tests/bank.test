@@ -1,0 +1,285 @@
+# Capacitor bank plan and schematic
+
+source [file join [file dirname [info script]] common.tcl]
+
+# Plan a bank of k units per LSB
+proc plan_of {k n_fix} {
+    kearc::bank::plan [dict create k $k n_fix $n_fix bits 7 name b]
+}
+
+# Count the elements of a plan by top plate net
+proc nets {plan} {
+    set counts [dict create]
+    foreach element [dict get $plan elements] {
+        dict incr counts [dict get $element net]
+    }
+    return [lsort -stride 2 -index 0 $counts]
+}
+
+# Return the nets whose elements do not all meet through bridges, and nets with no exit
+# Dummies are skipped, since they reach OUT through the plane.
+proc broken {plan} {
+    set parent [dict create]
+    set net_of [dict create]
+    foreach element [dict get $plan elements] {
+        set key [dict get $element row],[dict get $element column]
+        dict set parent $key $key
+        dict set net_of $key [dict get $element net]
+    }
+    proc root {name} {
+        upvar parent parent
+        while {[dict get $parent $name] ne $name} {
+            set name [dict get $parent $name]
+        }
+        return $name
+    }
+    foreach joint [dict get $plan bridges] {
+        lassign $joint r0 c0 r1 c1
+        if {[dict get $net_of $r0,$c0] ne [dict get $net_of $r1,$c1]} {
+            return "bridge $joint joins two nets"
+        }
+        dict set parent [root $r0,$c0] [root $r1,$c1]
+    }
+    set groups [dict create]
+    dict for {key net} $net_of {
+        if {$net ne "OUT"} {
+            dict set groups $net [root $key] 1
+        }
+    }
+    foreach exit [dict get $plan exits] {
+        dict set groups [dict get $exit net] [root [dict get $exit row],[dict get $exit column]] 0
+    }
+    set problems {}
+    dict for {net roots} $groups {
+        dict for {root unreached} $roots {
+            if {$unreached} {
+                lappend problems "$net has a group with no exit"
+            }
+        }
+    }
+    return $problems
+}
+
+test bank-plan-units {units per bit, fixed units and remainder for k = 1, n_fix = 74} -body {
+    nets [plan_of 1 74]
+} -result {OUT 79 VG 20 X0 1 X1 2 X2 4 X3 8 X4 16 X5 32 X6 64}
+
+test bank-plan-k2 {k = 2 doubles every bit and the fixed part} -body {
+    set plan [plan_of 2 74]
+    list [dict get $plan counts bit0] [dict get $plan counts bit6] [dict get $plan counts fixed] [dict get $plan counts remainder]
+} -result {2 128 36 4}
+
+test bank-plan-ring {the outer ring holds only dummies} -body {
+    set plan [plan_of 1 74]
+    set wrong 0
+    foreach element [dict get $plan elements] {
+        set row [dict get $element row]
+        set column [dict get $element column]
+        if {($row == 0 || $column == 0 || $row == [dict get $plan height] - 1 || $column == [dict get $plan width] - 1)
+            && [dict get $element role] ne "dummy"} {
+            incr wrong
+        }
+    }
+    set wrong
+} -result 0
+
+test bank-plan-mirror {bits 4 to 6 sit symmetrically about the middle row line} -body {
+    set plan [plan_of 1 74]
+    set top [expr {[dict get $plan height] - 1}]
+    set result {}
+    foreach bit {4 5 6} {
+        set rows {}
+        foreach element [dict get $plan elements] {
+            if {[dict get $element net] eq "X$bit"} {
+                lappend rows [dict get $element row]
+            }
+        }
+        set mirrored [lmap row $rows {expr {$top - $row}}]
+        lappend result [expr {[lsort -integer $rows] eq [lsort -integer $mirrored]}]
+    }
+    set result
+} -result {1 1 1}
+
+test bank-plan-connected {every net meets in one group with an exit} -body {
+    list [broken [plan_of 1 74]] [broken [plan_of 2 74]] [broken [plan_of 1 3]] [broken [plan_of 3 0]]
+} -result {{} {} {} {}}
+
+test bank-plan-gaps {no gap carries two exits} -body {
+    set gaps [lmap exit [dict get [plan_of 1 74] exits] {dict get $exit gap}]
+    expr {[llength $gaps] == [llength [lsort -unique $gaps]]}
+} -result 1
+
+test bank-plan-no-fixed {n_fix = 0 leaves no VG element and no VG exit} -body {
+    set plan [plan_of 1 0]
+    list [dict exists [nets $plan] VG] [lsearch -all -inline [lmap exit [dict get $plan exits] {dict get $exit net}] VG]
+} -result {0 {}}
+
+test bank-plan-fingers {switch fingers stay at 32 um or below and split on the grid} -body {
+    set result {}
+    foreach k {1 2 3} {
+        dict for {bit entry} [dict get [plan_of $k 74] switches] {
+            foreach kind {vg out} {
+                set finger [expr {[dict get $entry w_$kind] / [dict get $entry n_$kind]}]
+                if {$finger > 32.0 || abs($finger * 200 - round($finger * 200)) > 1e-6} {
+                    lappend result "k $k bit $bit $kind $finger"
+                }
+            }
+        }
+    }
+    set result
+} -result {}
+
+test bank-plan-bits {a bank of other than 7 bits is refused} -body {
+    kearc::bank::plan {k 1 n_fix 74 bits 6 name b}
+} -returnCodes error -match glob -result {*7 bits*}
+
+test bank-schematic-ports {port order and first line} -body {
+    set text [kearc::bank::schematic {k 1 n_fix 74 bits 7 name kearc_bank_k1}]
+    list [lindex [split $text \n] 0] [regexp -inline -line {^\.subckt .*$} $text]
+} -result {{* kearc_bank_k1, written by the kearc bank generator} {{.subckt kearc_bank_k1 VG OUT B0 B1 B2 B3 B4 B5 B6 BN0 BN1 BN2 BN3 BN4 BN5 BN6 VDD VSS}}}
+
+test bank-schematic-units {instances per plate net, without dummies} -body {
+    set text [kearc::bank::schematic {k 1 n_fix 74 bits 7 name b}]
+    set counts [dict create]
+    foreach {- top cell} [regexp -all -inline -line {^X\S+ (\S+) OUT (kearc_cap_\w+)$} $text] {
+        dict incr counts $top:$cell
+    }
+    lsort -stride 2 -index 0 $counts
+} -result {VG:kearc_cap_fixed 18 VG:kearc_cap_unit 2 X0:kearc_cap_unit 1 X1:kearc_cap_unit 2 X2:kearc_cap_unit 4 X3:kearc_cap_unit 8 X4:kearc_cap_unit 16 X5:kearc_cap_unit 32 X6:kearc_cap_unit 64}
+
+test bank-schematic-switches {one device per switch and bit, the VG switch in proportion, the CMOS pair minimum} -body {
+    set text [kearc::bank::schematic {k 2 n_fix 74 bits 7 name b}]
+    list [regexp -inline -line {^XMV6 .*$} $text] [regexp -inline -line {^XMN0 .*$} $text] \
+        [regexp -inline -line {^XMP3 .*$} $text] [regexp -all -line {^XM} $text]
+} -result {{{XMV6 X6 B6 VG VSS sky130_fd_pr__nfet_01v8 w=128 l=0.15}} {{XMN0 X0 BN0 OUT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15}} {{XMP3 X3 B3 OUT VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15}} 21}
+
+test bank-plan-pair {the CMOS pair is one minimum finger for every bit and k, the VG switch 1 um per unit} -body {
+    set result {}
+    foreach k {1 2 3} {
+        dict for {bit entry} [dict get [plan_of $k 74] switches] {
+            if {[dict get $entry w_out] != 0.42 || [dict get $entry n_out] != 1
+                || [dict get $entry w_vg] != ($k << $bit) * 1.0} {
+                lappend result "k $k bit $bit: $entry"
+            }
+        }
+    }
+    set result
+} -result {}
+
+test bank-schematic-no-m {no m= on any instance} -body {
+    regexp {\mm=} [kearc::bank::schematic {k 3 n_fix 74 bits 7 name b}]
+} -result 0
+
+# Draw a bank in Magic in a scratch folder and return its .mag text
+proc draw {params {leftover 0}} {
+    set folder [kearc::run::folder tests-bank]
+    set name [dict get $params name]
+    if {$leftover} {
+        close [open [file join $folder $name.mag] w]
+    }
+    try {
+        kearc::run::magic $folder [list kearc::layout::bank $params]
+        set handle [open [file join $folder $name.mag]]
+        set text [read $handle]
+        close $handle
+        return $text
+    } finally {
+        file delete -force $folder
+    }
+}
+
+test bank-layout-ports {the drawn bank labels its 18 ports in order on metal} -body {
+    set text [draw {k 1 n_fix 74 bits 7 name test_bank_k1}]
+    set ports {}
+    foreach {- layer name index} [regexp -all -inline -line {^rlabel (\S+) [-0-9 ]+ (\S+)\nport (\d+)} $text] {
+        lappend ports $index $name:$layer
+    }
+    join [dict values [lsort -integer -stride 2 -index 0 $ports]]
+} -result {VG:metal3 OUT:metal3 B0:metal2 B1:metal2 B2:metal2 B3:metal2 B4:metal2 B5:metal2 B6:metal2 BN0:metal2 BN1:metal2 BN2:metal2 BN3:metal2 BN4:metal2 BN5:metal2 BN6:metal2 VDD:metal1 VSS:metal1}
+
+test bank-layout-leaves {the drawn bank's subcells are the plan's leaf cells} -body {
+    set text [draw {k 1 n_fix 3 bits 7 name test_bank_n3}]
+    set counts [dict create]
+    foreach {- cell} [regexp -all -inline -line {^use (\S+) } $text] {
+        dict incr counts $cell
+    }
+    set units 0
+    dict for {key count} [dict get [kearc::bank::plan {k 1 n_fix 3 bits 7 name b}] counts] {
+        incr units $count
+    }
+    list $counts $units
+} -result {{kearc_cap_unit 200} 200}
+
+test bank-layout-leftover {a leftover layout in the run folder is refused} -body {
+    catch {draw {k 1 n_fix 74 bits 7 name test_bank_left} 1} message
+    regexp {already exists} $message
+} -result 1
+
+# Tell whether the plate coupling still shows the extraction fault
+proc fault_present {extra} {
+    expr {$extra > 1.0}
+}
+
+# Write an extracted unit with the given wiring lines
+proc unit_netlist {lines {device "X0 TOP BOT sky130_fd_pr__cap_mim_m3_1 l=4.4 w=4.4"}} {
+    join [concat [list "* kearc_cap_unit, extracted by Magic" ".subckt kearc_cap_unit TOP BOT" $device] \
+        $lines [list ".ends kearc_cap_unit"]] \n
+}
+
+test bank-fault-read {the plate coupling sums both orders and every scale, and leaves other nets out} -body {
+    format %.5f [kearc::measure::plate_extra [unit_netlist {
+        "Cw0 BOT TOP 1.5e-15" "Cw1 TOP BOT 0.25f" "Cw2 BOT untied_substrate 1.1988e-15"
+        "Cw3 TOP BOT 0.00003p" "Rsubstrate untied_substrate 0 1m"}]]
+} -result 1.78000
+
+test bank-fault-limit {an extra just above 1 fF shows the fault, just below does not} -body {
+    list [fault_present [kearc::measure::plate_extra [unit_netlist {"C1 BOT TOP 1.001e-15"}]]] \
+        [fault_present [kearc::measure::plate_extra [unit_netlist {"C1 BOT TOP 0.999e-15"}]]]
+} -result {1 0}
+
+test bank-fault-no-device {a netlist without the MiM device fails} -body {
+    kearc::measure::plate_extra [unit_netlist {"Cw0 BOT TOP 1.9e-15"} "C0 TOP BOT 41.4f"]
+} -returnCodes error -result {the netlist holds 0 MiM devices between TOP and BOT, not one}
+
+test bank-fault-turned {a MiM device with its plates swapped fails} -body {
+    kearc::measure::plate_extra [unit_netlist {} "X0 BOT TOP sky130_fd_pr__cap_mim_m3_1 l=4.4 w=4.4"]
+} -returnCodes error -match glob -result {*not TOP and BOT}
+
+test bank-fault-garbled {a garbled value or line fails} -body {
+    list [catch {kearc::measure::plate_extra [unit_netlist {"Cw0 BOT TOP 1.9xF"}]} one] $one \
+        [catch {kearc::measure::plate_extra [unit_netlist {"Cw0 BOT TOP"}]} two] $two \
+        [catch {kearc::measure::plate_extra [unit_netlist {"L1 BOT TOP 1n"}]} three] $three \
+        [catch {kearc::measure::plate_extra [unit_netlist {"X1 TOP BOT sky130_fd_pr__nfet_01v8 w=1 l=0.15"}]} four] $four
+} -result {1 {'1.9xF' is not a SPICE value} 1 {unread line 'Cw0 BOT TOP'} 1 {unread line 'L1 BOT TOP 1n'} 1 {unread line 'X1 TOP BOT sky130_fd_pr__nfet_01v8 w=1 l=0.15'}}
+
+test bank-fault-missing {a missing netlist fails} -body {
+    kearc::measure::plate_extra [kearc::measure::slurp [file join $::repository build nothing kearc_cap_unit.spice]]
+} -returnCodes error -match glob -result {*cannot be read}
+
+# Magic's sky130A extraction puts the metal4 pad of a MiM unit over its
+# metal3 bottom plate as if the capm between them were absent. This test
+# watches that known fault: it passes while the fault is there, and fails once
+# an extraction no longer shows it, so that the pending row can be closed.
+test bank-fault-extraction {watches the known fault of Magic's sky130A extraction that couples a MiM unit's metal4 pad to its bottom plate through the capm} -body {
+    if {[auto_execok signoff] eq ""} {
+        error "signoff is not on PATH"
+    }
+    set netlist [file join $::repository build extracted kearc_cap_unit.spice]
+    file delete $netlist
+    puts "  extracting kearc_cap_unit with signoff extract signoff/lpf5.toml"
+    set here [pwd]
+    cd $::repository
+    try {
+        exec signoff extract signoff/lpf5.toml kearc_cap_unit 2>@1
+    } finally {
+        cd $here
+    }
+    set extra [kearc::measure::plate_extra [kearc::measure::slurp $netlist]]
+    puts [format "  kearc_cap_unit: %.3f fF between TOP and BOT beyond the MiM device (known extraction fault while above 1.0 fF)" $extra]
+    if {![fault_present $extra]} {
+        error [format "the extra between the plates is %.3f fF: the known extraction fault no longer shows, so its pending row can go" $extra]
+    }
+    return present
+} -result present
+
+cleanupTests
