@@ -21,14 +21,14 @@ string:
 signoff: cells
 	signoff run $(CONFIG)
 
-# Measure the extracted bank
+# Measure the extracted bank and time ngspice starts
 measure: bank
-	signoff extract $(CONFIG) kearc_bank_k1 kearc_cap_unit
+	signoff extract $(CONFIG) kearc_bank_k1 kearc_cap_unit kearc_cap_switched kearc_res_unit
 	tclsh benches/bank_measure.tcl build/extracted/kearc_bank_k1.spice
 
 # Refresh the start-time page from a new measurement
 start-time: bank
-	signoff extract $(CONFIG) kearc_bank_k1 kearc_cap_unit
+	signoff extract $(CONFIG) kearc_bank_k1 kearc_cap_unit kearc_cap_switched kearc_res_unit
 	tclsh benches/bank_measure.tcl build/extracted/kearc_bank_k1.spice page=doc/start_time.md
 
 test:

@@ -28,9 +28,9 @@ Vbn6 bn6 0 dc 0
 .control
 set num_threads=1
 op
-let probe = v(out)
-echo "start_vout = $&probe"
-echo "bank_start_done"
+let probe = v(@PROBE@)
+echo "start_probe = $&probe"
+echo "start_done"
 quit 0
 .endc
 

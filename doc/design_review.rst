@@ -104,8 +104,9 @@ redesign.
      - serious
      - Fixed capacitance from larger units, one device per switch and bit,
        and a CI budget counted as starts times the measured start time.
-     - The start-time measurement in doc/start_time.md and the run time that
-       .ci/run prints.
+     - The start-time measurement by device kind in doc/start_time.md
+       (about 15 s a start of the whole filter, made by make start-time) and
+       the run time that .ci/run prints.
      - covered
    * - R11
      - A bank floor of 0.65 lies under the kit's physical spread, so high RC
@@ -154,6 +155,30 @@ redesign.
      - gmtrack runs over fixed-seed mismatch samples against the same 8%
        limit, and those samples set the replica increment and leg count.
      - The gmtrack bench, when built.
+     - open
+
+   * - P1
+     - Magic's sky130A extraction in signoff couples each MiM unit's metal4
+       pad to its metal3 plate through the capm, about 1.9 fF a unit, so the
+       extracted bank reads 6.0% to 6.7% above the unit count times the
+       kit's unit against a 2% limit.
+     - moderate
+     - None in the design, since silicon has no such coupling. The pad stays
+       as the generator draws it, a 'tool:' row records the fault, and a
+       stand-in check adds the lone unit's extracted coupling to C_u.
+     - make measure (bank-capacitance-kit-unit, a listed miss, and
+       bank-capacitance-extracted-unit), and bank-fault-extraction in
+       tests/bank.test, which fails once the fault is gone.
+     - open, tool
+   * - P2
+     - The off-unit load is judged at codes 0, 1, 63 and 64, which average
+       over many units. Bits 0 and 1 alone load OUT by 8.3% and 5.4% of a
+       unit, because their exit and trunk wiring is shared by one or two
+       units. In absolute terms that is 3.4 fF and 4.5 fF.
+     - minor
+     - None yet. The code-dependent load of the whole bank stays at 2.7% of
+       a unit per off unit.
+     - The per-bit table in doc/bank.md.
      - open
 
 Runs behind the figures

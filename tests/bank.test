@@ -253,7 +253,7 @@ test bank-fault-garbled {a garbled value or line fails} -body {
 } -result {1 {'1.9xF' is not a SPICE value} 1 {unread line 'Cw0 BOT TOP'} 1 {unread line 'L1 BOT TOP 1n'} 1 {unread line 'X1 TOP BOT sky130_fd_pr__nfet_01v8 w=1 l=0.15'}}
 
 test bank-fault-missing {a missing netlist fails} -body {
-    kearc::measure::plate_extra [kearc::measure::slurp [file join $::repository build nothing kearc_cap_unit.spice]]
+    kearc::measure::plate_extra [kearc::slurp [file join $::repository build nothing kearc_cap_unit.spice]]
 } -returnCodes error -match glob -result {*cannot be read}
 
 # Magic's sky130A extraction puts the metal4 pad of a MiM unit over its
@@ -274,7 +274,7 @@ test bank-fault-extraction {watches the known fault of Magic's sky130A extractio
     } finally {
         cd $here
     }
-    set extra [kearc::measure::plate_extra [kearc::measure::slurp $netlist]]
+    set extra [kearc::measure::plate_extra [kearc::slurp $netlist]]
     puts [format "  kearc_cap_unit: %.3f fF between TOP and BOT beyond the MiM device (known extraction fault while above 1.0 fF)" $extra]
     if {![fault_present $extra]} {
         error [format "the extra between the plates is %.3f fF: the known extraction fault no longer shows, so its pending row can go" $extra]

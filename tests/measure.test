@@ -231,8 +231,8 @@ test parse-twice {a figure printed twice carries an error} -body {
 
 # Netlist checks
 test header-ports {the stand-ins have the bank's ports in order} -body {
-    list [kearc::measure::check_header [kearc::measure::slurp [file join $cases bank_ideal.spice]]] \
-         [kearc::measure::check_header [kearc::measure::slurp [file join $cases bank_kit.spice]]]
+    list [kearc::measure::check_header [kearc::slurp [file join $cases bank_ideal.spice]]] \
+         [kearc::measure::check_header [kearc::slurp [file join $cases bank_kit.spice]]]
 } -result {kearc_bank_k1 kearc_bank_k1}
 
 test header-continued {ports on continuation lines are read} -body {
@@ -246,65 +246,298 @@ test header-wrong {swapped ports or a missing cell fail} -body {
 
 test count-devices {device lines are counted with their continuations} -body {
     kearc::measure::count_devices ".subckt a A B\nX1 A B sky130_fd_pr__cap_mim_m3_1\n+ w=4.4 l=4.4\nC1 A 0 1f\n* note\nX2 A\n+ B own_cell\n.ends\n"
-} -result {devices 3 kit 1 mim 1 other 2}
+} -result {devices 3 kit 1 fet 0 res 0 mim 1 other 2}
 
-# Choice of the filter's start time
-set rows {{0 0 5.0 {5.0 5.1 4.9}} {1 400 5.5 {5.5 5.9 5.4}} {2 800 6.0 {6.0 6.1 5.9}} {4 1600 7.0 {7.0 7.1 6.9}}}
+test count-kinds {transistors, resistor units and MiM units are counted apart} -body {
+    kearc::measure::count_devices [join {
+        "X0 x B OUT VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15"
+        "X1 x B VG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15"
+        "X2 B A VSS sky130_fd_pr__res_xhigh_po_1p41 l=5.4"
+        "X3 x OUT sky130_fd_pr__cap_mim_m3_1 l=4.4 w=4.4"
+        "X4 A VSS sky130_fd_pr__diode_pw2nd_05v5 area=1"
+        "Cw0 A B 1f"
+    } \n]
+} -result {devices 6 kit 5 fet 2 res 1 mim 1 other 1}
 
-test filter-extrapolated {growing decks are extrapolated with the larger law} -body {
-    set estimate [kearc::measure::filter_time $rows {a 1.0 b 0.25} {a 0.001 b 1.2} 6000]
-    list [dict get $estimate basis] [format %.2f [dict get $estimate seconds]] \
-         [format %.2f [dict get $estimate whole]] [format %.2f [dict get $estimate above]]
-} -result {extrapolated 39.18 8.80 39.18}
+test header-cell {the stand-ins of the start cells have their ports in order} -body {
+    list [kearc::measure::check_header [kearc::slurp [file join $cases switched_ideal.spice]] \
+              kearc_cap_switched {VG OUT B BN VDD VSS}] \
+         [kearc::measure::check_header [kearc::slurp [file join $cases resistor_ideal.spice]] \
+              kearc_res_unit {A B VSS}] \
+         [catch {kearc::measure::check_header ".subckt kearc_res_unit B A VSS\n.ends\n" kearc_res_unit {A B VSS}}]
+} -result {kearc_cap_switched kearc_res_unit 1}
 
-test filter-flat {a law that does not grow gives way to the slowest median} -body {
-    set estimate [kearc::measure::filter_time $rows {a 6.0 b -0.015} {} 6000]
-    list [dict get $estimate basis] [dict get $estimate seconds] [format %.2f [dict get $estimate spread]]
-} -result {{not resolved} 7.0 0.50}
+test prepare-cell {a start cell must be the right cell and hold its kind} -body {
+    set folder [kearc::run::folder measure-test-cell]
+    set good [kearc::measure::prepare_cell $folder switched [file join $::repository cells kearc_cap_switched.spice]]
+    set results [list [dict get $good fet] [file exists [file join $folder switched.spice]]]
+    lappend results [catch {kearc::measure::prepare_cell $folder switched [file join $cases switched_ideal.spice]} message] \
+        [regexp {holds no transistors} $message] \
+        [catch {kearc::measure::prepare_cell $folder switched [file join $cases resistor_ideal.spice]}] \
+        [catch {kearc::measure::prepare_cell $folder switched [file join $folder nokit.spice]}]
+    file delete -force $folder
+    set results
+} -result {3 1 1 1 1 1}
 
-test filter-noise {growth within the spread is not resolved, and the larger growing law stands} -body {
-    set noisy {{0 0 5.0 {5.0 6.2 4.8}} {1 400 5.6 {5.6 5.0 6.0}} {2 800 5.4 {5.4 5.3 5.5}} {4 1600 5.8 {5.8 5.7 5.9}}}
-    set estimate [kearc::measure::filter_time $noisy {a 5.0 b 0.02} {a 0.5 b 0.1} 6000]
-    list [dict get $estimate basis] [format %.2f [dict get $estimate seconds]] [format %.2f [dict get $estimate growth]]
-} -result {{not resolved} 6.19 0.80}
+# Deck copies
+test copies-lines {banks and switched units sit in parallel, resistor units in strings of ten} -body {
+    set bank [split [string trim [kearc::measure::copies_text bank 2]] \n]
+    set switched [split [string trim [kearc::measure::copies_text switched 3]] \n]
+    set resistor [split [string trim [kearc::measure::copies_text resistor 20]] \n]
+    list [llength $bank] [lindex $bank end] [llength $switched] [lindex $switched 1] \
+         [llength $resistor] [lindex $resistor 1] [lindex $resistor 10] [lindex $resistor 11] \
+         [string trim [kearc::measure::copies_text switched 0]]
+} -result {3 {Xbank2 vg out b0 b1 b2 b3 b4 b5 b6 bn0 bn1 bn2 bn3 bn4 bn5 bn6 vdd vss kearc_bank_k1} 4 {Xs1 vg out b bn vdd vss kearc_cap_switched} 21 {Xr1_1 a r1_1 vss kearc_res_unit} {Xr1_10 r1_9 b vss kearc_res_unit} {Xr2_1 a r2_1 vss kearc_res_unit} {* 0 copies of kearc_cap_switched}}
 
-test filter-no-added {a missing second law leaves the growth unresolved} -body {
-    set estimate [kearc::measure::filter_time $rows {a 1.0 b 0.25} {} 6000]
-    list [dict get $estimate basis] [format %.2f [dict get $estimate seconds]] [dict get $estimate above]
-} -result {{not resolved} 8.80 {}}
+test copies-bad {broken strings, unknown decks and garbled counts fail} -body {
+    list [catch {kearc::measure::copies_text resistor 15}] [catch {kearc::measure::copies_text nokit 2}] \
+         [catch {kearc::measure::copies_text switched -1}] [catch {kearc::measure::copies_text switched 2x}]
+} -result {1 1 1 1}
 
-test filter-orders {the slowest median and the spread do not depend on the row order} -body {
-    set reordered [list [lindex $rows 0] [lindex $rows 3] [lindex $rows 1] [lindex $rows 2]]
-    set estimate [kearc::measure::filter_time $reordered {a 6.0 b -0.015} {} 6000]
-    list [dict get $estimate seconds] [format %.2f [dict get $estimate spread]]
-} -result {7.0 0.50}
+# Rest of the filter
+test rest-split {the rest of the filter splits into transistors and resistor units} -body {
+    list [kearc::measure::rest_devices] \
+         [kearc::measure::rest_devices {{"a" 1 2 3 "first"} {"b" 10 0 0 "second"}}] \
+         [kearc::measure::filter_devices {devices 402 kit 249 fet 23 res 0 mim 226 other 153} 10 {fet 760 res 490 mim 0}]
+} -result {{fet 880 res 490 mim 0} {fet 11 res 2 mim 3} {fet 990 res 490 mim 2260}}
 
-# Start-time page
-proc timing {fit added} {
-    set estimate [kearc::measure::filter_time $::rows $fit $added 6000]
-    set budget [expr {120 * [dict get $estimate seconds] / 8}]
-    dict merge $estimate [dict create rows $::rows fit $fit added $added base 5.0 ratio 1.6 rest 2000 \
-        filter 6000 cores 8 budget $budget]
+test rest-garbled {a garbled part of the rest fails} -body {
+    list [catch {kearc::measure::rest_devices {{"a" 1 2 3}}}] \
+         [catch {kearc::measure::rest_devices {{"a" 1 x 3 "first"}}}] \
+         [catch {kearc::measure::rest_devices {{"a" 1 -2 3 "first"}}}]
+} -result {1 1 1}
+
+# Fit of each kind above the models alone
+set base {5.0 {5.0 5.1 4.9}}
+
+# Rows {count median readings} of exactly t = 5 s + 0.002 s N^1.5, each spread over 0.2 s
+proc exact_rows {counts} {
+    set rows {}
+    foreach n $counts {
+        set t [expr {5.0 + 0.002 * pow($n, 1.5)}]
+        lappend rows [list $n $t [list $t [expr {$t + 0.1}] [expr {$t - 0.1}]]]
+    }
+    return $rows
 }
 
-test page-both-laws {the page carries the table and both laws} -body {
-    set path [makeFile {} start_time_both.md]
-    kearc::measure::write_page $path bank.spice "tclsh benches/bank_measure.tcl bank.spice" \
-        {devices 400 kit 250 mim 226 other 150} [timing {a 1.0 b 0.25} {a 0.001 b 1.2}]
-    set text [kearc::measure::slurp $path]
-    list [regexp {\| 4 banks \| 1600 \| 7.00 \| 7.00, 7.10, 6.90 \|} $text] \
-         [regexp {t = 5.00 s \+ 0.001 s N\^1.200} $text] [regexp {39.2 s by the second, and this page takes the larger, 39.2 s} $text] \
-         [regexp {about 9.8 minutes} $text] [regexp {has 8 cores} $text]
+# Summarise a fit as {a b growth spread resolved flat}
+proc fit_brief {fit} {
+    set law [dict get $fit law]
+    list [kearc::measure::shown [kearc::measure::law_value $law a] %.4g] \
+         [kearc::measure::shown [kearc::measure::law_value $law b] %.4f] \
+         [format %.3f [dict get $fit growth]] [format %.3f [dict get $fit spread]] \
+         [dict get $fit resolved] [dict get $fit flat]
+}
+
+test kind-exact {the law of a kind's added time is recovered in either order} -body {
+    list [fit_brief [kearc::measure::fit_kind $base [exact_rows {100 200 400}]]] \
+         [fit_brief [kearc::measure::fit_kind $base [lreverse [exact_rows {100 200 400}]]]]
+} -result {{0.002 1.5000 16.000 0.200 1 {}} {0.002 1.5000 16.000 0.200 1 {}}}
+
+test kind-largest-orders {the growth is the largest deck's, in either order} -body {
+    set rows {{100 8.0 {8.0}} {400 7.0 {7.0}} {200 9.0 {9.0}}}
+    list [format %.3f [dict get [kearc::measure::fit_kind {5.0 {5.0}} $rows] growth]] \
+         [format %.3f [dict get [kearc::measure::fit_kind {5.0 {5.0}} [lreverse $rows]] growth]]
+} -result {2.000 2.000}
+
+test kind-spread-orders {the widest spread of any deck counts, in either order} -body {
+    set rows {{100 7.0 {7.0 8.5 6.9}} {200 9.0 {9.0 9.1}}}
+    list [format %.2f [dict get [kearc::measure::fit_kind {5.0 {5.0 5.2}} $rows] spread]] \
+         [format %.2f [dict get [kearc::measure::fit_kind {5.0 {5.0 5.2}} [lreverse $rows]] spread]] \
+         [format %.2f [dict get [kearc::measure::fit_kind {5.0 {4.0 5.0 6.5}} $rows] spread]]
+} -result {1.60 1.60 2.50}
+
+test kind-just-past {growth just above the spread resolves, just below does not} -body {
+    list [dict get [kearc::measure::fit_kind {5.0 {5.0 5.5}} {{100 5.3 {5.3}} {200 5.51 {5.51}}}] resolved] \
+         [dict get [kearc::measure::fit_kind {5.0 {5.0 5.5}} {{100 5.3 {5.3}} {200 5.49 {5.49}}}] resolved]
+} -result {1 0}
+
+test kind-flat {decks no slower than the models alone leave the law or unresolve it} -body {
+    list [fit_brief [kearc::measure::fit_kind {5.0 {5.0}} {{100 4.9 {4.9}} {200 6.0 {6.0}} {400 9.0 {9.0}}}]] \
+         [fit_brief [kearc::measure::fit_kind {5.0 {5.0}} {{100 4.9 {4.9}} {200 5.0 {5.0}} {400 9.0 {9.0}}}]]
+} -result {{2.5e-05 2.0000 4.000 0.000 0 100} {none none 4.000 0.000 0 {100 200}}}
+
+test kind-falls {a law that falls with size is not resolved} -body {
+    fit_brief [kearc::measure::fit_kind {5.0 {5.0}} {{100 8.0 {8.0}} {200 7.0 {7.0}}}]
+} -result {44.37 -0.5850 2.000 0.000 0 {}}
+
+test kind-garbled {missing or garbled readings fail} -body {
+    set good {{100 7.0 {7.0}} {200 8.0 {8.0}}}
+    list [catch {kearc::measure::fit_kind {5.0} $good}] \
+         [catch {kearc::measure::fit_kind {x {5.0}} $good}] \
+         [catch {kearc::measure::fit_kind {5.0 {}} $good}] \
+         [catch {kearc::measure::fit_kind $base {{100 nan {7.0}} {200 8.0 {8.0}}}}] \
+         [catch {kearc::measure::fit_kind $base {{100 7.0 {7.0 7,1}} {200 8.0 {8.0}}}}] \
+         [catch {kearc::measure::fit_kind $base {{100 7.0 {}} {200 8.0 {8.0}}}}] \
+         [catch {kearc::measure::fit_kind $base {{100 -7.0 {-7.0}} {200 8.0 {8.0}}}}] \
+         [catch {kearc::measure::fit_kind $base {{100 7.0 {7.0}}}}] \
+         [catch {kearc::measure::fit_kind $base {{100 7.0 {7.0}} {100 8.0 {8.0}}}}] \
+         [catch {kearc::measure::fit_kind $base {{0 7.0 {7.0}} {200 8.0 {8.0}}}}] \
+         [catch {kearc::measure::fit_kind $base {{100 7.0} {200 8.0 {8.0}}}}]
+} -result {1 1 1 1 1 1 1 1 1 1 1}
+
+# Added time of a kind at the filter's count
+test added-law {the law gives the added time within, beyond and below the decks} -body {
+    set fit [kearc::measure::fit_kind $base [exact_rows {100 200 400}]]
+    set results {}
+    foreach count {300 800 50} {
+        set part [kearc::measure::added_time $fit $count]
+        lappend results [format %.4f [dict get $part seconds]] [dict get $part basis] [dict get $part position]
+    }
+    set results
+} -result {10.3923 law within 45.2548 law beyond 0.7071 law below}
+
+test added-floor-orders {a slower deck at or below the count lifts the law, in either order} -body {
+    set results {}
+    foreach points {{{100 3.0} {200 1.0} {400 9.0}} {{400 9.0} {200 1.0} {100 3.0}}
+                    {{100 1.0} {200 3.0} {400 9.0}} {{400 9.0} {200 3.0} {100 1.0}}} {
+        set part [kearc::measure::added_time [dict create law {a 0.001 b 1.0} points $points] 300]
+        lappend results [list [dict get $part seconds] [dict get $part basis] [dict get $part at]]
+    }
+    set results
+} -result {{3.0 below 100} {3.0 below 100} {3.0 below 200} {3.0 below 200}}
+
+test added-no-law {without a law the next deck up, or beyond the decks the slowest below, gives the time} -body {
+    set fit [dict create law {} points {{100 -0.5} {200 0.3}}]
+    set results {}
+    foreach count {50 150 250 0} {
+        set part [kearc::measure::added_time $fit $count]
+        lappend results [dict get $part seconds] [dict get $part basis]
+    }
+    set results
+} -result {0.0 none 0.3 above 0.3 below 0.0 none}
+
+test added-falling {a law that falls with size is not used} -body {
+    set part [kearc::measure::added_time [dict create law {a 10.0 b -0.5} points {{100 1.0} {200 0.5}}] 400]
+    list [dict get $part seconds] [dict get $part basis] [dict get $part law]
+} -result {1.0 below {}}
+
+test added-bounds-orders {without a law the larger of the bounds from above and below stands, in either order} -body {
+    set results {}
+    foreach points {{{100 1.0} {400 6.0}} {{400 6.0} {100 1.0}} {{100 3.0} {200 1.0}} {{200 1.0} {100 3.0}}} {
+        set part [kearc::measure::added_time [dict create law {} points $points] 150]
+        lappend results [list [dict get $part seconds] [dict get $part basis] [dict get $part at]]
+    }
+    set results
+} -result {{6.0 above 400} {6.0 above 400} {3.0 below 100} {3.0 below 100}}
+
+test added-garbled {a garbled count or a fit without decks fails} -body {
+    set fit [dict create law {a 0.001 b 1.0} points {{100 1.0} {200 2.0}}]
+    list [catch {kearc::measure::added_time $fit x}] [catch {kearc::measure::added_time $fit -1}] \
+         [catch {kearc::measure::added_time $fit 1.5}] [catch {kearc::measure::added_time $fit {}}] \
+         [catch {kearc::measure::added_time [dict create law {} points {}] 100}]
 } -result {1 1 1 1 1}
 
-test page-flat {the page says when the readings do not resolve the growth} -body {
-    set path [makeFile {} start_time_flat.md]
-    kearc::measure::write_page $path bank.spice "tclsh benches/bank_measure.tcl bank.spice" \
-        {devices 400 kit 250 mim 226 other 150} [timing {a 6.0 b -0.015} {}]
-    set text [kearc::measure::slurp $path]
-    list [regexp {could not be made} $text] [regexp {do not resolve the growth} $text] \
-         [regexp {models-only deck by \+2.00 s} $text] [regexp {so 7.0 s as a rough figure} $text] \
-         [regexp {about 1.8 minutes} $text]
+# Start time of the whole filter
+proc made_up_fits {} {
+    dict create \
+        fet [kearc::measure::fit_kind $::base [exact_rows {100 200 400}]] \
+        res [kearc::measure::fit_kind {5.0 {5.0}} {{1000 6.0 {6.0}} {2000 7.0 {7.0}}}] \
+        mim [kearc::measure::fit_kind {5.0 {5.0}} {{226 5.1 {5.1}} {452 4.9 {4.9}} {904 5.4 {5.4}}}]
+}
+
+test filter-sum {the filter's start is the models alone and each kind's added time} -body {
+    set estimate [kearc::measure::filter_time 5.0 [made_up_fits] {fet 300 res 500 mim 1000}]
+    list [format %.4f [dict get $estimate seconds]] [dict get $estimate basis] [dict get $estimate unresolved] \
+         [format %.4f [dict get $estimate added mim seconds]] [dict get $estimate added res basis]
+} -result {16.3348 {not resolved} mim 0.4425 law}
+
+test filter-resolved {kinds that the filter lacks do not unresolve it} -body {
+    set estimate [kearc::measure::filter_time 5.0 [made_up_fits] {fet 300 res 500 mim 0}]
+    list [format %.4f [dict get $estimate seconds]] [dict get $estimate basis]
+} -result {15.8923 resolved}
+
+test filter-missing {a kind without decks or a garbled models-only time fails} -body {
+    set fits [dict remove [made_up_fits] res]
+    list [catch {kearc::measure::filter_time 5.0 $fits {fet 300 res 500 mim 0}}] \
+         [catch {kearc::measure::filter_time x [made_up_fits] {fet 300 res 500 mim 0}}] \
+         [catch {kearc::measure::filter_time 0 [made_up_fits] {fet 300 res 500 mim 0}}]
+} -result {1 1 1}
+
+test weak-reasons {each reason a kind is not resolved is named} -body {
+    set none [kearc::measure::fit_kind {5.0 {5.0}} {{100 4.9 {4.9}} {200 5.0 {5.0}}}]
+    set noisy [kearc::measure::fit_kind {5.0 {4.0 6.0}} {{100 5.5 {5.5}} {200 6.0 {6.0}}}]
+    set falling [kearc::measure::fit_kind {5.0 {5.0}} {{100 8.0 {8.0}} {200 7.0 {7.0}}}]
+    set good [kearc::measure::fit_kind $base [exact_rows {100 200 400}]]
+    list [regexp {^not resolved\. The decks of 100 and 200 resistor units were not slower than the models alone, so no law was fitted\.} \
+              [kearc::measure::weak_points res $none [kearc::measure::added_time $none 150] 150]] \
+         [regexp {^not resolved\. The largest deck reads \+1\.00 s above the models alone, within the 2\.00 s over which one deck's readings spread\. Two decks fix the law exactly, so its shape is not tested\. The filter's 1 transistor lies below} \
+              [kearc::measure::weak_points fet $noisy [kearc::measure::added_time $noisy 1] 1]] \
+         [regexp {^not resolved\. The law falls with size and is not used\. The filter's 300 MiM units lie beyond the largest deck's 200, 1\.5 times out\.$} \
+              [kearc::measure::weak_points mim $falling [kearc::measure::added_time $falling 300] 300]] \
+         [regexp {^resolved, as the largest deck reads \+16\.00 s} [kearc::measure::weak_points fet $good [kearc::measure::added_time $good 300] 300]]
+} -result {1 1 1 1}
+
+# Start-time page
+set counts {
+    bank     {devices 402 kit 249 fet 23 res 0 mim 226 other 153}
+    switched {devices 24 kit 4 fet 3 res 0 mim 1 other 20}
+    resistor {devices 4 kit 1 fet 0 res 1 mim 0 other 3}
+}
+set netlists {bank bank.spice switched switched.spice resistor resistor.spice}
+
+# Decks of the page tests, apart from the project's choice of copies
+set page_decks {
+    switched {cell kearc_cap_switched kind fet copies {100 200 400} ports {VG OUT B BN VDD VSS}}
+    resistor {cell kearc_res_unit kind res copies {1000 2000 4000} ports {A B VSS}}
+    bank     {cell kearc_bank_k1 kind mim copies {1 2 4}}
+}
+
+# Timing of made-up decks whose medians are given per deck
+proc page_timing {medians} {
+    set rows [list {bank 0 0 0 5.0 {5.0 5.1 4.9}}]
+    set fits [dict create]
+    dict for {deck entry} $::page_decks {
+        set kind [dict get $entry kind]
+        set points {}
+        foreach copies [dict get $entry copies] middle [dict get $medians $deck] {
+            set fitted [expr {$copies * [dict get $::counts $deck $kind]}]
+            set values [list $middle [expr {$middle + 0.1}] [expr {$middle - 0.1}]]
+            lappend rows [list $deck $copies $fitted [expr {$copies * [dict get $::counts $deck devices]}] $middle $values]
+            lappend points [list $fitted $middle $values]
+        }
+        dict set fits $kind [kearc::measure::fit_kind {5.0 {5.0 5.1 4.9}} $points]
+    }
+    set filter {fet 1110 res 490 mim 2260}
+    set estimate [kearc::measure::filter_time 5.0 $fits $filter]
+    dict merge $estimate [dict create rows $rows fits $fits base 5.0 rest $kearc::measure::rest filter $filter \
+        cores 8 budget [expr {120 * [dict get $estimate seconds] / 8}]]
+}
+
+# Write a page from made-up decks and return its text
+proc page_text {medians} {
+    set folder [kearc::run::folder measure-test-page]
+    set path [file join $folder start_time.md]
+    set decks $kearc::measure::decks
+    set kearc::measure::decks $::page_decks
+    try {
+        kearc::measure::write_page $path $::netlists "tclsh benches/bank_measure.tcl bank.spice" $::counts [page_timing $medians]
+    } finally {
+        set kearc::measure::decks $decks
+    }
+    set text [kearc::slurp $path]
+    file delete -force $folder
+    return $text
+}
+
+test page-resolved {the page carries the decks, the laws, the filter by kind and the budget} -body {
+    set text [page_text {bank {5.5 6.0 7.0} switched {7.0 10.656854 21.0} resistor {6.0 7.0 9.0}}]
+    list [regexp {\| 400 switched units \| 1200 transistors \| 9600 \| 21.00 \| \+16.00 \| 21.00, 21.10, 20.90 \|} $text] \
+         [regexp {\| transistors \| 100, 200 and 400 switched units \| 0.0003849 \| 1.500 \| \+16.00 \| 0.20 \| resolved \|} $text] \
+         [regexp {\| whole filter \| 1110 \| 490 \| 2260 \| \|} $text] \
+         [regexp {\| legs \| 280 \| 0 \| 0 \| estimated, } $text] \
+         [regexp {\| transistors \| 1110 \| 14.23 \| the law, within the decks \|} $text] \
+         [regexp {Every kind's growth is resolved} $text] \
+         [regexp {has 8 cores} $text] [regexp {minutes of the 60 minutes} $text]
+} -result {1 1 1 1 1 1 1 1}
+
+test page-weak {the page says plainly where the fit is weak} -body {
+    set text [page_text {bank {5.1 4.9 5.4} switched {7.0 10.656854 21.0} resistor {6.0 7.0 9.0}}]
+    list [regexp {MiM units \| 1, 2 and 4 banks \| [^|]+ \| [^|]+ \| \+0.40 \| 0.20 \| not resolved \|} $text] \
+         [regexp {The deck of 452 MiM units was not slower than the models alone, so the law rests on the others} $text] \
+         [regexp {The filter's 2260 MiM units lie beyond the largest deck's 904, 2.5 times out} $text] \
+         [regexp {The filter's 490 resistor units lie below the smallest deck's 1000} $text] \
+         [regexp {growth of the MiM units is not resolved, so the figure is rough} $text]
 } -result {1 1 1 1 1}
 
 # Benches on the stand-ins
@@ -361,19 +594,39 @@ test bench-broken {a netlist ngspice cannot run fails every judge} -body {
 test start-ideal {a start of two ideal banks is timed} -body {
     set folder [kearc::run::folder measure-test-start]
     kearc::measure::prepare $folder [file join $cases bank_ideal.spice] 0
-    set seconds [kearc::measure::run_start $folder 2]
+    set seconds [kearc::measure::run_start $folder bank 2]
     file delete -force $folder
     expr {$seconds > 0}
 } -result 1
+
+test start-cells-ideal {starts of ideal switched units and resistor strings are timed} -body {
+    set folder [kearc::run::folder measure-test-start-cells]
+    kearc::measure::prepare $folder [file join $cases bank_ideal.spice] 0
+    file copy [file join $cases switched_ideal.spice] [file join $folder switched.spice]
+    file copy [file join $cases resistor_ideal.spice] [file join $folder resistor.spice]
+    set switched [kearc::measure::run_start $folder switched 3]
+    set resistor [kearc::measure::run_start $folder resistor 20]
+    file delete -force $folder
+    list [expr {$switched > 0}] [expr {$resistor > 0}]
+} -result {1 1}
+
+test start-probe-wrong {a deck whose operating point misses its probe fails} -body {
+    set folder [kearc::run::folder measure-test-start-probe]
+    kearc::measure::prepare $folder [file join $cases bank_ideal.spice] 0
+    kearc::run::write [file join $folder switched.spice] ".subckt kearc_cap_switched VG OUT B BN VDD VSS\nC1 X OUT 41.405f\nRon X OUT 1k\n.ends\n"
+    set status [catch {kearc::measure::run_start $folder switched 2} message]
+    file delete -force $folder
+    list $status [regexp {puts xs1.x at 0.9 V, not 0.65 V} $message]
+} -result {1 1}
 
 test start-broken {a start that fails raises an error} -body {
     set folder [kearc::run::folder measure-test-start-broken]
     set netlist [file join $folder broken.spice]
     kearc::run::write $netlist ".subckt kearc_bank_k1 VG OUT B0 B1 B2 B3 B4 B5 B6 BN0 BN1 BN2 BN3 BN4 BN5 BN6 VDD VSS\nX1 VG OUT nokit_cap\n.ends\n"
     kearc::measure::prepare $folder $netlist 0
-    set status [catch {kearc::measure::run_start $folder 1} message]
+    set status [catch {kearc::measure::run_start $folder bank 1} message]
     file delete -force $folder
-    list $status [regexp {start with 1 copies failed} $message]
+    list $status [regexp {start with 1 copies of the bank deck failed} $message]
 } -result {1 1}
 
 cleanupTests

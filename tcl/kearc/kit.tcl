@@ -15,17 +15,6 @@ proc kearc::kit::models {} {
     return $folder
 }
 
-# Read a model file whole
-proc kearc::kit::slurp {path} {
-    if {![file readable $path]} {
-        kearc::fail "kearc: kit file $path cannot be read"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # Match a pattern or fail naming what was sought
 proc kearc::kit::pick {text pattern what path} {
     set groups [regexp -inline -- $pattern $text]
@@ -35,9 +24,9 @@ proc kearc::kit::pick {text pattern what path} {
     return [lrange $groups 1 end]
 }
 
-# Read a corner-dependent parameter as {nominal offset}
+# Read a corner parameter at its corner value
 proc kearc::kit::corner_param {path name} {
-    set text [slurp $path]
+    set text [kearc::slurp $path]
     set number {([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)}
     lassign [pick $text "\\.param\\s+$name\\s*=\\s*\\{$number\\s*\\+\\s*corner_factor\\s*\\*\\s*$number\\}" $name $path] base offset
     return [expr {$base + $offset}]
@@ -68,7 +57,7 @@ proc kearc::kit::parameters {} {
 
     # Body and head equations of res_xhigh_po
     set path [file join $continuous models_resistors.spice]
-    set text [slurp $path]
+    set text [kearc::slurp $path]
     if {![regexp {\.subckt\s+sky130_fd_pr__res_xhigh_po\s.*?\.ends\s+sky130_fd_pr__res_xhigh_po} $text body]} {
         kearc::fail "kearc: cannot find res_xhigh_po in $path"
     }

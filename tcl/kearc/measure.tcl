@@ -13,25 +13,48 @@ namespace eval kearc::measure {
     variable tau_limit 0.1
 
     # Start timing
-    variable copies {1 2 4}
     variable repeats 3
     variable banks 10
     variable starts 120
 
-    # Estimate the rest of the filter in kit devices, {part devices basis}
+    # Start decks: the cell repeated, the kit devices (fet, res or mim) that
+    # its added time is fitted in, the copies of each deck and, beside the
+    # bank, the cell's ports. Every start reads the kit's models for about
+    # 6 s, so each deck costs make measure about 20 s over its three repeats.
+    variable decks {
+        switched {cell kearc_cap_switched kind fet copies {100 400}
+                  ports {VG OUT B BN VDD VSS}}
+        resistor {cell kearc_res_unit kind res copies {1000 4000}
+                  ports {A B VSS}}
+        bank     {cell kearc_bank_k1 kind mim copies {1 2 4}}
+    }
+    variable kinds {fet transistors res "resistor units" mim "MiM units"}
+
+    # Resistor units per series string of a resistor deck
+    variable string_units 10
+
+    # Node of each deck that the operating point must hold, and its voltage
+    variable probes {
+        bank     {node out value 0.9}
+        switched {node xs1.x value 0.65}
+        resistor {node r1_5 value 0.9}
+    }
+
+    # Estimate the rest of the filter in kit devices by kind,
+    # {part transistors resistor-units MiM-units basis}
     variable rest {
-        {"op-amps" 500
+        {"op-amps" 500 0 0
          "five folded-cascode op-amps of about 24 transistors each with the common-mode amplifier and bias, drawn as about 100 gate fingers each"}
-        {"common-mode sensing strings" 160
+        {"common-mode sensing strings" 0 160 0
          "two strings per op-amp, each at least 20 times the smallest load resistor of about 6 kOhm, so about 16 units"}
-        {"signal resistor strings" 200
+        {"signal resistor strings" 0 200 0
          "ten strings per half (two in the first-order section, four in each biquad) of 0.8 to 4.3 unit values with up to four in parallel, about 10 units each"}
-        {"level-shift strings" 100
+        {"level-shift strings" 0 100 0
          "one string from each of the ten virtual-ground nodes to VSS, about 10 units each"}
-        {"legs" 160
-         "seven legs per half on the integrators' input resistors, each about 10 triode units and one cascode"}
-        {"bias, replica, monitor and code drivers" 130
-         "constant-gm bias and its resistor, two replica legs, the monitor leg and string, seven code inverters"}
+        {"legs" 280 0 0
+         "seven legs per half on the integrators' input resistors, each about 10 triode units with a cascode over every triode unit, so that a leg of series units tracks its resistor"}
+        {"bias, replica, monitor and code drivers" 100 30 0
+         "about 100 transistors in the constant-gm bias with its start-up, two replica legs, the two replica loop amplifiers, the monitor leg and seven code inverters, and about 30 resistor units in the bias resistor, the replica's reference string and the monitor string"}
     }
 }
 
@@ -44,17 +67,6 @@ proc kearc::measure::number {value} {
         return 0
     }
     return 1
-}
-
-# Read a text file or fail naming it
-proc kearc::measure::slurp {path} {
-    if {![file readable $path]} {
-        kearc::fail "kearc measure: $path cannot be read"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
 }
 
 # Join SPICE continuation lines
@@ -71,10 +83,12 @@ proc kearc::measure::logical_lines {text} {
     return $lines
 }
 
-# Check that a netlist defines the bank with the expected ports
-proc kearc::measure::check_header {text} {
-    variable cell
-    variable ports
+# Check that a netlist defines a cell, the bank unless named, with its ports
+proc kearc::measure::check_header {text {cell ""} {ports ""}} {
+    if {$cell eq ""} {
+        set cell $kearc::measure::cell
+        set ports $kearc::measure::ports
+    }
     foreach line [logical_lines $text] {
         if {[string match -nocase .subckt* $line]} {
             set words [regexp -all -inline {\S+} $line]
@@ -101,6 +115,8 @@ proc kearc::measure::check_header {text} {
 # Count the device lines of a netlist
 proc kearc::measure::count_devices {text} {
     set kit 0
+    set fet 0
+    set res 0
     set mim 0
     set other 0
     foreach line [logical_lines $text] {
@@ -117,14 +133,18 @@ proc kearc::measure::count_devices {text} {
         }
         if {[string match -nocase x* $line] && [string match -nocase sky130_* $model]} {
             incr kit
-            if {[string match -nocase *cap_mim* $model]} {
+            if {[string match -nocase *fet_* $model]} {
+                incr fet
+            } elseif {[string match -nocase *res_* $model]} {
+                incr res
+            } elseif {[string match -nocase *cap_mim* $model]} {
                 incr mim
             }
         } else {
             incr other
         }
     }
-    return [dict create devices [expr {$kit + $other}] kit $kit mim $mim other $other]
+    return [dict create devices [expr {$kit + $other}] kit $kit fet $fet res $res mim $mim other $other]
 }
 
 # Collect "name = value" figures and error lines from ngspice's output
@@ -374,6 +394,23 @@ proc kearc::measure::reading_error {tau_ps frequency} {
     return [expr {100.0 * $x * $x / (1 + $x * $x)}]
 }
 
+# Format a value, or name it missing when it is not a number
+# Kept apart from expr, which would turn a formatted "+1.50" back into 1.5.
+proc kearc::measure::shown {value pattern {missing none}} {
+    if {![number $value]} {
+        return $missing
+    }
+    return [format $pattern $value]
+}
+
+# One coefficient of a fitted law, empty without a law
+proc kearc::measure::law_value {law key} {
+    if {![llength $law]} {
+        return ""
+    }
+    return [dict get $law $key]
+}
+
 # Median of a list of numbers
 proc kearc::measure::median {values} {
     if {![llength $values]} {
@@ -430,19 +467,39 @@ proc kearc::measure::extrapolate {fit n} {
     return [expr {[dict get $fit a] * pow($n, [dict get $fit b])}]
 }
 
-# Device count of the filter outside the banks
-proc kearc::measure::rest_devices {} {
-    variable rest
-    set total 0
+# Kit devices of the filter outside the banks, by kind
+proc kearc::measure::rest_devices {{rest ""}} {
+    if {$rest eq ""} {
+        set rest $kearc::measure::rest
+    }
+    set total [dict create fet 0 res 0 mim 0]
     foreach entry $rest {
-        incr total [lindex $entry 1]
+        if {[llength $entry] != 5} {
+            kearc::fail "kearc measure: '$entry' is not {part transistors resistor-units MiM-units basis}"
+        }
+        lassign $entry part fet res mim
+        foreach kind {fet res mim} count [list $fet $res $mim] {
+            if {![string is integer -strict $count] || $count < 0} {
+                kearc::fail "kearc measure: $part has '$count' [dict get $kearc::measure::kinds $kind], not a count"
+            }
+            dict incr total $kind $count
+        }
     }
     return $total
 }
 
+# Kit devices of the whole filter by kind: the banks and the rest
+proc kearc::measure::filter_devices {bank_count banks rest} {
+    set counts [dict create]
+    foreach kind {fet res mim} {
+        dict set counts $kind [expr {$banks * [dict get $bank_count $kind] + [dict get $rest $kind]}]
+    }
+    return $counts
+}
+
 # Fill a run folder with the bank, the kit and the start-up file
 proc kearc::measure::prepare {folder netlist {kit 1}} {
-    set text [slurp $netlist]
+    set text [kearc::slurp $netlist]
     check_header $text
     kearc::run::write [file join $folder bank.spice] $text
     if {$kit} {
@@ -453,6 +510,22 @@ proc kearc::measure::prepare {folder netlist {kit 1}} {
     }
     file copy -force [file join $kearc::root benches spiceinit] [file join $folder .spiceinit]
     return [count_devices $text]
+}
+
+# Add the cell of a start deck to a prepared run folder
+proc kearc::measure::prepare_cell {folder deck netlist} {
+    variable decks
+    variable kinds
+    set cell [dict get $decks $deck cell]
+    set kind [dict get $decks $deck kind]
+    set text [kearc::slurp $netlist]
+    check_header $text $cell [dict get $decks $deck ports]
+    set count [count_devices $text]
+    if {[dict get $count $kind] < 1} {
+        kearc::fail "kearc measure: $netlist holds no [dict get $kinds $kind]"
+    }
+    kearc::run::write [file join $folder $deck.spice] $text
+    return $count
 }
 
 # Run one ngspice deck in batch mode and time it
@@ -477,13 +550,13 @@ proc kearc::measure::ngspice {folder deck} {
         set error [dict get $options -errorcode]
         set code [expr {[lindex $error 0] eq "CHILDSTATUS" ? [lindex $error 2] : "($message)"}]
     }
-    set output [slurp [file join $folder $stem.out]]\n[slurp [file join $folder $stem.err]]
+    set output [kearc::slurp [file join $folder $stem.out]]\n[kearc::slurp [file join $folder $stem.err]]
     return [dict create code $code seconds $seconds output $output]
 }
 
 # Write a deck from benches/ into the run folder
 proc kearc::measure::deck {folder name {map {}}} {
-    set text [slurp [file join $kearc::root benches $name]]
+    set text [kearc::slurp [file join $kearc::root benches $name]]
     kearc::run::write [file join $folder $name] [string map $map $text]
 }
 
@@ -501,28 +574,67 @@ proc kearc::measure::run_ac {folder {codes ""}} {
     return $figures
 }
 
-# Run one start of a deck holding some copies of the bank
-proc kearc::measure::run_start {folder copies} {
-    variable cell
-    set lines {}
-    for {set copy 1} {$copy <= $copies} {incr copy} {
-        lappend lines "Xbank$copy vg out b0 b1 b2 b3 b4 b5 b6 bn0 bn1 bn2 bn3 bn4 bn5 bn6 vdd vss $cell"
+# Instance lines of a start deck with some copies of its cell
+# Banks and switched units sit in parallel on the deck's port sources.
+# Resistor units form series strings between A and B, as in the filter.
+proc kearc::measure::copies_text {deck copies} {
+    variable decks
+    variable string_units
+    if {![dict exists $decks $deck]} {
+        kearc::fail "kearc measure: no start deck '$deck'"
     }
-    kearc::run::write [file join $folder copies.spice] "* $copies copies of the bank\n[join $lines \n]\n"
-    deck $folder bank_start.spice
-    set run [ngspice $folder bank_start.spice]
-    set figures [parse [dict get $run output] bank_start_done]
+    if {![string is integer -strict $copies] || $copies < 0} {
+        kearc::fail "kearc measure: '$copies' is not a count of copies"
+    }
+    set cell [dict get $decks $deck cell]
+    set lines [list "* $copies copies of $cell"]
+    switch -- $deck {
+        bank {
+            for {set copy 1} {$copy <= $copies} {incr copy} {
+                lappend lines "Xbank$copy vg out b0 b1 b2 b3 b4 b5 b6 bn0 bn1 bn2 bn3 bn4 bn5 bn6 vdd vss $cell"
+            }
+        }
+        switched {
+            for {set copy 1} {$copy <= $copies} {incr copy} {
+                lappend lines "Xs$copy vg out b bn vdd vss $cell"
+            }
+        }
+        resistor {
+            if {$copies % $string_units} {
+                kearc::fail "kearc measure: $copies resistor units do not fill strings of $string_units"
+            }
+            for {set string 1} {$string <= $copies / $string_units} {incr string} {
+                for {set unit 1} {$unit <= $string_units} {incr unit} {
+                    set from [expr {$unit == 1 ? "a" : "r${string}_[expr {$unit - 1}]"}]
+                    set to [expr {$unit == $string_units ? "b" : "r${string}_$unit"}]
+                    lappend lines "Xr${string}_$unit $from $to vss $cell"
+                }
+            }
+        }
+    }
+    return [join $lines \n]\n
+}
+
+# Run one start of a deck holding some copies of its cell
+proc kearc::measure::run_start {folder deck copies} {
+    variable probes
+    kearc::run::write [file join $folder copies.spice] [copies_text $deck $copies]
+    set node [dict get $probes $deck node]
+    kearc::measure::deck $folder ${deck}_start.spice [list @PROBE@ $node]
+    set run [ngspice $folder ${deck}_start.spice]
+    set figures [parse [dict get $run output] start_done]
     if {[dict get $run code] ne "0"} {
         dict lappend figures errors "ngspice exited with [dict get $run code]"
     }
     set problems {}
-    set vout [figure $figures start_vout problems]
-    if {$vout ne "" && abs($vout - 0.9) > 1e-3} {
-        lappend problems "the operating point puts OUT at $vout V"
+    set value [figure $figures start_probe problems]
+    set expected [dict get $probes $deck value]
+    if {$value ne "" && abs($value - $expected) > 1e-3} {
+        lappend problems "the operating point puts $node at $value V, not $expected V"
     }
     set problems [concat [carried $figures] $problems]
     if {[llength $problems]} {
-        kearc::fail "kearc measure: the start with $copies copies failed: [join $problems {; }]"
+        kearc::fail "kearc measure: the start with $copies copies of the $deck deck failed: [join $problems {; }]"
     }
     return [dict get $run seconds]
 }
@@ -536,7 +648,7 @@ proc kearc::measure::say {message} {
 # Print a verdict
 proc kearc::measure::report {name result unit} {
     set worst [dict get $result worst]
-    set shown [expr {[number $worst] ? [format %+.3f $worst] : "none"}]
+    set shown [shown $worst %+.3f]
     say "$name: [dict get $result verdict], worst $shown $unit at code [dict get $result at]"
     foreach problem [dict get $result problems] {
         say "  $problem"
@@ -566,7 +678,7 @@ proc kearc::measure::ac {folder k n_fix unit_ff extra_ff} {
     foreach {name result} [list cap_error_pct_worst $cap cap_unit_error_pct_worst $cap_unit \
                                load_share_pct_worst $load switch_tau_ps_worst $tau] {
         set worst [dict get $result worst]
-        puts "$name = [expr {[number $worst] ? [format %.4g $worst] : {missing}}]"
+        puts "$name = [shown $worst %.4g missing]"
     }
     report "capacitance against k (n_fix + code) C_u" $cap %
     report [format "capacitance against k (n_fix + code) (C_u + %.3f fF extracted between a lone unit's plates)" $extra_ff] $cap_unit %
@@ -578,110 +690,256 @@ proc kearc::measure::ac {folder k n_fix unit_ff extra_ff} {
     return [dict create figures $figures cap $cap cap_unit $cap_unit load $load tau $tau]
 }
 
-# Time the starts of 1, 2 and 4 banks and extrapolate to the filter
-proc kearc::measure::starts {folder count} {
-    variable copies
+# Name the cell of a start deck, singular for one copy
+proc kearc::measure::cell_noun {deck copies} {
+    set names {bank {bank banks} switched {"switched unit" "switched units"} resistor {"resistor unit" "resistor units"}}
+    return [lindex [dict get $names $deck] [expr {$copies == 1 ? 0 : 1}]]
+}
+
+# Name a start deck for progress lines and the page
+proc kearc::measure::deck_name {deck copies} {
+    if {$copies == 0} {
+        return "kit models only"
+    }
+    return "$copies [cell_noun $deck $copies]"
+}
+
+# Time the start decks and extrapolate to the filter by kind
+proc kearc::measure::starts {folder counts} {
+    variable decks
+    variable kinds
     variable repeats
     variable banks
     variable starts
-    set per_bank [dict get $count devices]
 
     # Interleave the decks so that a change of machine load spreads over all
+    set order [list {bank 0}]
+    dict for {deck entry} $decks {
+        foreach copies [dict get $entry copies] {
+            lappend order [list $deck $copies]
+        }
+    }
     set readings [dict create]
     for {set repeat 1} {$repeat <= $repeats} {incr repeat} {
-        foreach n [concat 0 $copies] {
-            set seconds [run_start $folder $n]
-            dict lappend readings $n $seconds
-            say [format "start with %d %s, run %d of %d: %.2f s" $n [expr {$n == 1 ? "bank" : "banks"}] $repeat $repeats $seconds]
+        foreach item $order {
+            lassign $item deck copies
+            set seconds [run_start $folder $deck $copies]
+            dict lappend readings $item $seconds
+            say [format "start with %s, run %d of %d: %.2f s" [deck_name $deck $copies] $repeat $repeats $seconds]
         }
     }
 
-    # Fit the bank decks, whole and above the models alone
+    # Rows of {deck copies fitted-devices device-lines median readings}
     set rows {}
-    foreach n [concat 0 $copies] {
-        lappend rows [list $n [expr {$n * $per_bank}] [median [dict get $readings $n]] [dict get $readings $n]]
+    foreach item $order {
+        lassign $item deck copies
+        set count [dict get $counts $deck]
+        set values [dict get $readings $item]
+        lappend rows [list $deck $copies [expr {$copies * [dict get $count [dict get $decks $deck kind]]}] \
+            [expr {$copies * [dict get $count devices]}] [median $values] $values]
     }
-    set base [lindex $rows 0 2]
-    set points {}
-    set excess {}
-    foreach row [lrange $rows 1 end] {
-        lassign $row n devices middle
-        lappend points [list $devices $middle]
-        lappend excess [list $devices [expr {$middle - $base}]]
-    }
-    set fit [fit_power $points]
-    set added {}
-    try {
-        set added [fit_power $excess]
-    } trap {KEARC} {message} {
-        say "no fit above the models-only deck, the bank decks are not measurably slower: $message"
+    set base [lindex $rows 0 4]
+
+    # Fit each kind above the models alone
+    set fits [dict create]
+    dict for {deck entry} $decks {
+        set kind [dict get $entry kind]
+        set points {}
+        foreach row [lrange $rows 1 end] {
+            lassign $row name copies fitted devices middle values
+            if {$name eq $deck} {
+                lappend points [list $fitted $middle $values]
+            }
+        }
+        set fit [fit_kind [list $base [lindex $rows 0 5]] $points]
+        dict set fits $kind $fit
+        set law [dict get $fit law]
+        if {[llength $law]} {
+            say [format "%s: added time %.4g s N^%.3f, %s" [dict get $kinds $kind] [dict get $law a] [dict get $law b] \
+                [expr {[dict get $fit resolved] ? "resolved" : "not resolved"}]]
+        } else {
+            say "[dict get $kinds $kind]: no law, the decks of [join_and [dict get $fit flat]] are not slower than the models alone"
+        }
     }
 
-    # Extrapolate to ten banks and the rest of the filter
-    set ratio [expr {[dict get $count kit] > 0 ? double($per_bank) / [dict get $count kit] : 1.0}]
-    set rest [expr {round([rest_devices] * $ratio)}]
-    set filter [expr {$banks * $per_bank + $rest}]
-    set estimate [filter_time $rows $fit $added $filter]
+    # Extrapolate each kind to its count in the filter
+    set rest [rest_devices]
+    set filter [filter_devices [dict get $counts bank] $banks $rest]
+    set estimate [filter_time $base $fits $filter]
     set seconds [dict get $estimate seconds]
-    if {[dict get $estimate basis] ne "extrapolated"} {
-        say "the bank decks grow less than the spread of the readings, so the start time of the filter is a rough figure"
-    }
     set cores [cores]
     set budget [expr {$starts * $seconds / $cores}]
 
     foreach row $rows {
-        lassign $row n devices middle
-        puts [format "start_s_banks_%d = %.3f" $n $middle]
-        puts [format "devices_banks_%d = %d" $n $devices]
+        lassign $row deck copies fitted devices middle
+        puts [format "start_s_%s_%d = %.3f" $deck $copies $middle]
     }
-    puts [format "fit_a = %.6g" [dict get $fit a]]
-    puts [format "fit_b = %.4f" [dict get $fit b]]
-    if {[llength $added]} {
-        puts [format "fit_added_a = %.6g" [dict get $added a]]
-        puts [format "fit_added_b = %.4f" [dict get $added b]]
+    dict for {kind fit} $fits {
+        set law [dict get $fit law]
+        puts "law_${kind}_a = [shown [law_value $law a] %.6g]"
+        puts "law_${kind}_b = [shown [law_value $law b] %.4f]"
+        puts "law_${kind}_resolved = [dict get $fit resolved]"
     }
-    puts [format "filter_devices = %d" $filter]
-    puts [format "filter_start_s_fit = %.2f" [dict get $estimate whole]]
-    if {[dict get $estimate above] ne ""} {
-        puts [format "filter_start_s_added = %.2f" [dict get $estimate above]]
+    dict for {kind count} $filter {
+        puts "filter_${kind}_count = $count"
+        puts [format "filter_%s_added_s = %.2f" $kind [dict get $estimate added $kind seconds]]
     }
     puts [format "filter_start_s = %.2f" $seconds]
     puts "filter_start_basis = [dict get $estimate basis]"
     puts [format "ci_start_minutes = %.2f" [expr {$budget / 60.0}]]
-    return [dict merge $estimate [dict create rows $rows fit $fit added $added base $base ratio $ratio \
-        rest $rest filter $filter cores $cores budget $budget]]
+    return [dict merge $estimate [dict create rows $rows fits $fits base $base rest $rest filter $filter \
+        cores $cores budget $budget]]
 }
 
-# Choose the start time of the filter from the fits and the measured rows
-# The laws are resolved only when the largest deck is slower than the models
-# alone by more than the spread of any deck's readings. Either way the figure
-# is the largest of the slowest median and every law that grows, so that noise
-# never lowers the CI budget.
-proc kearc::measure::filter_time {rows fit added filter} {
-    set slowest 0.0
-    set spread 0.0
-    foreach row $rows {
-        lassign $row n devices middle values
-        set slowest [expr {max($slowest, $middle)}]
-        set sorted [lsort -real $values]
-        set spread [expr {max($spread, [lindex $sorted end] - [lindex $sorted 0])}]
+# Check one deck's median and readings
+proc kearc::measure::check_reading {median values name} {
+    if {![llength $values]} {
+        kearc::fail "kearc measure: $name has no readings"
     }
-    set base [lindex $rows 0 2]
-    set growth [expr {[lindex [lsort -real -index 1 $rows] end 2] - $base}]
-    set whole [extrapolate $fit $filter]
-    set above [expr {[llength $added] ? $base + [extrapolate $added $filter] : ""}]
+    foreach value [concat [list $median] $values] {
+        if {![number $value] || $value <= 0} {
+            kearc::fail "kearc measure: $name has a reading '$value' that is not a positive number"
+        }
+    }
+}
 
-    set seconds $slowest
-    if {[dict get $fit b] > 0} {
-        set seconds [expr {max($seconds, $whole)}]
+# Range of one deck's readings
+proc kearc::measure::value_spread {values} {
+    set sorted [lsort -real $values]
+    return [expr {[lindex $sorted end] - [lindex $sorted 0]}]
+}
+
+# Fit one kind's added time above the models-only deck as t = a N^b
+# base is {median readings} of the models-only deck and rows are
+# {count median readings} of the kind's decks. Decks that read no slower than
+# the models alone are left out of the law and named in flat. The growth is
+# resolved when every deck is slower, the law grows and the largest deck's
+# added time exceeds the spread of any deck's readings.
+proc kearc::measure::fit_kind {base rows} {
+    if {[llength $base] != 2} {
+        kearc::fail "kearc measure: '$base' is not the models-only {median readings}"
     }
-    if {[llength $added] && [dict get $added b] > 0} {
-        set seconds [expr {max($seconds, $above)}]
+    lassign $base base_median base_values
+    check_reading $base_median $base_values "the models-only deck"
+    if {[llength $rows] < 2} {
+        kearc::fail "kearc measure: a kind needs at least two decks, not [llength $rows]"
     }
-    set resolved [expr {$growth > $spread && [dict get $fit b] > 0 && [llength $added] && [dict get $added b] > 0}]
-    set basis [expr {$resolved ? "extrapolated" : "not resolved"}]
-    return [dict create seconds $seconds basis $basis whole $whole above $above \
-        slowest $slowest spread $spread growth $growth]
+    set spread [value_spread $base_values]
+    set points {}
+    set seen {}
+    foreach row $rows {
+        if {[llength $row] != 3} {
+            kearc::fail "kearc measure: '$row' is not {count median readings}"
+        }
+        lassign $row count middle values
+        if {![string is integer -strict $count] || $count < 1} {
+            kearc::fail "kearc measure: '$count' is not a positive count of devices"
+        }
+        if {$count in $seen} {
+            kearc::fail "kearc measure: two decks hold $count devices"
+        }
+        lappend seen $count
+        check_reading $middle $values "the deck of $count devices"
+        set spread [expr {max($spread, [value_spread $values])}]
+        lappend points [list $count [expr {$middle - $base_median}]]
+    }
+    set points [lsort -integer -index 0 $points]
+    set growth [lindex $points end 1]
+
+    # Fit the decks that are slower than the models alone
+    set slower {}
+    set flat {}
+    foreach point $points {
+        if {[lindex $point 1] > 0} {
+            lappend slower $point
+        } else {
+            lappend flat [lindex $point 0]
+        }
+    }
+    set law {}
+    if {[llength $slower] >= 2} {
+        set law [fit_power $slower]
+    }
+    set resolved [expr {[llength $law] && ![llength $flat] && [dict get $law b] > 0 && $growth > $spread}]
+    return [dict create law $law points $points flat $flat growth $growth spread $spread resolved $resolved]
+}
+
+# Added time of one kind at a count of its devices
+# With a law that grows, the figure is the larger of the law and the largest
+# added time of a deck that holds no more devices, so that noise never lowers
+# it. Without one, it is the added time of the smallest deck that holds at
+# least as many devices, which bounds it from above, or beyond the decks the
+# largest added time of any deck.
+proc kearc::measure::added_time {fit count} {
+    if {![string is integer -strict $count] || $count < 0} {
+        kearc::fail "kearc measure: '$count' is not a count of devices"
+    }
+    set points [lsort -integer -index 0 [dict get $fit points]]
+    if {![llength $points]} {
+        kearc::fail "kearc measure: the fit holds no decks"
+    }
+    set smallest [lindex $points 0 0]
+    set largest [lindex $points end 0]
+    set position [expr {$count > $largest ? "beyond" : ($count < $smallest ? "below" : "within")}]
+    if {$count == 0} {
+        return [dict create seconds 0.0 basis none law "" at "" position $position]
+    }
+    set law [dict get $fit law]
+    set value ""
+    if {[llength $law] && [dict get $law b] > 0} {
+        set value [extrapolate $law $count]
+    }
+
+    # Largest added time at or below the count, and the next deck above
+    set floor 0.0
+    set floor_at ""
+    set ceiling ""
+    set ceiling_at ""
+    foreach point $points {
+        lassign $point n excess
+        if {$n <= $count && $excess > $floor} {
+            set floor $excess
+            set floor_at $n
+        }
+        if {$n >= $count && $ceiling_at eq ""} {
+            set ceiling $excess
+            set ceiling_at $n
+        }
+    }
+
+    if {$value ne "" && $value >= $floor} {
+        return [dict create seconds $value basis law law $value at "" position $position]
+    }
+    if {$value eq "" && $ceiling_at ne "" && $ceiling > $floor} {
+        return [dict create seconds $ceiling basis above law $value at $ceiling_at position $position]
+    }
+    if {$floor_at ne ""} {
+        return [dict create seconds $floor basis below law $value at $floor_at position $position]
+    }
+    return [dict create seconds 0.0 basis none law $value at "" position $position]
+}
+
+# Start time of the filter: the models alone and each kind's added time
+proc kearc::measure::filter_time {base fits counts} {
+    if {![number $base] || $base <= 0} {
+        kearc::fail "kearc measure: the models-only time '$base' is not a positive number"
+    }
+    set seconds $base
+    set added [dict create]
+    set unresolved {}
+    dict for {kind count} $counts {
+        if {![dict exists $fits $kind]} {
+            kearc::fail "kearc measure: no decks measured the $kind devices"
+        }
+        set part [added_time [dict get $fits $kind] $count]
+        dict set added $kind $part
+        set seconds [expr {$seconds + [dict get $part seconds]}]
+        if {$count > 0 && ![dict get $fits $kind resolved]} {
+            lappend unresolved $kind
+        }
+    }
+    set basis [expr {[llength $unresolved] ? "not resolved" : "resolved"}]
+    return [dict create seconds $seconds base $base added $added basis $basis unresolved $unresolved]
 }
 
 # Count the machine's cores
@@ -692,77 +950,225 @@ proc kearc::measure::cores {} {
     return $count
 }
 
+# Join words as "a", "a and b" or "a, b and c"
+proc kearc::measure::join_and {words} {
+    if {[llength $words] < 2} {
+        return [join $words]
+    }
+    return "[join [lrange $words 0 end-1] {, }] and [lindex $words end]"
+}
+
+# Count of one kind of kit device, as "1 MiM unit" or "3 transistors"
+proc kearc::measure::kind_count {kind count} {
+    variable kinds
+    set name [dict get $kinds $kind]
+    if {$count == 1} {
+        set name [string range $name 0 end-1]
+    }
+    return "$count $name"
+}
+
+# Say plainly how far one kind's added time can be trusted
+proc kearc::measure::weak_points {kind fit part count} {
+    variable kinds
+    set name [dict get $kinds $kind]
+    set law [dict get $fit law]
+    set flat [dict get $fit flat]
+    set points [lsort -integer -index 0 [dict get $fit points]]
+    set growth [dict get $fit growth]
+    set spread [dict get $fit spread]
+    if {[dict get $fit resolved]} {
+        set sentences [list [format "resolved, as the largest deck reads %+.2f s above the models alone, more than the %.2f s over which one deck's readings spread." $growth $spread]]
+    } else {
+        set sentences [list "not resolved."]
+        if {[llength $flat]} {
+            set rest [expr {[llength $law] ? "the law rests on the others" : "no law was fitted"}]
+            set were [expr {[llength $flat] == 1 ? "deck of [lindex $flat 0] $name was" : "decks of [join_and $flat] $name were"}]
+            lappend sentences "The $were not slower than the models alone, so $rest."
+        }
+        if {[llength $law] && [dict get $law b] <= 0} {
+            lappend sentences "The law falls with size and is not used."
+        }
+        if {$growth > 0 && $growth <= $spread} {
+            lappend sentences [format "The largest deck reads %+.2f s above the models alone, within the %.2f s over which one deck's readings spread." $growth $spread]
+        }
+    }
+    if {[llength $law] && [dict get $law b] > 0 && [llength $points] - [llength $flat] == 2} {
+        lappend sentences "Two decks fix the law exactly, so its shape is not tested."
+    }
+    set lie [expr {$count == 1 ? "lies" : "lie"}]
+    switch -- [dict get $part position] {
+        beyond {
+            lappend sentences [format "The filter's %s %s beyond the largest deck's %d, %.1f times out." \
+                [kind_count $kind $count] $lie [lindex $points end 0] [expr {double($count) / [lindex $points end 0]}]]
+        }
+        below {
+            lappend sentences "The filter's [kind_count $kind $count] $lie below the smallest deck's [lindex $points 0 0]."
+        }
+    }
+    return [join $sentences " "]
+}
+
 # Write the start-time page
-proc kearc::measure::write_page {path netlist command count timing} {
+proc kearc::measure::write_page {path netlists command counts timing} {
     variable rest
     variable banks
     variable starts
     variable repeats
-    variable copies
-    set fit [dict get $timing fit]
-    set added [dict get $timing added]
-    set ratio [dict get $timing ratio]
+    variable decks
+    variable kinds
+    variable string_units
+    set fits [dict get $timing fits]
+    set base [dict get $timing base]
     set lines {}
     lappend lines "<!-- Written by benches/bank_measure.tcl, which rewrites it on every run. -->"
-    lappend lines "# Start time of the extracted bank" ""
-    lappend lines "Every ngspice run of the filter begins by reading the kit's models and expanding each device of the extracted netlist, before any analysis. This page gives the wall-clock time of one such start (parse and operating point) for the bank kearc_bank_k1, how it grows with the number of devices, and what that means for the time CI spends on ngspice. The times are readings on this machine, taken while other jobs may have shared it. They are not limits." ""
+    lappend lines "# Start time of ngspice on the extracted filter" ""
+    lappend lines "Every ngspice run of the filter begins by reading the kit's models and expanding each device of the extracted netlist, before any analysis. This page gives the wall-clock time of one such start (parse and operating point) for decks of the extracted bank, switched unit and unit resistor, how it grows with each kind of kit device, and what that means for the time CI spends on ngspice. The times are readings on this machine, taken while other jobs may have shared it. They are not limits." ""
+
+    # Method and cells
     lappend lines "## How the figures were made" ""
     lappend lines "Every figure on this page comes from one run of" ""
     lappend lines "    $command" ""
-    lappend lines "on the netlist `$netlist`. It holds [dict get $count devices] device lines: [dict get $count kit] kit devices and [dict get $count other] other elements such as parasitic capacitors. Each deck includes the kit's combined models at tt, holds [join [lrange $copies 0 end-1] {, }] or [lindex $copies end] copies of the bank with DC sources on every port (code 85), runs `op` with one thread and quits. A deck with the models alone shows the fixed cost of reading them. Each deck is timed $repeats times, interleaved with the others, and the table gives the median. The machine has [dict get $timing cores] cores." ""
-    lappend lines "## Start times" ""
-    lappend lines "| Deck | Device lines | Median (s) | Readings (s) |"
-    lappend lines "|---|---|---|---|"
-    foreach row [dict get $timing rows] {
-        lassign $row n devices middle values
-        set name [expr {$n == 0 ? "kit models only" : ($n == 1 ? "1 bank" : "$n banks")}]
-        set shown {}
-        foreach value $values {
-            lappend shown [format %.2f $value]
+    lappend lines "on the extracted netlists in the table below. Each deck includes the kit's combined models at tt, holds copies of one cell with DC sources on its ports, runs `op` with one thread and quits. The banks sit in parallel at code 85, the switched units in parallel with their switch on, and the resistor units in series strings of $string_units between 1.0 V and 0.8 V. A deck with the models alone shows the fixed cost of reading them. Each deck is timed $repeats times, interleaved with the others, and the tables give the median. The machine has [dict get $timing cores] cores." ""
+    lappend lines "| Cell | Netlist | Kit devices | Other elements | Fitted in |"
+    lappend lines "|---|---|---|---|---|"
+    dict for {deck entry} $decks {
+        set count [dict get $counts $deck]
+        set parts {}
+        foreach kind {fet res mim} {
+            if {[dict get $count $kind]} {
+                lappend parts [kind_count $kind [dict get $count $kind]]
+            }
         }
-        lappend lines [format "| %s | %d | %.2f | %s |" $name $devices $middle [join $shown {, }]]
+        lappend lines [format "| %s | `%s` | %d (%s) | %d | %s |" [dict get $entry cell] [dict get $netlists $deck] \
+            [dict get $count kit] [join $parts {, }] [dict get $count other] [dict get $kinds [dict get $entry kind]]]
     }
     lappend lines ""
-    set law [format "A power law t = a N^b, fitted in log-log to the bank decks with N the device lines, gives a = %.4g s and b = %.3f." [dict get $fit a] [dict get $fit b]]
-    if {[llength $added]} {
-        append law [format " Most of each start is the fixed cost of reading the models, which flattens that law, so the same fit is also made to the time above the models-only deck: t = %.2f s + %.4g s N^%.3f." \
-            [dict get $timing base] [dict get $added a] [dict get $added b]]
-    } else {
-        append law " A second fit to the time above the models-only deck could not be made, because a bank deck was not slower than the models alone."
+
+    # Readings
+    lappend lines "## Start times" ""
+    lappend lines "| Deck | Fitted devices | Device lines | Median (s) | Added (s) | Readings (s) |"
+    lappend lines "|---|---|---|---|---|---|"
+    foreach row [dict get $timing rows] {
+        lassign $row deck copies fitted devices middle values
+        set listed {}
+        foreach value $values {
+            lappend listed [format %.2f $value]
+        }
+        set kind [dict get $decks $deck kind]
+        set fitted_text [kind_count $kind $fitted]
+        set added [format %+.2f [expr {$middle - $base}]]
+        if {$copies == 0} {
+            set fitted_text none
+            set added ""
+        }
+        lappend lines [format "| %s | %s | %d | %.2f | %s | %s |" [deck_name $deck $copies] $fitted_text $devices $middle $added [join $listed {, }]]
     }
-    if {[dict get $timing basis] eq "extrapolated"} {
-        append law " Both laws are only a guide beyond the largest deck measured."
-    } else {
-        append law [format " These readings do not resolve the growth. The largest deck's median differs from the models-only deck by %+.2f s, while the readings of one deck spread over up to %.2f s, so the exponents are mostly noise." \
-            [dict get $timing growth] [dict get $timing spread]]
+    lappend lines ""
+
+    # Laws
+    lappend lines "## Laws" ""
+    set carried {}
+    dict for {deck entry} $decks {
+        foreach kind {fet res mim} {
+            set count [dict get $counts $deck $kind]
+            if {$kind ne [dict get $entry kind] && $count} {
+                lappend carried "each [cell_noun $deck 1] [kind_count $kind $count]"
+            }
+        }
     }
-    append law [format " Of the bank's %d kit devices, %d are MiM units, which expand to one capacitor each, so these decks do not measure the cost of the transistors and resistors that make up most of the rest of the filter." \
-        [dict get $count kit] [dict get $count mim]]
-    lappend lines $law ""
+    set law_text "Each kind's added time, the median above the models-only deck, is fitted in log-log as t = a N^b, with N the deck's count of that kind of kit device."
+    if {[llength $carried]} {
+        append law_text " The decks carry other devices besides, [join_and $carried]. They are timed with the kind that their deck is fitted in, and the whole filter counts them again in their own kind, which errs on the slow side."
+    }
+    lappend lines $law_text ""
+    lappend lines "| Kind | Decks | a (s) | b | Largest deck added (s) | Spread (s) | Growth |"
+    lappend lines "|---|---|---|---|---|---|---|"
+    dict for {deck entry} $decks {
+        set kind [dict get $entry kind]
+        set fit [dict get $fits $kind]
+        set law [dict get $fit law]
+        set copies [dict get $entry copies]
+        set names "[join_and $copies] [cell_noun $deck [lindex $copies end]]"
+        lappend lines [format "| %s | %s | %s | %s | %+.2f | %.2f | %s |" [dict get $kinds $kind] $names \
+            [shown [law_value $law a] %.4g "no law"] [shown [law_value $law b] %.3f "no law"] \
+            [dict get $fit growth] [dict get $fit spread] [expr {[dict get $fit resolved] ? "resolved" : "not resolved"}]]
+    }
+    lappend lines ""
+
+    # Whole filter by part
+    set bank_count [dict get $counts bank]
+    set filter [dict get $timing filter]
     lappend lines "## Whole filter" ""
-    lappend lines "The filter holds $banks banks (five integrators, two halves, k = 1 each). The rest of it is not drawn yet, so its kit devices are estimated from the planned circuit and scaled by the bank's ratio of device lines to kit devices ([format %.2f $ratio]) to allow for its parasitic elements." ""
-    lappend lines "| Part | Kit devices | Basis |"
-    lappend lines "|---|---|---|"
-    lappend lines [format "| %d banks | %d | measured, %d device lines each |" $banks [expr {$banks * [dict get $count kit]}] [dict get $count devices]]
+    set others {}
+    dict for {deck entry} $decks {
+        lappend others "[dict get $counts $deck other] per [cell_noun $deck 1]"
+    }
+    lappend lines "The filter holds $banks banks (five integrators, two halves, k = 1 each). The rest of it is not drawn yet, so its kit devices are estimated by kind from the planned circuit. The counts are of kit devices only. Each deck times its cell's parasitic elements with it ([join_and $others]), so the estimate assumes that the rest of the filter carries about as many per device." ""
+    lappend lines "| Part | Transistors | Resistor units | MiM units | Basis |"
+    lappend lines "|---|---|---|---|---|"
+    lappend lines [format "| %d banks | %d | %d | %d | measured, %d kit devices each |" $banks \
+        [expr {$banks * [dict get $bank_count fet]}] [expr {$banks * [dict get $bank_count res]}] \
+        [expr {$banks * [dict get $bank_count mim]}] [dict get $bank_count kit]]
     foreach entry $rest {
-        lassign $entry part devices basis
-        lappend lines "| $part | $devices | estimated, $basis |"
+        lassign $entry part fet res mim basis
+        lappend lines "| $part | $fet | $res | $mim | estimated, $basis |"
+    }
+    lappend lines [format "| whole filter | %d | %d | %d | |" [dict get $filter fet] [dict get $filter res] [dict get $filter mim]]
+    lappend lines ""
+
+    # Whole filter by kind
+    lappend lines "| Kind | Filter count | Added time (s) | From |"
+    lappend lines "|---|---|---|---|"
+    set weak {}
+    dict for {kind count} $filter {
+        set part [dict get $timing added $kind]
+        set fit [dict get $fits $kind]
+        switch -- [dict get $part basis] {
+            law {
+                set from "the law"
+            }
+            below {
+                set from "the deck of [kind_count $kind [dict get $part at]]"
+                if {[dict get $part law] eq ""} {
+                    append from ", since no law grows"
+                } else {
+                    append from ", which reads more than the law gives"
+                }
+            }
+            above {
+                set from "the deck of [kind_count $kind [dict get $part at]], an upper bound, since no law grows"
+            }
+            none {
+                set from "none, since no law grows and no deck near this count reads slower than the models alone"
+            }
+        }
+        switch -- [dict get $part position] {
+            within {append from ", within the decks"}
+            beyond {append from ", beyond the largest deck"}
+            below {append from ", below the smallest deck"}
+        }
+        lappend lines [format "| %s | %d | %.2f | %s |" [dict get $kinds $kind] $count [dict get $part seconds] $from]
+        lappend weak "[string totitle [dict get $kinds $kind] 0 0]: [weak_points $kind $fit $part $count]"
     }
     lappend lines ""
-    set total [format "That makes about %d device lines, %d in the banks and %d in the rest." \
-        [dict get $timing filter] [expr {$banks * [dict get $count devices]}] [dict get $timing rest]]
-    set laws [format "%.1f s by the first law" [dict get $timing whole]]
-    if {[dict get $timing above] ne ""} {
-        append laws [format " and %.1f s by the second" [dict get $timing above]]
-    }
-    if {[dict get $timing basis] eq "extrapolated"} {
-        append total [format " One start of the whole filter then takes %s, and this page takes the larger, %.1f s." \
-            $laws [dict get $timing seconds]]
+    set total [format "One start of the whole filter then takes about %.1f s, the models alone (%.2f s) and the added time of each kind." \
+        [dict get $timing seconds] $base]
+    if {[dict get $timing basis] eq "resolved"} {
+        append total " Every kind's growth is resolved, and the laws are only a guide outside their decks."
     } else {
-        append total [format " One start of the whole filter would take %s, against %.2f s for the slowest deck measured. This page takes the largest of them, leaving out any law that falls with size, so %.1f s as a rough figure." \
-            $laws [dict get $timing slowest] [dict get $timing seconds]]
+        append total " The growth of the [join_and [lmap kind [dict get $timing unresolved] {dict get $kinds $kind}]] is not resolved, so the figure is rough."
     }
     lappend lines $total ""
+    lappend lines "How far each kind's figure holds:" ""
+    foreach sentence $weak {
+        lappend lines "- $sentence"
+    }
+    lappend lines "- Each deck holds one kind of device, so the sum leaves out any cost that grows with the count of all devices together rather than with each kind's own."
+    lappend lines "- The transistor decks hold nfet_01v8 and pfet_01v8. Another device type, such as the triode legs may use, expands the kit's model of that type, which can cost more or less."
+    lappend lines ""
+
+    # Budget
     lappend lines "## CI budget" ""
     lappend lines [format "Sign-off of the extracted filter in CI is expected to make about %d ngspice starts. At %.1f s each, shared over %d cores, the starts take about %.1f minutes of the 60 minutes that CI may run, before any analysis." \
         $starts [dict get $timing seconds] [dict get $timing cores] [expr {[dict get $timing budget] / 60.0}]]
@@ -775,13 +1181,15 @@ proc kearc::measure::write_page {path netlist command count timing} {
 proc kearc::measure::bank {argv} {
     set netlist [lindex $argv 0]
     if {$netlist eq "" || [string first = $netlist] >= 0} {
-        kearc::fail "usage: tclsh benches/bank_measure.tcl NETLIST \[spec=PATH\] \[k=N\] \[unit=PATH\] \[page=PATH\]"
+        kearc::fail "usage: tclsh benches/bank_measure.tcl NETLIST \[spec=PATH\] \[k=N\] \[unit=PATH\] \[switched=PATH\] \[resistor=PATH\] \[page=PATH\]"
     }
     set params [kearc::params::check bank_measure [kearc::params::parse bank_measure [lrange $argv 1 end]] {
         {spec path {} {} specs/lpf5.tcl}
         {k    int  1  16 1}
-        {unit path {} {} build/extracted/kearc_cap_unit.spice}
-        {page path {} {} build/start_time.md}
+        {unit     path {} {} build/extracted/kearc_cap_unit.spice}
+        {switched path {} {} build/extracted/kearc_cap_switched.spice}
+        {resistor path {} {} build/extracted/kearc_res_unit.spice}
+        {page     path {} {} build/start_time.md}
     }]
     set root $kearc::root
     set netlist_path [file normalize $netlist]
@@ -800,14 +1208,22 @@ proc kearc::measure::bank {argv} {
     set count [prepare $folder $netlist_path]
     say "run folder $folder"
     say "[dict get $count devices] device lines, [dict get $count kit] kit devices, [dict get $count other] other elements"
+    set counts [dict create bank $count]
+    set netlists [dict create bank $netlist]
+    foreach deck {switched resistor} {
+        set path [dict get $params $deck]
+        dict set counts $deck [prepare_cell $folder $deck [file join $root $path]]
+        dict set netlists $deck $path
+        say "$path: [dict get $counts $deck devices] device lines, [dict get $counts $deck kit] kit devices"
+    }
 
     # Read what the extraction adds between a lone unit's plates
     set unit_netlist [file join $root [dict get $params unit]]
-    set extra_ff [plate_extra [slurp $unit_netlist]]
+    set extra_ff [plate_extra [kearc::slurp $unit_netlist]]
     say [format "lone unit %s: %.3f fF between its plates beyond the MiM device" [dict get $params unit] $extra_ff]
 
     set ac [ac $folder $k $n_fix $unit_ff $extra_ff]
-    set timing [starts $folder $count]
+    set timing [starts $folder $counts]
 
     # Write the page
     set command "tclsh benches/bank_measure.tcl $netlist"
@@ -815,7 +1231,7 @@ proc kearc::measure::bank {argv} {
         append command " [join [lrange $argv 1 end]]"
     }
     set page [file join $root [dict get $params page]]
-    write_page $page $netlist $command $count $timing
+    write_page $page $netlists $command $counts $timing
     say "wrote $page"
 
     # Print one verdict line a check
@@ -830,7 +1246,7 @@ proc kearc::measure::bank {argv} {
         bank-switch-time-constant tau "reading error at most $tau_limit %"] {
         set result [dict get $ac $key]
         set worst [dict get $result worst]
-        set shown [expr {[number $worst] ? [format %+.3f $worst] : "none"}]
+        set shown [shown $worst %+.3f]
         set verdict [expr {[dict get $result verdict] eq "pass" ? "PASS" : "FAIL"}]
         if {$verdict eq "FAIL"} {
             incr failed

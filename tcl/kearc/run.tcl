@@ -16,6 +16,17 @@ proc kearc::run::folder {tag} {
     return $folder
 }
 
+# Read a text file or fail naming it
+proc kearc::slurp {path} {
+    if {![file readable $path]} {
+        kearc::fail "kearc: $path cannot be read"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 # Write a text file
 proc kearc::run::write {path text} {
     set handle [open $path w]

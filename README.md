@@ -85,7 +85,9 @@ The tests compare the unit values with ngspice at the process corners.
 ## Cells
 
 The leaf cells are drawn in Magic with devices from Magic's sky130
-generators. doc/cells.md describes them.
+generators. doc/cells.md describes the unit resistor and the string,
+doc/bank.md the capacitor cells and the bank, and doc/start_time.md the cost
+of one ngspice start by kind of device and for the whole filter.
 
 | Cell | Ports | Content |
 |---|---|---|
@@ -95,6 +97,34 @@ generators. doc/cells.md describes them.
 | kearc_cap_switched | VG OUT B BN VDD VSS | one MiM unit with its switches |
 | kearc_bank_k1 | VG OUT B0..B6 BN0..BN6 VDD VSS | generated 7-bit bank, k = 1 |
 | kearc_string_5x2 | A B VSS | generated resistor string, 5 series by 2 parallel |
+
+## Measurements
+
+`make measure` extracts the bank, the lone unit, the switched unit and the
+unit resistor with `signoff extract` and runs benches/bank_measure.tcl on the
+bank. It reads the capacitance between VG and OUT and the extra load on OUT at
+codes 0, 1, 63, 64 and 127, with VG held at 0.65 V, and times ngspice starts
+of decks of banks, switched units and unit resistors, writing
+build/start_time.md. `make start-time` does the same and rewrites
+doc/start_time.md. The figures below come from that run on kearc_bank_k1.
+
+| Check | Limit | Worst reading |
+|---|---|---|
+| capacitance against k (n_fix + code) C_u, with the kit's C_u | 2% | +6.65% at code 1, a listed miss |
+| the same, with a lone unit's extracted plate coupling added to C_u | 2% | +1.90% at code 1 |
+| extra load of an off unit on OUT, share of C_u | 5% | 2.67% |
+| switch time constant, as reading error at 1 MHz | 0.1% | 0.003% |
+
+The first check misses because Magic's extraction couples each unit's
+metal4 pad to its metal3 plate through the capm, which shields them in
+silicon. doc/bank.md shows the probe, and signoff/pending carries it as a
+'tool:' row.
+
+The start-time run of `make start-time` puts one ngspice start of the whole
+extracted filter at about 15 s, most of it for reading the kit's models and
+expanding its transistors, so the 120 or so starts of the filter's sign-off
+take about 4 minutes on 8 cores. doc/start_time.md gives the decks, the laws
+by device kind and how far each holds.
 
 ## Sign-off and open items
 
