@@ -6,12 +6,9 @@ namespace eval kearc {
 }
 
 # Load the steps
-foreach part {params cli spec tracks kit range run bank string layout_bank layout_string measure} {
-    set path [file join [file dirname [info script]] $part.tcl]
-    if {[file exists $path]} {
-        source $path
-    }
+foreach part {params run cli spec tracks kit range bank string layout_bank layout_string measure} {
+    source [file join [file dirname [info script]] $part.tcl]
 }
-unset part path
+unset part
 
 package provide kearc $kearc::version
