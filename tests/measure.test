@@ -629,4 +629,9 @@ test start-broken {a start that fails raises an error} -body {
     list $status [regexp {start with 1 copies of the bank deck failed} $message]
 } -result {1 1}
 
+test largest-both-orders {the reading of largest magnitude wins in either order, with its sign} -body {
+    list [kearc::measure::largest {0 1.5 1 -2.5}] [kearc::measure::largest {1 -2.5 0 1.5}] \
+         [kearc::measure::largest {}]
+} -result {{-2.5 1} {-2.5 1} {{} {}}}
+
 cleanupTests

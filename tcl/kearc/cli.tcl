@@ -136,14 +136,22 @@ proc kearc::main {argv} {
         puts stderr $kearc::cli::usage
         return 2
     }
-    if {[catch {kearc::cli::command_$command $words} message options]} {
-        if {[lindex [dict get $options -errorcode] 0] eq "KEARC"} {
-            puts stderr $message
-            return 1
-        }
-        puts stderr "kearc $command: internal error: $message"
-        puts stderr [dict get $options -errorinfo]
-        return 3
-    }
+    kearc::guard "kearc $command" [list kearc::cli::command_$command $words]
     return 0
+}
+
+# Run a script and turn its errors into an exit status
+# A user error prints its message and gives 1, anything else its trace and 3.
+# Otherwise the script's own result, or 0, is the status.
+proc kearc::guard {label script} {
+    if {[catch {uplevel 1 $script} result options]} {
+        if {[lindex [dict get $options -errorcode] 0] eq "KEARC"} {
+            puts stderr $result
+            return -level 2 1
+        }
+        puts stderr "$label: internal error: $result"
+        puts stderr [dict get $options -errorinfo]
+        return -level 2 3
+    }
+    return $result
 }

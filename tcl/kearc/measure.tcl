@@ -269,6 +269,19 @@ proc kearc::measure::plate_extra {text} {
     return $extra
 }
 
+# Pick the reading of largest magnitude from code and value pairs
+proc kearc::measure::largest {readings} {
+    set worst ""
+    set at ""
+    foreach {code value} $readings {
+        if {$worst eq "" || abs($value) > abs($worst)} {
+            set worst $value
+            set at $code
+        }
+    }
+    return [list $worst $at]
+}
+
 # Judge the capacitance per code against its hand value
 proc kearc::measure::judge_cap {figures expected {limit ""}} {
     variable cap_limit
@@ -276,8 +289,7 @@ proc kearc::measure::judge_cap {figures expected {limit ""}} {
         set limit $cap_limit
     }
     set problems [carried $figures]
-    set worst ""
-    set at ""
+    set readings {}
     dict for {code hand} $expected {
         if {![number $hand] || $hand <= 0} {
             lappend problems "hand value of code $code is not a positive number: '$hand'"
@@ -287,12 +299,9 @@ proc kearc::measure::judge_cap {figures expected {limit ""}} {
         if {$value eq ""} {
             continue
         }
-        set error [expr {100.0 * ($value - $hand) / $hand}]
-        if {$worst eq "" || abs($error) > abs($worst)} {
-            set worst $error
-            set at $code
-        }
+        lappend readings $code [expr {100.0 * ($value - $hand) / $hand}]
     }
+    lassign [largest $readings] worst at
     if {$worst eq ""} {
         lappend problems "no capacitance was measured"
     } elseif {abs($worst) > $limit} {
@@ -311,6 +320,7 @@ proc kearc::measure::judge_load {figures unit_ff codes {limit ""} {top ""}} {
         set top $kearc::measure::top
     }
     set problems [carried $figures]
+    set readings {}
     set worst ""
     set at ""
     if {![number $unit_ff] || $unit_ff <= 0} {
@@ -328,12 +338,9 @@ proc kearc::measure::judge_load {figures unit_ff codes {limit ""} {top ""}} {
         if {$value eq "" || $reference eq ""} {
             continue
         }
-        set share [expr {100.0 * ($value - $reference) / ($top - $code) / $unit_ff}]
-        if {$worst eq "" || abs($share) > abs($worst)} {
-            set worst $share
-            set at $code
-        }
+        lappend readings $code [expr {100.0 * ($value - $reference) / ($top - $code) / $unit_ff}]
     }
+    lassign [largest $readings] worst at
     if {$worst eq ""} {
         lappend problems "no load share was measured"
     } elseif {abs($worst) > $limit} {
