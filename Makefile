@@ -4,7 +4,7 @@ SPEC ?= specs/lpf5.tcl
 KEARC := bin/kearc
 CONFIG := signoff/lpf5.toml
 
-.PHONY: all cells bank string signoff measure start-time test clean
+.PHONY: all cells bank string signoff extract measure budget test clean
 
 all: signoff
 
@@ -21,15 +21,17 @@ string:
 signoff: cells
 	signoff run $(CONFIG)
 
-# Measure the extracted bank and time ngspice starts
-measure: bank
-	signoff extract $(CONFIG) kearc_bank_k1 kearc_cap_unit kearc_cap_switched kearc_res_unit
+# Extract the bank and the leaf cells it is measured against
+extract: bank
+	signoff extract $(CONFIG) kearc_bank_k1 kearc_cap_unit kearc_cap_fixed
+
+# Measure the extracted bank
+measure: extract
 	tclsh benches/bank_measure.tcl build/extracted/kearc_bank_k1.spice
 
-# Refresh the start-time page from a new measurement
-start-time: bank
-	signoff extract $(CONFIG) kearc_bank_k1 kearc_cap_unit kearc_cap_switched kearc_res_unit
-	tclsh benches/bank_measure.tcl build/extracted/kearc_bank_k1.spice page=doc/start_time.md
+# Measure the CI budget on a proxy of the whole filter and rewrite its page
+budget: bank
+	tclsh benches/ci_budget.tcl page=doc/ci_budget.md
 
 test:
 	tests/run

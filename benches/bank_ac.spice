@@ -1,4 +1,4 @@
-* Bank capacitance and output load against code
+* Bank capacitance, output load and phase against code
 
 .include kit.spice
 .include bank.spice
@@ -25,13 +25,11 @@ Vbn4 bn4 0 dc 1.8
 Vbn5 bn5 0 dc 1.8
 Vbn6 bn6 0 dc 1.8
 
-Xbank vg out b0 b1 b2 b3 b4 b5 b6 bn0 bn1 bn2 bn3 bn4 bn5 bn6 vdd vss kearc_bank_k1
+Xbank vg out b0 b1 b2 b3 b4 b5 b6 bn0 bn1 bn2 bn3 bn4 bn5 bn6 vdd vss @CELL@
 
 .control
 set num_threads=1
 set rndseed=1
-let freq = @FREQUENCY@
-let omega = 2*pi*freq
 
 foreach code @CODES@
   * Apply the code bits
@@ -48,18 +46,21 @@ foreach code @CODES@
   * Drop the previous code's plot, so that a failed run leaves no figure
   destroy all
 
-  ac lin 1 @FREQUENCY@ @FREQUENCY@
-
   * The current into the VG source is the part that crosses the bank. What
   * the output source delivers beyond it is the load the bank adds on OUT.
-  let across = i(vvg)/v(out)
-  let beside = (-i(vout) - i(vvg))/v(out)
-  let cap = imag(across)/omega*1e15
-  let load = imag(beside)/omega*1e15
-  let tau = real(across)/imag(across)/omega*1e12
+  ac lin 1 @FREQUENCY@ @FREQUENCY@
+  let omega = 2*pi*real(frequency)
+  let cap = imag(i(vvg)/v(out))/omega*1e15
+  let load = imag((-i(vout) - i(vvg))/v(out))/omega*1e15
   echo "cap_ff_code_$code = $&cap"
   echo "load_ff_code_$code = $&load"
-  echo "tau_ps_code_$code = $&tau"
+
+  * Read the phase at the bandedge in a sweep of its own, since a linear
+  * sweep of two points gives one point in ngspice 45
+  ac lin 1 @BANDEDGE@ @BANDEDGE@
+  let across = i(vvg)/v(out)
+  let phase = real(across)/imag(across)
+  echo "phase_code_$code = $&phase"
 end
 
 echo "bank_ac_done"

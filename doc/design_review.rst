@@ -104,16 +104,17 @@ redesign.
      - serious
      - Fixed capacitance from larger units, one device per switch and bit,
        and a CI budget counted as starts times the measured start time.
-     - The start-time measurement by device kind in doc/start_time.md
-       (about 15 s a start of the whole filter, made by make start-time) and
-       the run time that .ci/run prints.
-     - covered
+     - doc/ci_budget.md, from one start, one transient point and one AC
+       point of a proxy deck of the filter's size (make budget), and the run
+       time that .ci/run prints. The whole filter's own runs replace the
+       proxy when it is built.
+     - open
    * - R11
      - A bank floor of 0.65 lies under the kit's physical spread, so high RC
        at -40 C misses the bandedge at code 0.
      - moderate
      - kearc range computes n_fix and the span from the kit's parameters and
-       reaches 0.599 to 1.626 of nominal.
+       reaches 0.598 to 1.629 of nominal.
      - tests/range.test and tests/check_range.py, and later the bandedge row
        at the cold high-RC corners.
      - range covered, row open
@@ -125,7 +126,8 @@ redesign.
      - critical
      - The bank has 7 bits over the same span, and the code search keeps the
        highest code whose -3 dB frequency is not below nominal, so the error
-       lies between 0 and +1.35%.
+       lies between 0 and one step, at most 1.33% by the range and 1.36%
+       in the extracted bank.
      - tests/check_quantization.py on the ideal response. The code search
        itself comes with the whole filter.
      - bank covered, search open
@@ -158,27 +160,108 @@ redesign.
      - open
 
    * - P1
-     - Magic's sky130A extraction in signoff couples each MiM unit's metal4
-       pad to its metal3 plate through the capm, about 1.9 fF a unit, so the
-       extracted bank reads 6.0% to 6.7% above the unit count times the
-       kit's unit against a 2% limit.
+     - Magic's sky130A extraction in signoff counts each MiM unit's metal4
+       pad over its metal3 plate through the capm, 1.93 fF a unit, so the
+       extracted bank reads up to 9.2% above the kit's fixed part and units
+       against a 2% limit. The stand-in credited the whole 1.93 fF, of
+       which only the 1.35 fF area term is certainly spurious.
      - moderate
-     - None in the design, since silicon has no such coupling. The pad stays
-       as the generator draws it, a 'tool:' row records the fault, and a
-       stand-in check adds the lone unit's extracted coupling to C_u.
-     - make measure (bank-capacitance-kit-unit, a listed miss, and
-       bank-capacitance-extracted-unit), and bank-fault-extraction in
-       tests/bank.test, which fails once the fault is gone.
+     - None in the design. The stand-in credits each device with its pad's
+       area term alone, computed from the cell's pad and the technology's
+       metal4 over metal3 overlap. The bank then still reads up to 4.7% high
+       from real wiring, which the bank's pending row carries. The test that
+       watched signoff's extraction is gone.
+     - make measure (bank-capacitance-kit-unit and
+       bank-capacitance-credited, both listed misses), the credit tests of
+       tests/measure.test, and the probe in tests/cases/pad_probe/.
      - open, tool
    * - P2
-     - The off-unit load is judged at codes 0, 1, 63 and 64, which average
-       over many units. Bits 0 and 1 alone load OUT by 8.3% and 5.4% of a
-       unit, because their exit and trunk wiring is shared by one or two
-       units. In absolute terms that is 3.4 fF and 4.5 fF.
+     - The off-unit load was judged over codes that average many units and
+       passed at 2.7%, while bits 0 and 1 alone load OUT by 8.3% and 5.4% of
+       a unit.
      - minor
-     - None yet. The code-dependent load of the whole bank stays at 2.7% of
-       a unit per off unit.
-     - The per-bit table in doc/bank.md.
+     - The load is judged one bit at a time, at codes 127 - 2^j, at every
+       corner. With the wider VG switch of P3 every bit misses at
+       ss_rc_low_hot, from 5.03% (bit 6) to 12.9% (bit 0).
+     - bank-off-load-bit0 to bit6, listed misses, and the load tests of
+       tests/measure.test.
+     - open
+   * - P3
+     - The switch check limited the second-order drop of the capacitance
+       reading at 1 MHz, which admits a switch time constant of about 5 ns,
+       while the filter sees the first-order lead at the bandedge. Its tests
+       set every code to exactly code times C_u, so an inverted scaling
+       passed, and the bench named the k = 1 cell. The 1.0 um VG switch led
+       by 2.37 mrad at ss, 85 C, worth about 0.12 dB of ripple.
+     - serious
+     - The bank's phase Re/Im at 5 MHz is judged at every code and corner
+       against 0.95 mrad, the lead that costs 0.05 dB of ripple. The VG
+       switch is 3.0 um a unit with paired fingers on a shared diffusion,
+       and reads 0.81 mrad at worst. The extraction holds no wire
+       resistance, which a hand estimate puts at more than the switch's.
+     - bank-phase and bank-phase-against-switch in make measure,
+       tests/check_bank_phase.py, the phase and k = 2 stand-in tests of
+       tests/measure.test.
+     - covered, open for wire resistance
+   * - P4
+     - Bit weights were not judged. With the bit-0 unit removed the step
+       from code 0 to 1 fell from 46.7 fF to 5.3 fF and every check but the
+       listed miss passed.
+     - serious
+     - Each bit's weight is judged against 2^j mean steps of the bank, every
+       major carry for a rising step, and the largest step against the 1.5%
+       that the quantization check covers.
+     - bank-bit-weight-bit0 to bit6 (bits 0 and 1 listed misses),
+       bank-monotonic and bank-largest-step in make measure, the dead bit,
+       doubled bit and limit tests of tests/measure.test.
+     - covered
+   * - P5
+     - Failing paths passed. Deleting the guard on ngspice's exit status
+       failed no test, tests/run counted a listed miss that passed or did
+       not run as a pass and signoff's verdict as a test, and .ci/run
+       ignored a failed install.
+     - serious
+     - A stub ngspice that prints good figures and exits 1 fails every
+       judge. tests/run fails a listed miss that it did not see fail, runs
+       signoff apart from the count and gates on its exit status, and a
+       measurement must print its end marker. .ci/run stops on a failed
+       install and installs only tcl, make, patch, numpy and scipy.
+     - bench-stub-exit in tests/measure.test, tests/budget.test, tests/run.
+     - covered
+   * - P6
+     - Figures in doc/bank.md had no committed command, and the first line
+       of doc/start_time.md named the wrong output.
+     - minor
+     - The measurement takes codes= and prints every figure that
+       doc/bank.md quotes. The pad probe is a case in tests/cases/pad_probe/
+       with its command. doc/start_time.md is gone.
+     - doc/bank.md names the command beside each figure.
+     - covered
+   * - P7
+     - n_fix sat 0.02 above its rounding edge, and the fixed capacitor is
+       4.09 units at cap low and 3.92 at cap high, which the range ignored.
+       The extracted bank's largest step, 1.43%, lay beyond the 1.35% that
+       the quantization check covered.
+     - moderate
+     - kearc range counts the fixed capacitor at each corner's value. n_fix
+       is now 77, 0.415 below its edge at 77.415. The quantization check
+       covers steps up to 1.5%, and the bank measurement judges the
+       extracted step against it.
+     - tests/range.test, tests/check_range.py, tests/check_quantization.py
+       and bank-largest-step.
+     - covered
+   * - P8
+     - The CI budget counted only ngspice starts, from power laws fitted to
+       decks of one device kind. An IMD transient of the filter's size costs
+       some 80% of all bench time.
+     - serious
+     - doc/ci_budget.md measures one start, one transient point and one AC
+       point of a proxy of the filter's size and budgets every bench, corner
+       and sample. On 8 cores CI would take 53 minutes, on 2 cores 196
+       minutes against the 60-minute limit, most of it in the IMD
+       transients.
+     - make budget, tests/budget.test. R10 stays open until the filter's
+       own runs replace the proxy.
      - open
 
 Runs behind the figures
@@ -188,4 +271,7 @@ The S1 figures come from tests/check_quantization.py (scipy's analog
 Chebyshev response, 10 kHz to 5 MHz). The S2 values come from a one-resistor
 ngspice deck at the ll library with ``set temp`` at -40, 27 and 85 C, and the
 85 C value on silicon from the kit's body coefficients as kearc range applies
-them.
+them. The P figures come from make measure on the bank of this commit, as
+doc/bank.md gives them, and from tests/check_bank_phase.py for the ripple
+share of the phase. The P8 figures come from make budget, as
+doc/ci_budget.md gives them.

@@ -129,6 +129,27 @@ test bank-plan-fingers {switch fingers stay at 32 um or below and split on the g
     set result
 } -result {}
 
+test bank-plan-vg-pairs {the VG switch has an even number of fingers for every bit and k} -body {
+    set result {}
+    foreach k {1 2 3} {
+        dict for {bit entry} [dict get [plan_of $k 74] switches] {
+            if {[dict get $entry n_vg] % 2} {
+                lappend result "k $k bit $bit: [dict get $entry n_vg] fingers"
+            }
+        }
+    }
+    set result
+} -result {}
+
+test bank-fingers-step {a finger count in steps rounds up to the step and still splits on the grid} -body {
+    list [kearc::bank::fingers 3.0 32.0 2] [kearc::bank::fingers 96.0 32.0 2] [kearc::bank::fingers 0.42 32.0 2] \
+        [kearc::bank::fingers 96.0 32.0] [kearc::bank::fingers 64.005 32.0]
+} -result {2 4 2 3 3}
+
+test bank-fingers-odd {a width with no even split on the grid is refused} -body {
+    kearc::bank::fingers 64.005 32.0 2
+} -returnCodes error -match glob -result {*does not split into fingers in steps of 2*}
+
 test bank-plan-bits {a bank of other than 7 bits is refused} -body {
     kearc::bank::plan {k 1 n_fix 74 bits 6 name b}
 } -returnCodes error -match glob -result {*7 bits*}
@@ -151,14 +172,14 @@ test bank-schematic-switches {one device per switch and bit, the VG switch in pr
     set text [kearc::bank::schematic {k 2 n_fix 74 bits 7 name b}]
     list [regexp -inline -line {^XMV6 .*$} $text] [regexp -inline -line {^XMN0 .*$} $text] \
         [regexp -inline -line {^XMP3 .*$} $text] [regexp -all -line {^XM} $text]
-} -result {{{XMV6 X6 B6 VG VSS sky130_fd_pr__nfet_01v8 w=128 l=0.15}} {{XMN0 X0 BN0 OUT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15}} {{XMP3 X3 B3 OUT VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15}} 21}
+} -result {{{XMV6 X6 B6 VG VSS sky130_fd_pr__nfet_01v8 w=384 l=0.15}} {{XMN0 X0 BN0 OUT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15}} {{XMP3 X3 B3 OUT VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15}} 21}
 
-test bank-plan-pair {the CMOS pair is one minimum finger for every bit and k, the VG switch 1 um per unit} -body {
+test bank-plan-pair {the CMOS pair is one minimum finger for every bit and k, the VG switch 3 um per unit} -body {
     set result {}
     foreach k {1 2 3} {
         dict for {bit entry} [dict get [plan_of $k 74] switches] {
             if {[dict get $entry w_out] != 0.42 || [dict get $entry n_out] != 1
-                || [dict get $entry w_vg] != ($k << $bit) * 1.0} {
+                || [dict get $entry w_vg] != ($k << $bit) * 3.0} {
                 lappend result "k $k bit $bit: $entry"
             }
         }
@@ -214,72 +235,5 @@ test bank-layout-leftover {a leftover layout in the run folder is refused} -body
     catch {draw {k 1 n_fix 74 bits 7 name test_bank_left} 1} message
     regexp {already exists} $message
 } -result 1
-
-# Tell whether the plate coupling still shows the extraction fault
-proc fault_present {extra} {
-    expr {$extra > 1.0}
-}
-
-# Write an extracted unit with the given wiring lines
-proc unit_netlist {lines {device "X0 TOP BOT sky130_fd_pr__cap_mim_m3_1 l=4.4 w=4.4"}} {
-    join [concat [list "* kearc_cap_unit, extracted by Magic" ".subckt kearc_cap_unit TOP BOT" $device] \
-        $lines [list ".ends kearc_cap_unit"]] \n
-}
-
-test bank-fault-read {the plate coupling sums both orders and every scale, and leaves other nets out} -body {
-    format %.5f [kearc::measure::plate_extra [unit_netlist {
-        "Cw0 BOT TOP 1.5e-15" "Cw1 TOP BOT 0.25f" "Cw2 BOT untied_substrate 1.1988e-15"
-        "Cw3 TOP BOT 0.00003p" "Rsubstrate untied_substrate 0 1m"}]]
-} -result 1.78000
-
-test bank-fault-limit {an extra just above 1 fF shows the fault, just below does not} -body {
-    list [fault_present [kearc::measure::plate_extra [unit_netlist {"C1 BOT TOP 1.001e-15"}]]] \
-        [fault_present [kearc::measure::plate_extra [unit_netlist {"C1 BOT TOP 0.999e-15"}]]]
-} -result {1 0}
-
-test bank-fault-no-device {a netlist without the MiM device fails} -body {
-    kearc::measure::plate_extra [unit_netlist {"Cw0 BOT TOP 1.9e-15"} "C0 TOP BOT 41.4f"]
-} -returnCodes error -result {the netlist holds 0 MiM devices between TOP and BOT, not one}
-
-test bank-fault-turned {a MiM device with its plates swapped fails} -body {
-    kearc::measure::plate_extra [unit_netlist {} "X0 BOT TOP sky130_fd_pr__cap_mim_m3_1 l=4.4 w=4.4"]
-} -returnCodes error -match glob -result {*not TOP and BOT}
-
-test bank-fault-garbled {a garbled value or line fails} -body {
-    list [catch {kearc::measure::plate_extra [unit_netlist {"Cw0 BOT TOP 1.9xF"}]} one] $one \
-        [catch {kearc::measure::plate_extra [unit_netlist {"Cw0 BOT TOP"}]} two] $two \
-        [catch {kearc::measure::plate_extra [unit_netlist {"L1 BOT TOP 1n"}]} three] $three \
-        [catch {kearc::measure::plate_extra [unit_netlist {"X1 TOP BOT sky130_fd_pr__nfet_01v8 w=1 l=0.15"}]} four] $four
-} -result {1 {'1.9xF' is not a SPICE value} 1 {unread line 'Cw0 BOT TOP'} 1 {unread line 'L1 BOT TOP 1n'} 1 {unread line 'X1 TOP BOT sky130_fd_pr__nfet_01v8 w=1 l=0.15'}}
-
-test bank-fault-missing {a missing netlist fails} -body {
-    kearc::measure::plate_extra [kearc::slurp [file join $::repository build nothing kearc_cap_unit.spice]]
-} -returnCodes error -match glob -result {*cannot be read}
-
-# Magic's sky130A extraction puts the metal4 pad of a MiM unit over its
-# metal3 bottom plate as if the capm between them were absent. This test
-# watches that known fault: it passes while the fault is there, and fails once
-# an extraction no longer shows it, so that the pending row can be closed.
-test bank-fault-extraction {watches the known fault of Magic's sky130A extraction that couples a MiM unit's metal4 pad to its bottom plate through the capm} -body {
-    if {[auto_execok signoff] eq ""} {
-        error "signoff is not on PATH"
-    }
-    set netlist [file join $::repository build extracted kearc_cap_unit.spice]
-    file delete $netlist
-    puts "  extracting kearc_cap_unit with signoff extract signoff/lpf5.toml"
-    set here [pwd]
-    cd $::repository
-    try {
-        exec signoff extract signoff/lpf5.toml kearc_cap_unit 2>@1
-    } finally {
-        cd $here
-    }
-    set extra [kearc::measure::plate_extra [kearc::slurp $netlist]]
-    puts [format "  kearc_cap_unit: %.3f fF between TOP and BOT beyond the MiM device (known extraction fault while above 1.0 fF)" $extra]
-    if {![fault_present $extra]} {
-        error [format "the extra between the plates is %.3f fF: the known extraction fault no longer shows, so its pending row can go" $extra]
-    }
-    return present
-} -result present
 
 cleanupTests

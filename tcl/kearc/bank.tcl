@@ -8,13 +8,16 @@ namespace eval kearc::bank {
     variable finger_limit 32.0
 
     # Switch widths in um at L = 0.15 um, the VG nfet's per unit
-    # The VG nfet scales with the units, since its resistance times C_u sets
-    # the integrator's phase error. The CMOS pair to OUT only holds the DC
-    # level of an off bit's plate, which follows OUT through C_u anyway, so it
-    # stays one minimum pair for every bit. A wider pair would only add its
-    # junctions to the load an off unit hangs on OUT.
-    variable vg_width 1.0
+    # The VG nfet's resistance times C_u leads the integrator's phase, so it
+    # scales with the units and is wide enough that the bank's phase at the
+    # bandedge stays inside its ripple share at ss and 85 C. Its fingers come
+    # in pairs with the switch node on the shared inner diffusion, which
+    # halves the junction that an off plate hangs on OUT. The CMOS pair only
+    # holds the DC level of an off plate, which follows OUT through C_u, so
+    # it stays one minimum pair for every bit.
+    variable vg_width 3.0
     variable out_width 0.42
+    variable length 0.15
 
     # Height of a switch tile over its tallest finger, in um
     variable tile_overhead 2.86
@@ -31,11 +34,16 @@ namespace eval kearc::bank {
 }
 
 # Number of equal fingers no longer than limit that splits w on the 5 nm grid
-proc kearc::bank::fingers {w limit} {
+# The count is a multiple of step.
+proc kearc::bank::fingers {w limit {step 1}} {
     set units [expr {int(round($w * 200))}]
+    if {$units < $step || $units % $step} {
+        error "kearc bank: a switch of $w um does not split into fingers in steps of $step on the 5 nm grid"
+    }
     set count [expr {max(1, int(ceil($w / $limit - 1e-9)))}]
+    set count [expr {$step * (($count + $step - 1) / $step)}]
     while {$units % $count} {
-        incr count
+        incr count $step
     }
     return $count
 }
@@ -60,7 +68,7 @@ proc kearc::bank::switches {k height} {
         foreach bit [dict keys $result] {
             set entry [dict get $result $bit]
             set limit [dict get $entry limit]
-            set n_vg [fingers [dict get $entry w_vg] $limit]
+            set n_vg [fingers [dict get $entry w_vg] $limit 2]
             set n_out [fingers [dict get $entry w_out] $limit]
             dict set entry n_vg $n_vg
             dict set entry n_out $n_out
@@ -81,9 +89,9 @@ proc kearc::bank::switches {k height} {
                 continue
             }
             set limit [expr {$f / 2.0}]
-            set added [expr {[fingers [dict get $entry w_vg] $limit] + [fingers [dict get $entry w_out] $limit] * 2
+            set added [expr {[fingers [dict get $entry w_vg] $limit 2] + [fingers [dict get $entry w_out] $limit] * 2
                              - [dict get $entry n_vg] - [dict get $entry n_out] * 2}]
-            set saved [expr {$f - max([dict get $entry w_vg] / [fingers [dict get $entry w_vg] $limit],
+            set saved [expr {$f - max([dict get $entry w_vg] / [fingers [dict get $entry w_vg] $limit 2],
                                       [dict get $entry w_out] / [fingers [dict get $entry w_out] $limit])}]
             set cost [expr {$added / $saved}]
             if {$cost < $best_cost} {
@@ -289,6 +297,7 @@ proc kearc::bank::um {value} {
 
 # Write the bank as a SPICE subcircuit of leaf and kit instances
 proc kearc::bank::schematic {params} {
+    variable length
     set name [dict get $params name]
     set plan [plan $params]
     set k [dict get $plan k]
@@ -327,9 +336,9 @@ proc kearc::bank::schematic {params} {
     for {set bit 0} {$bit < 7} {incr bit} {
         set w_vg [um [dict get $switches $bit w_vg]]
         set w_out [um [dict get $switches $bit w_out]]
-        lappend lines "XMV$bit X$bit B$bit VG VSS sky130_fd_pr__nfet_01v8 w=$w_vg l=0.15"
-        lappend lines "XMN$bit X$bit BN$bit OUT VSS sky130_fd_pr__nfet_01v8 w=$w_out l=0.15"
-        lappend lines "XMP$bit X$bit B$bit OUT VDD sky130_fd_pr__pfet_01v8 w=$w_out l=0.15"
+        lappend lines "XMV$bit X$bit B$bit VG VSS sky130_fd_pr__nfet_01v8 w=$w_vg l=$length"
+        lappend lines "XMN$bit X$bit BN$bit OUT VSS sky130_fd_pr__nfet_01v8 w=$w_out l=$length"
+        lappend lines "XMP$bit X$bit B$bit OUT VDD sky130_fd_pr__pfet_01v8 w=$w_out l=$length"
     }
     lappend lines ".ends $name"
     return [join $lines \n]\n

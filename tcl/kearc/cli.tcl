@@ -60,7 +60,7 @@ proc kearc::cli::command_range {words} {
         kearc::fail "kearc range: a specification file is required"
     }
     set params [kearc::params::check range $given {
-        {show choice {n_fix n_nom step base_pf span_lo span_hi reach_lo reach_hi} {} {}}
+        {show choice {n_fix n_edge n_margin bind_lo bind_hi n_nom step worst_step base_pf span_lo span_hi reach_lo reach_hi} {} {}}
     }]
     set spec [kearc::spec::read $path]
     set range [kearc::range::compute $spec]
@@ -74,6 +74,12 @@ proc kearc::cli::command_range {words} {
     puts [format "  %-22s %.3f to %.3f of nominal" "physical RC spread" [dict get $range rc_min] [dict get $range rc_max]]
     puts [format "  %-22s %.3f to %.3f" "span needed" [dict get $range span_lo] [dict get $range span_hi]]
     puts [format "  %-22s %d" "n_fix" [dict get $range n_fix]]
+    puts [format "  %-22s %.3f, margin %.3f" "edge of n_fix" [dict get $range n_edge] [dict get $range n_margin]]
+    puts [format "  %-22s %s" "low end binds at" [dict get $range bind_lo]]
+    puts [format "  %-22s %s" "high end binds at" [dict get $range bind_hi]]
+    set ratios [dict get $range fixed_ratio]
+    puts [format "  %-22s %.3f, %.3f, %.3f units at cap low, nom, high" "fixed capacitor" \
+        [dict get $ratios low] [dict get $ratios nom] [dict get $ratios high]]
     puts [format "  %-22s %.2f" "nominal units" [dict get $range n_nom]]
     puts [format "  %-22s %.3f to %.3f" "span reached" [dict get $range reach_lo] [dict get $range reach_hi]]
     puts [format "  %-22s %.2f %% of nominal" "step" [expr {100 * [dict get $range step]}]]

@@ -74,3 +74,54 @@ proc kearc::kit::parameters {} {
     }
     return $result
 }
+
+# Model lines of a process corner with its passives at low, nom or high
+# The kit pairs its passive corners with typical transistors only, so the
+# section of the process is written out with its passive files swapped.
+proc kearc::kit::corner_lines {process passives} {
+    if {$process ni {tt ss ff sf fs}} {
+        kearc::fail "kearc: process corner '$process' is not one of tt, ss, ff, sf, fs"
+    }
+    if {$passives ni {low nom high}} {
+        kearc::fail "kearc: passive corner '$passives' is not one of low, nom, high"
+    }
+    set folder [models]
+    set path [file join $folder sky130.lib.spice]
+    set section {}
+    set inside 0
+    foreach line [split [kearc::slurp $path] \n] {
+        if {[regexp "^\\.lib\\s+$process\\s*\$" $line]} {
+            set inside 1
+        } elseif {$inside && [regexp {^\.endl} $line]} {
+            set inside 2
+            break
+        } elseif {$inside} {
+            lappend section $line
+        }
+    }
+    if {$inside != 2} {
+        kearc::fail "kearc: $path has no whole section $process"
+    }
+    set rescap [expr {$passives eq "nom" ? "typical" : $passives}]
+    set lines {}
+    foreach line $section {
+        set line [::string trim $line]
+        if {$line eq "" || [::string index $line 0] eq "*"} {
+            continue
+        }
+        if {[regexp {^\.param\s} $line]} {
+            lappend lines $line
+        } elseif {[regexp {^\.include\s+"?([^"\s]+)"?$} $line -> file]} {
+            set file [::string map [list res_nom res_$passives cap_nom cap_$passives \
+                res_typical__cap_typical res_${rescap}__cap_$rescap] $file]
+            set included [file join $folder $file]
+            if {![file readable $included]} {
+                kearc::fail "kearc: $path section $process includes $included, which cannot be read"
+            }
+            lappend lines ".include $included"
+        } else {
+            kearc::fail "kearc: cannot read line '$line' of section $process in $path"
+        }
+    }
+    return $lines
+}

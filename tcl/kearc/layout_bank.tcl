@@ -75,13 +75,15 @@ proc kearc::layout::extent {layer {area {}}} {
 # at L = 0.15 um, so wide switches are built from single fingers instead.
 proc kearc::layout::mos {type w x y} {
     set parent [cellname list self]
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$type w $w l 0.15 nf 1 \
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$type w $w l $kearc::bank::length nf 1 \
         guard 0 topc 1 botc 0 full_metal 1 viasrc 100 viadrn 100 viagate 100]
     set diffusion [expr {[::string match nfet* $type] ? "ndiff" : "pdiff"}]
 
     # Measure the device in its own cell
     load $cell -silent
     lassign [extent $diffusion] dx0 dy0 dx1 dy1
+    set contact_box [extent [expr {$diffusion eq "ndiff" ? "ndiffc" : "pdiffc"}]]
+    set gate_box [extent polycont]
     load $parent -silent
 
     # Place and flatten it
@@ -89,12 +91,16 @@ proc kearc::layout::mos {type w x y} {
     set instance [getcell $cell child 0 0 parent [iu [expr {$x - $dx0}]] [iu [expr {$y - $dy1}]]]
     flatten -doinplace $instance
 
+    # Clear the selection, which would otherwise make the next call take the
+    # flattened device for the edit cell
+    select clear
+
     # Describe the contacts and the gate pad in parent coordinates
-    set area [list [iu [expr {$x - 0.05}]] [iu [expr {$y - $w - 0.05}]] \
-        [iu [expr {$x + $dx1 - $dx0 + 0.05}]] [iu [expr {$y + 0.8}]]]
-    set contact [expr {$diffusion eq "ndiff" ? "ndiffc" : "pdiffc"}]
-    lassign [extent $contact $area] cx0 cy0 cx1 cy1
-    lassign [extent polycont $area] px0 py0 px1 py1
+    # They are measured in the device's own cell, since a finger that shares
+    # its diffusion with the one before it overlaps that one's gate pad.
+    set shift [list [expr {$x - $dx0}] [expr {$y - $dy1}] [expr {$x - $dx0}] [expr {$y - $dy1}]]
+    lassign [lmap value $contact_box offset $shift {expr {$value + $offset}}] cx0 cy0 cx1 cy1
+    lassign [lmap value $gate_box offset $shift {expr {$value + $offset}}] px0 py0 px1 py1
     return [dict create columns [list [expr {$cx0 + 0.085}] [expr {$cx1 - 0.085}]] \
         contact [list $cx0 $cy0 $cx1 $cy1] gate [list $px0 $py0 $px1 $py1]]
 }
@@ -134,15 +140,16 @@ proc kearc::layout::mim {side x y} {
 # Switch column geometry in um, relative to the column's left edge
 proc kearc::layout::switch_columns {n_vg n_out} {
     set finger 1.0
+    set shared 0.44
     set pfet 1.2
     set well [expr {$pfet + 0.73 + ($n_out - 1) * $finger + 0.32}]
     set vss [expr {$well + 0.6}]
     set out [expr {$vss + 0.7}]
     set vg [expr {$out + 0.73 + ($n_out - 1) * $finger + 0.6}]
-    set end [expr {$vg + 0.73 + ($n_vg - 1) * $finger}]
+    set end [expr {$vg + 0.73 + ($n_vg - 1) * $shared}]
     set vg_bus [expr {($vg + $end) / 2.0}]
     return [dict create vdd 0.5 pfet $pfet well $well vss $vss out $out vg $vg end $end finger $finger \
-        out_bus $vss vg_bus $vg_bus]
+        shared $shared out_bus $vss vg_bus $vg_bus]
 }
 
 # Height of a switch tile whose tallest finger is f um
@@ -168,12 +175,23 @@ proc kearc::layout::switch_tile {x0 yb spec columns buses} {
     # the level of the others instead.
     set devices {}
     foreach {kind type count w} [list pfet pfet_01v8 $n_out $w_out out nfet_01v8 $n_out $w_out vg nfet_01v8 $n_vg $w_vg] {
+        set step [expr {$kind eq "vg" ? [dict get $columns shared] : $pitch}]
         set fingers {}
         for {set i 0} {$i < $count} {incr i} {
-            set x [expr {$x0 + [dict get $columns $kind] + $i * $pitch}]
+            set x [expr {$x0 + [dict get $columns $kind] + $i * $step}]
             lappend fingers [mos $type $w $x [expr {$top - $f + $w}]]
         }
         dict set devices $kind $fingers
+    }
+
+    # Join the VG gate pads on poly and local interconnect
+    # Pads 0.44 um apart would break the poly and li spacing rules.
+    set fingers [dict get $devices vg]
+    if {[llength $fingers] > 1} {
+        lassign [dict get [lindex $fingers 0] gate] gx0 gy0
+        lassign [dict get [lindex $fingers end] gate] - - gx1 gy1
+        rect poly [expr {$gx0 - 0.08}] [expr {$gy0 - 0.08}] [expr {$gx1 + 0.08}] [expr {$gy1 + 0.08}]
+        rect locali [expr {$gx0 - 0.08}] $gy0 [expr {$gx1 + 0.08}] $gy1
     }
 
     # Find the level of the gate bars, clear of the drain columns

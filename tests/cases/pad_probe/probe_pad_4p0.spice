@@ -1,0 +1,4 @@
+* probe_pad_4p0: unit MiM capacitor as the generator draws it, capm 4.4 um square
+.subckt probe_pad_4p0 TOP BOT
+XC1 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
+.ends probe_pad_4p0

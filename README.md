@@ -21,7 +21,7 @@ and checking.
 | Command | What it does |
 |---|---|
 | `make` | builds lpf5 as far as it exists and signs it off with `signoff run signoff/lpf5.toml` |
-| `make test` | runs the unit tests, the independent numpy and scipy checks, builds the cells, measures the extracted bank and signs off |
+| `make test` | runs the unit tests, the independent numpy and scipy checks, builds the cells, measures the extracted bank and the CI budget, and signs off |
 
 .ci/run installs the system and Python packages first and then runs
 `make test`.
@@ -72,22 +72,25 @@ Running `bin/kearc range specs/lpf5.tcl` gives this for lpf5.
 |---|---|
 | unit capacitance at tt | 41.41 fF |
 | physical RC spread | 0.627 to 1.587 of nominal |
-| n_fix | 74 |
-| span reached | 0.599 to 1.626 of nominal |
-| step | 0.81% of nominal |
-| largest relative step | 1.35% at code 0 |
-| base capacitance at k = 1 | 5.12 pF |
+| n_fix | 77, 0.415 below its edge at 77.415 |
+| fixed capacitor | 4.086, 4.000 and 3.919 units at cap low, nom and high |
+| span reached | 0.598 to 1.629 of nominal |
+| step | 0.79% of nominal |
+| largest relative step | 1.33% at code 0 |
+| base capacitance at k = 1 | 5.23 pF |
 
 The range comes from the kit's parameters, temperature coefficients
-included, because ngspice gives res_xhigh_po no temperature coefficient.
-The tests compare the unit values with ngspice at the process corners.
+included, because ngspice gives res_xhigh_po no temperature coefficient. It
+counts each fixed capacitor at its own value at every corner, since the
+kit's edge term does not scale with area. The tests compare the unit values
+with ngspice at the process corners.
 
 ## Cells
 
 The leaf cells are drawn in Magic with devices from Magic's sky130
 generators. doc/cells.md describes the unit resistor and the string,
-doc/bank.md the capacitor cells and the bank, and doc/start_time.md the cost
-of one ngspice start by kind of device and for the whole filter.
+doc/bank.md the capacitor cells, the bank and its measurements, and
+doc/ci_budget.md what the filter's sign-off benches will cost in CI.
 
 | Cell | Ports | Content |
 |---|---|---|
@@ -100,31 +103,37 @@ of one ngspice start by kind of device and for the whole filter.
 
 ## Measurements
 
-`make measure` extracts the bank, the lone unit, the switched unit and the
-unit resistor with `signoff extract` and runs benches/bank_measure.tcl on the
-bank. It reads the capacitance between VG and OUT and the extra load on OUT at
-codes 0, 1, 63, 64 and 127, with VG held at 0.65 V, and times ngspice starts
-of decks of banks, switched units and unit resistors, writing
-build/start_time.md. `make start-time` does the same and rewrites
-doc/start_time.md. The figures below come from that run on kearc_bank_k1.
+`make measure` extracts the bank, the lone unit and the fixed capacitor with
+`signoff extract` and runs benches/bank_measure.tcl on the bank at the nine
+corners of the specification. It reads the capacitance between VG and OUT
+and the extra load on OUT at 1 MHz, and the bank's phase at the 5 MHz
+bandedge, at code 0, every bit alone, every major carry and every bit off
+alone, with VG held at 0.65 V. It also reads the resistance of the switches.
+doc/bank.md gives every figure and how each limit follows. The worst
+readings of that run on kearc_bank_k1 are these.
 
 | Check | Limit | Worst reading |
 |---|---|---|
-| capacitance against k (n_fix + code) C_u, with the kit's C_u | 2% | +6.65% at code 1, a listed miss |
-| the same, with a lone unit's extracted plate coupling added to C_u | 2% | +1.90% at code 1 |
-| extra load of an off unit on OUT, share of C_u | 5% | 2.67% |
-| switch time constant, as reading error at 1 MHz | 0.1% | 0.003% |
+| capacitance against the kit's fixed part plus k code C_u | 2% | +9.18%, a listed miss |
+| the same, with each pad's area term credited | 2% | +4.72%, a listed miss |
+| bit weight against 2^j mean steps | 2% | bits 0 and 1 at +7.11% and +5.07%, listed misses |
+| every major carry rises | | smallest step 45.5 fF |
+| largest step over the capacitance below it | 1.5% | 1.36% |
+| phase Re/Im at 5 MHz | 0.95 mrad | 0.81 mrad |
+| extra load of an off unit of one bit, share of C_u | 5% | 5.03% to 12.9% at ss_rc_low_hot, listed misses |
 
-The first check misses because Magic's extraction couples each unit's
-metal4 pad to its metal3 plate through the capm, which shields them in
-silicon. doc/bank.md shows the probe, and signoff/pending carries it as a
-'tool:' row.
+Most of the first miss is Magic's extraction, which couples each unit's
+metal4 pad to its metal3 plate through the capm. The measurement credits
+only the pad's area term, which the capm certainly screens in silicon, and
+the rest is the bank's own wiring. signoff/pending carries the fault as a
+'tool:' row and the bank's own misses in its bank row.
 
-The start-time run of `make start-time` puts one ngspice start of the whole
-extracted filter at about 15 s, most of it for reading the kit's models and
-expanding its transistors, so the 120 or so starts of the filter's sign-off
-take about 4 minutes on 8 cores. doc/start_time.md gives the decks, the laws
-by device kind and how far each holds.
+`make budget` measures one ngspice start, one transient point and one AC
+point of a proxy deck of the whole filter's size and rewrites
+doc/ci_budget.md, a table of benches times corners times samples times run
+time. `make test` writes the same page to build/ci_budget.md. The page puts
+the filter's sign-off at 53 minutes of CI on 8 cores and 196 minutes on 2
+cores, against a limit of 60, most of it in the IMD transients.
 
 ## Sign-off and open items
 
@@ -138,4 +147,7 @@ that the reviews found.
 
 `make test` runs tests/run, which reports each case as PASS or FAIL and ends
 with a line `N passed, N failed`. A case that fails and is listed in
-tests/misses is reported as a miss and does not fail the run.
+tests/misses is reported as a miss and does not fail the run. A listed case
+that passes or does not run fails the run. tests/run then signs off with
+`signoff run signoff/lpf5.toml -v` apart from the count, prints its last
+line, and fails when signoff exits with an error.

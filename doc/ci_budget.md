@@ -1,0 +1,85 @@
+<!-- Written by tclsh benches/ci_budget.tcl page=doc/ci_budget.md, which rewrites it on every run. -->
+# CI budget
+
+CI must end within 60 minutes on this machine. This page tells you how long the sign-off benches of the whole filter will take there, from the measured cost of one ngspice start, one transient point and one AC point on a proxy deck of the filter's size. The whole filter is not built yet, so the proxy stands in until the filter's own runs replace it. The times are readings on this machine, taken while other jobs may have shared it, and nothing gates on them.
+
+## Proxy deck
+
+The proxy holds as many kit devices of each kind as the planned filter, 1110 transistors and 490 resistor units, beside the 1470 MiM devices of its 10 schematic banks. It includes the kit's combined models at tt and runs with one thread and a fixed seed. Every stage follows a 0.9 V input that carries two 1 mV tones at 4.5 MHz and 4.6 MHz, so that all of it sits at its operating point and carries a small signal. The measurement writes the proxy afresh into a folder under build/run/ from the bank schematic, the cells and benches/budget_stage.spice.
+
+| Part | Count | Made of | Transistors | Resistor units | MiM devices |
+|---|---|---|---|---|---|
+| banks | 10 | kearc_bank_k1 schematic at code 85, between a 0.65 V virtual ground and a stage output | 210 | 0 | 1470 |
+| stages | 90 | budget_stage, a five-transistor follower with its bias chain and a leg of a current source, a gate on the output and a triode device | 900 | 0 | 0 |
+| resistor strings | 49 | 10 kearc_res_unit each, from a stage output to the 0.9 V common mode | 0 | 490 | 0 |
+| proxy | | | 1110 | 490 | 1470 |
+
+## Measured costs
+
+Every figure below comes from one run of
+
+    tclsh benches/ci_budget.tcl page=doc/ci_budget.md
+
+on this machine, which has 8 cores. Each ngspice run ends cleanly or stops the measurement, with exit status 0, no error line, its end marker and the first stage's output at its operating point. The transient and the AC sweep each run a fixed number of points, and ngspice's own rusage figures give their time per point. The run's wall time above a start gives a second reading of each.
+
+| Figure | Value | How it was read |
+|---|---|---|
+| one start | 10.55 s | wall time of ngspice from launch to the end of the operating point, median of 3 runs (10.01, 10.71, 10.55 s) |
+| one operating point | 2.82 s | ngspice's analysis time of the operating point within the start, which needs gmin stepping on the proxy |
+| one transient point | 43.9 ms | 44.30 s over 1008 time points at a 1.22 ns maximum step by rusage, 44.0 ms from the wall time |
+| one AC point | 4.30 ms | 34.38 s over 8001 points, 2000 a decade from 10 kHz to 100 MHz, by rusage, 4.37 ms from the wall time less an operating point |
+
+## Budget
+
+A run's time is one start, an operating point for each analysis and its analysis points at the measured cost per point. The plan leaves the following open, and the table assumes:
+
+- Each row makes one ngspice run per corner and sample, and each run makes one start, whose operating point also serves the supply, gmtrack and offset readings.
+- The code search runs inside the bench's own run and alters the code bits between its 7 AC sweeps of 319 points each, 0.4 to 2.5 times the bandedge at 400 points a decade.
+- Every AC sweep, noise sweep and transient begins with an operating point of its own, since ngspice solves it afresh for every analysis, and each costs the measured 2.82 s.
+- The noise sweep has 100 points a decade, 401 points from 1 kHz to 10 MHz, and a noise point costs as an AC point.
+- The transient keeps to its maximum step throughout, 11148 points for 13.6 us at 1.22 ns, and the FFT adds nothing beside it.
+- The imdcmp figure is a gain over lpf5, so each corner also runs a transient of lpf5 with its own code search, as a second run beside the one of lpf5_noinj.
+- gmtrack reads the monitor and every distinct leg from one operating point and needs no code search. Each mismatch sample of gmtrack and offset costs a start of its own, since the kit draws its mismatch parameters when ngspice reads the netlist.
+- The runs with temperature-scaled strings are runs of their own at the 8 corners not at 27 C.
+- lpf3 runs at the cost per point of lpf5's proxy, which errs on the slow side, since lpf3 is the smaller filter.
+- The crossing runs are made once outside CI, and the ring-removed fault runs only the guard-ring check, so neither is counted.
+
+| Bench | Case | Corners | Samples | Runs | Analysis points per run | Run (s) | CPU (min) |
+|---|---|---|---|---|---|---|---|
+| ac | lpf5 | 9 | 1 | 9 | 3632 AC, 9 operating points | 52 | 7.7 |
+| ac | lpf5, temperature-scaled strings | 8 | 1 | 8 | 3632 AC, 9 operating points | 52 | 6.9 |
+| noise | lpf5 | 9 | 1 | 9 | 2233 AC, 401 noise, 8 operating points | 44 | 6.7 |
+| imd | lpf5 | 9 | 1 | 9 | 2233 AC, 11148 transient, 8 operating points | 533 | 79.9 |
+| imd | lpf5, temperature-scaled strings | 8 | 1 | 8 | 2233 AC, 11148 transient, 8 operating points | 533 | 71.0 |
+| imdcmp | lpf5_noinj | 9 | 1 | 9 | 2233 AC, 11148 transient, 8 operating points | 533 | 79.9 |
+| imdcmp | lpf5, the reference transient | 9 | 1 | 9 | 2233 AC, 11148 transient, 8 operating points | 533 | 79.9 |
+| supply | lpf5 | 9 | 1 | 9 | 2233 AC, 7 operating points | 40 | 6.0 |
+| supply | lpf5, temperature-scaled strings | 8 | 1 | 8 | 2233 AC, 7 operating points | 40 | 5.3 |
+| gmtrack | lpf5 | 9 | 1 | 9 | the start's operating point only | 11 | 1.6 |
+| gmtrack | lpf5, temperature-scaled strings | 8 | 1 | 8 | the start's operating point only | 11 | 1.4 |
+| gmtrack | lpf5, mismatch samples | 1 | 40 | 40 | the start's operating point only | 11 | 7.0 |
+| offset | lpf5, mismatch samples | 1 | 40 | 40 | the start's operating point only | 11 | 7.0 |
+| fault mim-unit-dropped | ac bench | 9 | 1 | 9 | 3632 AC, 9 operating points | 52 | 7.7 |
+| fault q-resistor-halved | ac bench | 9 | 1 | 9 | 3632 AC, 9 operating points | 52 | 7.7 |
+| fault msb-unconnected | ac bench | 4 | 1 | 4 | 3632 AC, 9 operating points | 52 | 3.4 |
+| fault ring-removed | guard-ring check | 0 | 1 | 0 | no simulation |  | 0.0 |
+| lpf3 | ac bench | 3 | 1 | 3 | 3473 AC, 9 operating points | 51 | 2.5 |
+
+## Totals
+
+The benches take 381.8 minutes of CPU time in all, 310.7 of them in the runs with a transient. The longest single run, imd, lpf5, takes 8.9 minutes.
+
+The rest of CI comes from one run of tests/run in a clone of main at commit e93c2aa, which took 3.2 minutes. At that commit make measure still timed ngspice starts by kind of device and did not run this measurement, which took 2.2 minutes and is listed apart. Both run one step at a time before the benches.
+
+| Part | 8 cores (min) | 2 cores (min) |
+|---|---|---|
+| unit tests and independent checks | 0.6 | 0.6 |
+| cell builds, make cells | 0.0 | 0.0 |
+| extraction and bank measurement, make measure | 2.4 | 2.4 |
+| DRC, LVS and extraction, signoff run signoff/lpf5.toml | 0.2 | 0.2 |
+| this measurement | 2.2 | 2.2 |
+| benches, shared over the cores | 47.7 | 190.9 |
+| CI in all | 53.2 | 196.3 |
+
+On 8 cores CI would take 53.2 minutes, within the 60-minute limit. On 2 cores CI would take 196.3 minutes, over the 60-minute limit. The benches shared over the cores never take less than the longest single run. To end within the limit on 2 cores, the benches may take at most 109.1 minutes of CPU time.
+
