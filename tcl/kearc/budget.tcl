@@ -73,12 +73,12 @@ namespace eval kearc::budget {
         {lpf3     "ac bench"                           lpf3   1  {lpf3_search lpf3_ac}}
     }
 
-    # Rest of CI today in s, from one run of tests/run in a clone of main
-    variable rest_source "tests/run in a clone of main at commit e93c2aa"
+    # Rest of CI today in s, from one run of .ci/run on a clean clone of main
+    variable rest_source ".ci/run on a clean clone of main at commit 6eb3227"
     variable rest {
-        {"unit tests and independent checks" 38}
-        {"cell builds, make cells" 1}
-        {"extraction and bank measurement, make measure" 141}
+        {"package installs, unit tests and independent checks" 64}
+        {"cell builds, make cells" 2}
+        {"extraction and bank measurement, make extract and bank_measure.tcl" 12}
         {"DRC, LVS and extraction, signoff run signoff/lpf5.toml" 11}
     }
 }
@@ -734,7 +734,7 @@ proc kearc::budget::write_page {path command makeup timing rows cores rest measu
     lappend lines "## Totals" ""
     lappend lines [format "The benches take %s minutes of CPU time in all, %s of them in the runs with a transient. The longest single run, %s, takes %s minutes." \
         [minutes $cpu] [minutes $transient] [dict get $totals at] [minutes $longest]] ""
-    lappend lines [format "The rest of CI comes from one run of %s, which took %s minutes. At that commit make measure still timed ngspice starts by kind of device and did not run this measurement, which took %s minutes and is listed apart. Both run one step at a time before the benches." \
+    lappend lines [format "The rest of CI comes from one run of %s, which took %s minutes beside this measurement. This measurement took %s minutes here and is listed apart. Both run one step at a time before the benches." \
         $rest_source [minutes $rest_total] [minutes $measurement]] ""
     set header "| Part |"
     set rule "|---|"

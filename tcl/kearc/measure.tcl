@@ -406,6 +406,18 @@ proc kearc::measure::per_code {figures name codes problems_name} {
     return $values
 }
 
+# Judge the reading of largest magnitude from code and value pairs
+# The message pattern takes the code, the reading and the limit.
+proc kearc::measure::judge_largest {readings limit problems nothing pattern} {
+    lassign [largest $readings] worst code
+    if {$worst eq ""} {
+        lappend problems $nothing
+    } elseif {abs($worst) > $limit} {
+        lappend problems [format $pattern $code $worst $limit]
+    }
+    return [verdict $worst [expr {$code eq "" ? "" : "code $code"}] $problems]
+}
+
 # Judge the capacitance per code against its hand value
 proc kearc::measure::judge_cap {figures expected {limit ""}} {
     variable cap_limit
@@ -425,14 +437,8 @@ proc kearc::measure::judge_cap {figures expected {limit ""}} {
         }
         lappend readings $code [expr {100.0 * ($value - $hand) / $hand}]
     }
-    lassign [largest $readings] worst code
-    set at [expr {$code eq "" ? "" : "code $code"}]
-    if {$worst eq ""} {
-        lappend problems "no capacitance was measured"
-    } elseif {abs($worst) > $limit} {
-        lappend problems [format "code %d reads %+.2f %% from the hand value, beyond %.1f %%" $code $worst $limit]
-    }
-    return [verdict $worst $at $problems]
+    return [judge_largest $readings $limit $problems "no capacitance was measured" \
+        "code %d reads %+.2f %% from the hand value, beyond %.1f %%"]
 }
 
 # Judge one bit's weight, C(2^j) - C(0), against 2^j of the bank's mean step
@@ -561,14 +567,8 @@ proc kearc::measure::judge_phase {figures codes {limit ""}} {
     dict for {code value} [per_code $figures phase $codes problems] {
         lappend readings $code $value
     }
-    lassign [largest $readings] worst code
-    set at [expr {$code eq "" ? "" : "code $code"}]
-    if {$worst eq ""} {
-        lappend problems "no phase was measured"
-    } elseif {abs($worst) > $limit} {
-        lappend problems [format "code %d leads by %.3g rad at the bandedge, beyond %.3g rad" $code $worst $limit]
-    }
-    return [verdict $worst $at $problems]
+    return [judge_largest $readings $limit $problems "no phase was measured" \
+        "code %d leads by %.3g rad at the bandedge, beyond %.3g rad"]
 }
 
 # Phase at code 127 from the VG switch resistance of one unit
