@@ -471,18 +471,28 @@ proc kearc::measure::judge_weight {figures bit {limit ""}} {
     return [verdict $worst "bit $bit" $problems]
 }
 
+# Read the step of every major carry as {below step capacitance-below}
+proc kearc::measure::carry_steps {figures problems_name} {
+    upvar 1 $problems_name problems
+    set steps {}
+    foreach pair [carries] {
+        lassign $pair below above
+        set caps [per_code $figures cap_ff $pair problems]
+        if {[dict size $caps] == 2} {
+            lappend steps [list $below [expr {double([dict get $caps $above] - [dict get $caps $below])}] \
+                [dict get $caps $below]]
+        }
+    }
+    return $steps
+}
+
 # Judge every major carry for a rising step
 proc kearc::measure::judge_monotonic {figures} {
     set problems [carried $figures]
     set worst ""
     set at ""
-    foreach pair [carries] {
-        lassign $pair below above
-        set caps [per_code $figures cap_ff $pair problems]
-        if {[dict size $caps] != 2} {
-            continue
-        }
-        set step [expr {[dict get $caps $above] - [dict get $caps $below]}]
+    foreach carry [carry_steps $figures problems] {
+        lassign $carry below step
         if {$worst eq "" || $step < $worst} {
             set worst $step
             set at "code $below"
@@ -507,19 +517,15 @@ proc kearc::measure::judge_step {figures {limit ""}} {
     set problems [carried $figures]
     set worst ""
     set at ""
-    foreach pair [carries] {
-        lassign $pair below above
-        set caps [per_code $figures cap_ff $pair problems]
-        if {[dict size $caps] != 2} {
-            continue
-        }
-        if {[dict get $caps $below] <= 0} {
+    foreach carry [carry_steps $figures problems] {
+        lassign $carry below step capacitance
+        if {$capacitance <= 0} {
             lappend problems "code $below reads no positive capacitance"
             continue
         }
-        set step [expr {100.0 * ([dict get $caps $above] - [dict get $caps $below]) / [dict get $caps $below]}]
-        if {$worst eq "" || $step > $worst} {
-            set worst $step
+        set share [expr {100.0 * $step / $capacitance}]
+        if {$worst eq "" || $share > $worst} {
+            set worst $share
             set at "code $below"
         }
     }
