@@ -339,6 +339,13 @@ test credit-technology {only the default style's value counts, and none or two f
          [catch {kearc::measure::overlap_coefficient ""}]
 } -result {84.03 1 1 1 1}
 
+test credit-within {a credit just below the extracted extra passes, just above or garbled fails} -body {
+    list [kearc::measure::check_credit kearc_cap_unit 1.351 1.352] \
+         [catch {kearc::measure::check_credit kearc_cap_unit 1.353 1.352}] \
+         [catch {kearc::measure::check_credit kearc_cap_unit 1.351 x}] \
+         [catch {kearc::measure::check_credit kearc_cap_unit -0.1 1.352}]
+} -result {1.351 1 1 1}
+
 # Extracted plate coupling of a lone MiM cell
 proc unit_netlist {lines {device "X0 TOP BOT sky130_fd_pr__cap_mim_m3_1 l=4.4 w=4.4"}} {
     join [concat [list "* kearc_cap_unit, extracted by Magic" ".subckt kearc_cap_unit TOP BOT" $device] \

@@ -393,6 +393,15 @@ proc kearc::measure::credit {mag tech} {
     return [expr {[pad_area $mag] * [overlap_coefficient $tech] / 1000.0}]
 }
 
+# Stop when a credit exceeds what the lone cell's extraction adds
+proc kearc::measure::check_credit {name credited extracted} {
+    if {![number $credited] || ![number $extracted] || $credited < 0 || $credited > $extracted} {
+        kearc::fail [format "kearc measure: the credit of %s fF for %s exceeds the %s fF that its extraction adds" \
+            $credited $name $extracted]
+    }
+    return $credited
+}
+
 # Read one figure per code, recording what is missing
 proc kearc::measure::per_code {figures name codes problems_name} {
     upvar 1 $problems_name problems
@@ -848,10 +857,7 @@ proc kearc::measure::bank {argv} {
     foreach {name credited extracted} [list kearc_cap_unit $credit_unit $extra_unit kearc_cap_fixed $credit_large $extra_large] {
         say [format "%s: %.3f fF between its plates beyond the MiM device, of which %.3f fF is the pad's area term" \
             $name $extracted $credited]
-        if {$credited > $extracted} {
-            kearc::fail [format "kearc measure: the credit of %.3f fF for %s exceeds the %.3f fF that its extraction adds" \
-                $credited $name $extracted]
-        }
+        check_credit $name $credited $extracted
     }
     puts [format "unit_extra_ff = %.4f" $extra_unit]
     puts [format "unit_credit_ff = %.4f" $credit_unit]
