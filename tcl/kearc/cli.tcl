@@ -137,7 +137,7 @@ proc kearc::main {argv} {
         puts $kearc::cli::usage
         return [expr {$command eq "" ? 2 : 0}]
     }
-    if {$command ni {range bank string}} {
+    if {$command ni {range bank string poles sections values gmid}} {
         puts stderr "kearc: unknown command '$command'"
         puts stderr $kearc::cli::usage
         return 2

@@ -1,0 +1,3 @@
+# Chebyshev poles and sections
+
+namespace eval kearc::cheby {}

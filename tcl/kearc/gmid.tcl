@@ -1,0 +1,3 @@
+# gm/ID tables
+
+namespace eval kearc::gmid {}

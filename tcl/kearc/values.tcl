@@ -1,0 +1,3 @@
+# Component values
+
+namespace eval kearc::values {}
