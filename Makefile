@@ -4,7 +4,7 @@ SPEC ?= specs/lpf5.tcl
 KEARC := bin/kearc
 CONFIG := signoff/lpf5.toml
 
-.PHONY: all cells bank string signoff extract measure budget test clean
+.PHONY: all cells bank string signoff extract measure budget gmid study test clean
 
 all: signoff
 
@@ -28,6 +28,14 @@ extract: bank
 # Measure the extracted bank
 measure: extract
 	tclsh benches/bank_measure.tcl build/extracted/kearc_bank_k1.spice
+
+# Sweep the gm/ID tables of the op-amp and leg devices
+gmid:
+	$(KEARC) gmid
+
+# Run the noise against supply study and rewrite its page
+study: gmid
+	tclsh benches/study.tcl spec=$(SPEC) page=doc/study.md
 
 # Measure the CI budget on a proxy of the whole filter and rewrite its page
 budget: bank

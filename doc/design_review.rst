@@ -28,9 +28,14 @@ redesign.
      - critical
      - Legs only where an op-amp's output-current equation needs them, and a
        noise against supply study that fixes the design point before any
-       filter layout.
-     - The study of build step 2 and the supply row at nine corners.
-     - open
+       filter layout. The study (doc/study.md) finds no point that meets
+       both rows. Its chosen point, native legs of L 0.9 um at Vds 0.30 V
+       on the input resistors, vicm 0.55 V and the built 5.23 pF bank, reads
+       405 uVrms and 4.47 mA. Every other leg device leaves triode at the
+       bottom of the swing.
+     - The study, make study, run in tests/run. The supply row at nine
+       corners comes with the whole filter.
+     - study covered, rows open
    * - R2
      - A replica that sets the triode's own gm misses the leg seen through its
        cascode by 20% to 52%.
@@ -48,23 +53,32 @@ redesign.
        computed from the kit's physical parameters, temperature included.
      - tests/range.test compares the unit values with ngspice at five
        process corners, tests/check_range.py recomputes the range with
-       numpy. The noise comparison comes with the noise bench.
-     - range covered, noise open
+       numpy. The study's noise uses ideal resistors at the corner value,
+       with and without the physical temperature coefficient, and
+       tests/check_noise.py recomputes it in numpy. The added-noise
+       comparison comes with the noise bench.
+     - range and study covered, noise bench open
    * - R4
      - One leg per resistor gives wrong legs, since local feedback resistors
        need none.
      - serious
-     - Legs follow each op-amp's output-current equation.
-     - A netlist test of the summed leg gm per op-amp.
-     - open
+     - Legs follow each op-amp's output-current equation. kearc values
+       gives one leg a half for each input resistor, none for local
+       resistors, and with legs=both one more at each driving end.
+     - tests/check_values.py balances each op-amp's leg currents against
+       its output-current equation with legs on inputs and at both ends.
+     - covered
    * - R5
      - A halved Q resistor passes once the centring step undoes it and the
        ripple is measured up to the measured bandedge.
      - serious
      - The patch acts on the centred value, the code is chosen on the -3 dB
-       frequency and the ripple is read over the fixed band.
-     - The halved-Q fault, failing the ripple row.
-     - open
+       frequency and the ripple is read over the fixed band. kearc values
+       gives the nominal -3 dB frequency of the ideal response, 5.1691 MHz
+       for lpf5 and 2.3350 MHz for lpf3.
+     - The halved-Q fault, failing the ripple row. tests/check_poles.py
+       compares the -3 dB frequency with scipy.
+     - frequency covered, fault open
    * - R6
      - The common-mode loop runs out of range because leg, output and
        constant-gm currents follow the corners differently.
@@ -265,6 +279,53 @@ redesign.
        own runs replace the proxy.
      - open
 
+   * - P9
+     - n x p strings of the 8025 Ohm unit cannot meet 0.5% on every R_k C_i
+       at a 5 pF base, where the biquads' resistors are 0.7 to 4 units and
+       the nearest n/p lies up to 25% away. Moving an integrator's fixed part
+       by whole units, as planned, makes that capacitor's share change with
+       the code by about 0.5% a unit.
+     - serious
+     - Local, loop and input resistors take a second string in parallel
+       where one is too coarse, and the scale of each driving node makes
+       the later sections' input resistors exact. No fixed part moves. lpf5
+       reads a worst R_k C_i of 0.149%, lpf3 0.160%.
+     - kearc values stops beyond 0.5%, tests/values.test, and
+       tests/check_values.py against scipy in ngspice.
+     - covered
+   * - P10
+     - The pfet_01v8 input pair of L 0.15 um needs about 1 V of Vsg at ss,
+       -40 C at the current its tracked gm asks for, so the tail keeps its
+       150 mV reserve only up to vicm 0.55 V. At that level the shift
+       resistors draw about 1 mA at R low, 85 C and add to the noise.
+     - critical
+     - None yet. The study records it and keeps the noise and supply rows
+       pending with its figures.
+     - doc/study.md, make study.
+     - open
+   * - P11
+     - With legs at both ends, a driving-end leg takes its gate from the
+       opposite half, so a common-mode change at the op-amp outputs moves
+       its current against the resistor's, 2 gm per volt per leg, which the
+       common-mode loop must carry.
+     - moderate
+     - The chosen point puts legs on the input resistors only. The op-amp
+       and injection steps weigh it if driving-end legs return.
+     - Not covered yet, the injection step.
+     - open
+   * - P12
+     - The kit's @m[gm] and @m[gds] belong to the device's internal nodes,
+       behind its source and drain diffusion resistance, and read up to 6.7%
+       above the slope at the terminals. The pfet of L 0.15 um has a gm/ID
+       that is not monotonic in Vsg at tt.
+     - moderate
+     - kearc gmid folds the diffusion resistances back into gm and gds, and
+       its interpolation refuses a value that the column crosses more than
+       once.
+     - tests/gmid.test, against finite differences and a direct operating
+       point.
+     - covered
+
 Runs behind the figures
 -----------------------
 
@@ -275,4 +336,7 @@ ngspice deck at the ll library with ``set temp`` at -40, 27 and 85 C, and the
 them. The P figures come from make measure on the bank of this commit, as
 doc/bank.md gives them, and from tests/check_bank_phase.py for the ripple
 share of the phase. The P8 figures come from make budget, as
-doc/ci_budget.md gives them.
+doc/ci_budget.md gives them. The P9 figures come from ``bin/kearc values``
+on specs/lpf5.tcl and specs/lpf3.tcl, the R1 and P10 figures from make
+study, as doc/study.md gives them, and the P12 figures from the comparison
+in tests/gmid.test.

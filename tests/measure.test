@@ -441,6 +441,8 @@ test corner-wrong {an unknown process or passive corner fails} -body {
          [catch {kearc::measure::prepare_kit [kearc::run::folder measure-test-corner] nokit}] \
          [catch {kearc::measure::prepare_kit [kearc::run::folder measure-test-corner] {process nokit passives nom temp 27}}] \
          [catch {kearc::measure::prepare_kit [kearc::run::folder measure-test-corner] {process tt passives nom}}]
+} -cleanup {
+    file delete -force [file join $::repository build run measure-test-corner.[pid]]
 } -result {1 1 1 1 1}
 
 test corners-limits {the nine corners of the locked limits file, tt first} -body {

@@ -8,6 +8,14 @@ commands:
   bank [SPEC] k=N [n_fix=N] [bits=7] [name=CELL]
                                       capacitor bank layout and schematic
   string n=N p=N [name=CELL]          resistor string layout and schematic
+  poles SPEC | order=N ripple=DB bandedge=HZ
+                                      poles in rad/s, one a line as real imag
+  sections SPEC | order=N ripple=DB bandedge=HZ
+                                      first-order section and biquads with f0 and Q
+  values SPEC [base_pf=PF] [k=K,...] [vicm=V] [legs=inputs|both] [view=table|spice|strings|legs]
+                                      component values, strings and injection legs
+  gmid [devices=all|NAME,...] [workers=N]
+                                      gm/ID tables under build/gmid
   help                                this text}
 }
 
@@ -151,6 +159,10 @@ proc kearc::main {argv} {
 # Otherwise the script's own result, or 0, is the status.
 proc kearc::guard {label script} {
     if {[catch {uplevel 1 $script} result options]} {
+        # Stop quietly when a reader such as head closes the pipe early
+        if {[lindex [dict get $options -errorcode] 0] eq "POSIX" && [lindex [dict get $options -errorcode] 1] eq "EPIPE"} {
+            return -level 2 0
+        }
         if {[lindex [dict get $options -errorcode] 0] eq "KEARC"} {
             puts stderr $result
             return -level 2 1

@@ -30,6 +30,7 @@ proc kearc::params::allowed {kind lo hi} {
         name   { return "a cell name of letters, digits and underscores" }
         choice { return "one of: [join $lo {, }]" }
         path   { return "a file path" }
+        multiples { return "whole numbers from $lo to $hi separated by commas" }
     }
     error "unknown parameter kind $kind"
 }
@@ -65,6 +66,14 @@ proc kearc::params::value {command key kind lo hi value} {
         }
         path {
             if {$value eq ""} { kearc::fail $bad }
+            return $value
+        }
+        multiples {
+            if {![regexp {^[0-9]+(,[0-9]+)*$} $value]} { kearc::fail $bad }
+            foreach number [split $value ,] {
+                scan $number %d number
+                if {$number < $lo || $number > $hi} { kearc::fail $bad }
+            }
             return $value
         }
     }

@@ -94,3 +94,168 @@ proc kearc::run::install {folder files destination} {
         file rename -force $target.part $target
     }
 }
+
+# Run ngspice decks side by side, each in its own folder
+# jobs is a list of {folder deck}. Each result is a dict of code, output and
+# seconds, in the order of the jobs, and no more than workers decks run at
+# once. When finished is given, it is called with the index and result of
+# each deck as that deck ends. An error in it starts no further deck, and
+# decks raises that error once the running decks have ended.
+proc kearc::run::decks {jobs workers {finished ""}} {
+    variable queue
+    variable results
+    variable printed
+    variable running
+    variable failure
+    variable callback
+
+    # Refuse a call from inside a running pool, which would share its state
+    if {[info exists running] && $running > 0} {
+        kearc::fail "kearc: kearc::run::decks is already running"
+    }
+    if {![string is integer -strict $workers] || $workers < 1} {
+        kearc::fail "kearc: workers must be a whole number of 1 or more, got '$workers'"
+    }
+
+    # Check every job before any deck starts
+    set queue {}
+    set folders {}
+    set index 0
+    foreach job $jobs {
+        if {[llength $job] != 2} {
+            kearc::fail "kearc: job $index is '$job', not a folder and a deck"
+        }
+        lassign $job folder deck
+        set folder [file normalize $folder]
+        if {![file isdirectory $folder]} {
+            kearc::fail "kearc: the run folder $folder of job $index does not exist"
+        }
+        if {![file readable [file join $folder $deck]]} {
+            kearc::fail "kearc: the deck $deck of job $index is missing in $folder"
+        }
+        set other [lsearch -exact $folders $folder]
+        if {$other >= 0} {
+            kearc::fail "kearc: jobs $other and $index share the run folder $folder"
+        }
+        lappend folders $folder
+        lappend queue [list $index $folder $deck]
+        incr index
+    }
+    if {![llength $queue]} {
+        return {}
+    }
+
+    # Look ngspice up afresh, since auto_execok keeps its first answer
+    unset -nocomplain ::auto_execs(ngspice)
+    if {[auto_execok ngspice] eq ""} {
+        set queue {}
+        kearc::fail "kearc: ngspice is not on PATH"
+    }
+
+    # Fill the workers, then wait until every started deck has ended
+    set results [dict create]
+    array unset printed
+    set failure {}
+    set callback $finished
+    set running 0
+    set count [expr {min($workers, [llength $queue])}]
+    for {set worker 0} {$worker < $count} {incr worker} {
+        start_deck
+    }
+    while {$running > 0} {
+        vwait kearc::run::running
+    }
+    set queue {}
+    if {[llength $failure]} {
+        lassign $failure message options
+        set failure {}
+        return -options $options $message
+    }
+    if {[dict size $results] != [llength $jobs]} {
+        error "kearc: the pool ended with [dict size $results] results for [llength $jobs] jobs"
+    }
+    return [lmap index [lsort -integer [dict keys $results]] {dict get $results $index}]
+}
+
+# Start the next queued deck, unless a failure stopped the pool
+proc kearc::run::start_deck {} {
+    variable queue
+    variable running
+    variable failure
+    variable printed
+    if {![llength $queue] || [llength $failure]} {
+        return
+    }
+    set queue [lassign $queue job]
+    lassign $job index folder deck
+    set stem [file rootname $deck]
+
+    # Start ngspice in the folder, so that it reads the folder's .spiceinit
+    set here [pwd]
+    try {
+        cd $folder
+        set channel [open |[list {*}[auto_execok ngspice] -b $deck < /dev/null 2> $stem.err] r]
+    } on error {message} {
+        set failure [list "kearc: ngspice did not start in $folder: $message" {-code error -errorcode {KEARC USER}}]
+        return
+    } finally {
+        cd $here
+    }
+    fconfigure $channel -blocking 0
+    set printed($index) ""
+    fileevent $channel readable [list kearc::run::deck_done $channel $index $folder $stem [clock milliseconds]]
+    incr running
+}
+
+# Collect a finished deck, report it and start the next
+# The pipe carries ngspice's standard output and ends when ngspice exits, so
+# the close below waits for no more than the exit itself.
+proc kearc::run::deck_done {channel index folder stem start} {
+    variable results
+    variable printed
+    variable running
+    variable failure
+    variable callback
+    set code 0
+    if {[catch {append printed($index) [read $channel]} message]} {
+        set code "(output unreadable: $message)"
+    } elseif {![eof $channel]} {
+        return
+    }
+    fileevent $channel readable {}
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+
+    # Close the pipe and read the exit code, or the signal that ended ngspice
+    fconfigure $channel -blocking 1
+    if {[catch {close $channel} message options]} {
+        set error [dict get $options -errorcode]
+        if {[lindex $error 0] in {CHILDSTATUS CHILDKILLED CHILDSUSP}} {
+            set code [lindex $error 2]
+        } else {
+            set code "($message)"
+        }
+    }
+
+    # Keep the standard output beside the error file, and read both
+    set output $printed($index)
+    unset printed($index)
+    set error_path [file join $folder $stem.err]
+    if {[catch {write [file join $folder $stem.out] $output} message]} {
+        set code "($stem.out cannot be written: $message)"
+    } elseif {![file readable $error_path]} {
+        set code "($stem.err is missing)"
+    } else {
+        append output \n [kearc::slurp $error_path]
+    }
+    set result [dict create code $code output $output seconds $seconds]
+    dict set results $index $result
+
+    # Report the deck, then start the next unless the report failed
+    if {$callback ne "" && ![llength $failure]} {
+        if {[catch {uplevel #0 [list {*}$callback $index $result]} message options]} {
+            set failure [list $message $options]
+        }
+    }
+    incr running -1
+    start_deck
+}

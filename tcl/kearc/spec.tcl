@@ -15,6 +15,14 @@ namespace eval kearc::spec {
         {bank_bits    choice {7}   {}     required}
         {opamp_shift  real   0.0   0.2    required}
         {range_margin real   0.0   0.2    required}
+        {vicm         real   0.3   1.2    required}
+        {legs         choice {inputs both} {} required}
+        {cap_k        multiples 1  8      required}
+        {leg_device   choice {nfet_03v3_nvt nfet_01v8 nfet_01v8_lvt} {} required}
+        {leg_length   real   0.15  5.0    required}
+        {leg_vds      real   0.05  0.5    required}
+        {input_length real   0.15  2.0    required}
+        {input_gm     real   1e-4  2e-2   required}
     }
 }
 

@@ -1,0 +1,942 @@
+# Noise against supply study
+
+namespace eval kearc::study {
+    # Candidate points
+    variable bases {3.0 4.0 5.0 6.0 7.0 8.0}
+    variable vicms {0.50 0.55 0.60 0.65 0.70 0.75}
+    variable leg_devices {
+        {nfet_03v3_nvt 0.5} {nfet_03v3_nvt 0.9}
+        {nfet_01v8 0.5} {nfet_01v8 0.9}
+        {nfet_01v8_lvt 0.5} {nfet_01v8_lvt 0.9}
+    }
+    variable leg_vds {0.10 0.15 0.20 0.25 0.30}
+    variable leg_sets {inputs both}
+    variable input_lengths {0.15 0.25}
+    # Input gm of the op-amps at tt
+    # Below 1 mS an op-amp's gm over its 5 pF integrating capacitor falls
+    # under 30 MHz, six times the bandedge, so no lower gm is tried.
+    variable input_gms {1.0e-3 1.5e-3 2.0e-3 3.0e-3 4.0e-3}
+
+    # Corners of each figure
+    variable noise_corner ss_rc_high_hot
+    variable supply_corners {ff_rc_low_hot ss_rc_low_hot}
+    variable headroom_corners {ss_rc_low_cold ss_rc_high_cold}
+
+    # Op-amp allocation
+    # Each input device has its candidate gm at tt, biased at input_gm_id, and
+    # the constant-gm bias makes its gm follow 1/R. The op-amp's own white
+    # input noise is 4kT excess / gm, differential, with the input pair giving
+    # 4/3 of it and the folding and load devices half as much again. Every
+    # op-amp keeps at least branch in each output branch, and the bias,
+    # replica and monitor draw bias_current.
+    variable input_gm_id 14.0
+    variable excess 2.0
+    variable branch 20e-6
+    variable bias_current 0.4e-3
+
+    # Tail of the input pair, with its own gm/ID and length
+    variable tail_gm_id 12.0
+    variable tail_length 0.5
+    variable headroom_margin 0.15
+
+    # A leg must keep gm_hold of its gm down to the bottom of the swing,
+    # swing below its gate level, at every corner, so that it stays triode
+    variable swing 0.4
+    variable gm_hold 0.9
+
+    # Below the bottom of the output swing sit the output cascode and the
+    # leg's cascode, each given cascode_vdsat, and then the leg's Vds
+    variable cascode_vdsat 0.1
+
+    # Gate level of every leg, the signal common mode
+    variable leg_gate 0.9
+
+    # Noise band and sweep
+    variable fstart 1e3
+    variable fstop 10e6
+    variable per_decade 100
+
+    variable boltzmann 1.380649e-23
+
+    # Q spread of BQ2 per 8 % of leg tracking error at an op-amp gm of 3 mS,
+    # from the behavioural probe of BQ2, for legs on inputs and at both ends
+    variable q_spread {inputs 0.037 both 0.023}
+    variable q_spread_gm 3e-3
+}
+
+# Read one limit of a spec row from a limits file
+proc kearc::study::limit {text row key} {
+    set inside 0
+    set name ""
+    set found ""
+    foreach line [concat [split $text \n] {{[end]}}] {
+        set line [string trim [regsub {#.*$} $line ""]]
+        if {[string index $line 0] eq "\["} {
+            set inside [expr {$line eq "\[\[spec\]\]"}]
+            set name ""
+            continue
+        }
+        if {!$inside || $line eq ""} {
+            continue
+        }
+        if {![regexp {^(\w+)\s*=\s*(.*)$} $line -> field value]} {
+            kearc::fail "kearc study: cannot read line '$line' of a spec row"
+        }
+        set value [string trim $value \"]
+        if {$field eq "name"} {
+            set name $value
+        } elseif {$name eq $row && $field eq $key} {
+            if {![kearc::measure::number $value]} {
+                kearc::fail "kearc study: $row.$key is '$value', not a number"
+            }
+            set found $value
+        }
+    }
+    if {$found eq ""} {
+        kearc::fail "kearc study: the limits file gives no $key for row $row"
+    }
+    return $found
+}
+
+# Resistance of a corner relative to the unit at tt, 27 C, as ngspice gives it
+# mode sim leaves the body without temperature coefficients, physical applies them.
+proc kearc::study::resistor_factor {kit corners corner mode} {
+    if {![dict exists $corners $corner]} {
+        kearc::fail "kearc study: corner $corner is not in the limits file"
+    }
+    set entry [dict get $corners $corner]
+    set process [dict get $entry process]
+    set bias [expr {$process in {ss ff} ? [dict get $kit polycd $process] : 0}]
+    set r [kearc::range::resistor $kit [dict get $entry passives] $bias [dict get $entry temp] $mode]
+    return [expr {$r / [kearc::range::resistor $kit nom 0 27 sim]}]
+}
+
+# Flatten the values view into a deck body with an injection source per op-amp
+# Every op-amp instance gets a zero source in series with its XP input, so
+# that one AC run per op-amp gives its noise gain.
+proc kearc::study::network {spice} {
+    set lines {}
+    set opamps {}
+    set inside 0
+    foreach line [split $spice \n] {
+        if {[regexp {^\.subckt\s} $line]} {
+            set inside 1
+            continue
+        }
+        if {[regexp {^\.ends} $line]} {
+            set inside 2
+            continue
+        }
+        if {$inside != 1 || $line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[regexp {^X(\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+opamp$} $line -> name xp xn op on]} {
+            lappend lines "Vnoise_$name $xp ${name}_in dc 0 ac 0" "X$name ${name}_in $xn $op $on opamp"
+            lappend opamps $name
+        } elseif {[regexp {^([RC])\w+\s+\S+\s+\S+\s+\{([rc])scale\*[0-9.eE+-]+\}$} $line -> kind scale]
+                  && [string tolower $kind] eq $scale} {
+            lappend lines $line
+        } else {
+            kearc::fail "kearc study: cannot read line '$line' of the values view"
+        }
+    }
+    if {$inside != 2 || ![llength $opamps]} {
+        kearc::fail "kearc study: the values view holds no whole subcircuit with op-amps"
+    }
+    return [list [join $lines \n] $opamps]
+}
+
+# Write the noise deck of one design at one corner
+proc kearc::study::noise_deck {folder design rscale cscale temp} {
+    variable fstart
+    variable fstop
+    variable per_decade
+    lassign [network [kearc::values::spice $design]] body opamps
+    set runs {}
+    set previous ""
+    foreach name $opamps {
+        if {$previous ne ""} {
+            lappend runs "alter @vnoise_$previous\[acmag\] = 0"
+        }
+        lappend runs "alter @vnoise_$name\[acmag\] = 1" \
+            "ac dec $per_decade $fstart $fstop" \
+            "wrdata gain_$name mag(v(OUTP)-v(OUTN))^2"
+        set previous $name
+    }
+    kearc::measure::deck $folder study_noise.spice [list \
+        @RSCALE@ $rscale @CSCALE@ $cscale @TEMP@ $temp \
+        @VOCM@ [dict get $design spec vocm] @NETWORK@ $body \
+        @PER_DECADE@ $per_decade @FSTART@ $fstart @FSTOP@ $fstop \
+        @OPAMP_RUNS@ [join $runs \n]]
+    file copy -force [file join $kearc::root benches spiceinit] [file join $folder .spiceinit]
+    return $opamps
+}
+
+# Integrate a two-column wrdata file over frequency by the trapezoid rule
+proc kearc::study::integrate {path} {
+    set text [kearc::slurp $path]
+    set points {}
+    foreach line [split [string trim $text] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 2 || ![kearc::measure::number [lindex $words 0]]
+            || ![kearc::measure::number [lindex $words 1]]} {
+            kearc::fail "kearc study: cannot read line '$line' of $path"
+        }
+        lappend points $words
+    }
+    if {[llength $points] < 2} {
+        kearc::fail "kearc study: $path holds fewer than two points"
+    }
+    set sum 0.0
+    lassign [lindex $points 0] f0 y0
+    foreach point [lrange $points 1 end] {
+        lassign $point f1 y1
+        if {$f1 <= $f0} {
+            kearc::fail "kearc study: the frequencies of $path do not rise at $f1"
+        }
+        set sum [expr {$sum + 0.5 * ($y0 + $y1) * ($f1 - $f0)}]
+        set f0 $f1
+        set y0 $y1
+    }
+    return $sum
+}
+
+# Read the resistor noise and the op-amp noise gains of a finished deck
+proc kearc::study::noise_result {folder run opamps} {
+    set figures [kearc::measure::parse [dict get $run output] study_noise_done]
+    set problems [kearc::measure::carried $figures]
+    if {[dict get $run code] ne "0"} {
+        lappend problems "ngspice exited with [dict get $run code]"
+    }
+    set total [kearc::measure::figure $figures onoise_total problems]
+    if {[llength $problems]} {
+        kearc::fail "kearc study: noise deck in $folder: [join $problems {, }]"
+    }
+    set gains [dict create]
+    foreach name $opamps {
+        dict set gains $name [integrate [file join $folder gain_$name]]
+    }
+    return [dict create resistors $total gains $gains]
+}
+
+# Channel noise of a triode leg over 4kT gm, from its Id/gm and Vds
+# In triode Id/gm is Vov - Vds/2. The channel noise is 4kT gd0 times
+# (2/3)(1 + eta + eta^2)/(1 + eta), eta = 1 - Vds/Vov, and gd0/gm = Vov/Vds.
+proc kearc::study::leg_gamma {id_gm vds} {
+    set vov [expr {$id_gm + $vds / 2.0}]
+    if {$vds <= 0 || $vov <= $vds} {
+        kearc::fail "kearc study: a leg at Vds $vds V with Id/gm $id_gm V is not in triode"
+    }
+    set eta [expr {1.0 - $vds / $vov}]
+    return [expr {$vov / $vds * 2.0 / 3.0 * (1 + $eta + $eta * $eta) / (1 + $eta)}]
+}
+
+# Leg conductance of each op-amp, one half, in S at tt
+proc kearc::study::leg_conductance {design} {
+    set sums [dict create]
+    foreach name [dict get $design names] {
+        dict set sums $name 0.0
+    }
+    foreach leg [dict get $design legs] {
+        dict set sums [dict get $leg opamp] [expr {[dict get $sums [dict get $leg opamp]] + [dict get $leg gm] / 2.0}]
+    }
+    return $sums
+}
+
+# Supply current of the input pair's tail at a corner, in A
+# The constant-gm bias holds gm R, so at a corner of resistance factor r the
+# input device's gm is gm / r, and the tail carries twice the current that
+# gives that gm in the device sized at tt.
+proc kearc::study::tail_current {rows corner r gm} {
+    return [expr {2 * [density $rows $corner $r $gm] * [input_width $rows $gm]}]
+}
+
+# Width in um of an input device of the given gm at tt
+proc kearc::study::input_width {rows gm} {
+    variable input_gm_id
+    set id_w [kearc::gmid::interpolate $rows tt gm_id $input_gm_id id_w]
+    return [expr {$gm / $input_gm_id / $id_w}]
+}
+
+# Current density in A/um of the input device at a corner
+# The device keeps its width from tt, and its gm is gm / r there.
+proc kearc::study::density {rows corner r gm} {
+    set width [input_width $rows $gm]
+    set gm_w [expr {$gm / $r / $width}]
+
+    # Find the current density with that gm per width at the corner
+    set points {}
+    foreach row $rows {
+        if {[dict get $row corner] eq $corner} {
+            lappend points [list [expr {[dict get $row gm_id] * [dict get $row id_w]}] [dict get $row id_w]]
+        }
+    }
+    set rows_gm [lmap point $points {dict create table "gm per width" corner $corner gm_w [lindex $point 0] id_w [lindex $point 1]}]
+    return [kearc::gmid::interpolate $rows_gm $corner gm_w $gm_w id_w]
+}
+
+# Margin of the tail's drain-source voltage above saturation and the 150 mV reserve
+# The input device runs at the current density that its tracked gm asks for.
+proc kearc::study::headroom {input_rows tail_rows corner r gm vdd vicm} {
+    variable tail_gm_id
+    variable headroom_margin
+    set vsg [kearc::gmid::interpolate $input_rows $corner id_w [density $input_rows $corner $r $gm] vgs]
+    set vdsat [kearc::gmid::interpolate $tail_rows $corner gm_id $tail_gm_id vdsat]
+    return [expr {$vdd - $vicm - $vsg - $vdsat - $headroom_margin}]
+}
+
+# Input gm of each op-amp, in S at tt
+# Each op-amp gets at least the candidate gm. Where its legs carry more
+# current than its tail and branches need, the tail's current leaves through
+# the legs, so the tail is raised to what the legs carry at the corner that
+# leaves the least. loads is a list of {r id_gm tail_per_gm} per corner.
+proc kearc::study::input_gms {design gm loads} {
+    variable branch
+    set result [dict create]
+    dict for {name conductance} [leg_conductance $design] {
+        set free Inf
+        foreach load $loads {
+            lassign $load r id_gm per_gm
+            set legs [expr {2 * $conductance / $r * $id_gm}]
+            set free [expr {min($free, ($legs - 2 * $branch) / $per_gm)}]
+        }
+        dict set result $name [expr {max($gm, $free)}]
+    }
+    return $result
+}
+
+# Supply current of a design at a corner, in A
+# r is the resistance factor of the corner, id_gm the legs' Id/gm there and
+# per_gm the tail current per S of input gm at tt. Each op-amp draws the
+# larger of its legs' current and its tail with the least branch current,
+# since the tail's current leaves through the legs, and the shift current
+# beside it.
+proc kearc::study::supply {design gms r id_gm per_gm} {
+    variable branch
+    variable bias_current
+    set total $bias_current
+    set parts [dict create]
+    dict for {name conductance} [leg_conductance $design] {
+        set legs [expr {2 * $conductance / $r * $id_gm}]
+        set own [expr {[dict get $gms $name] * $per_gm + 2 * $branch}]
+        set current [expr {max($legs, $own)}]
+        dict set parts $name [dict create legs $legs own $own current $current]
+        set total [expr {$total + $current}]
+    }
+    set shift 0.0
+    foreach resistor [dict get $design shifts] {
+        set shift [expr {$shift + [dict get $resistor current] / $r}]
+    }
+    return [dict create total [expr {$total + $shift}] shift $shift parts $parts]
+}
+
+# Output noise of the op-amps in V rms
+# Each op-amp's differential input noise density squared is its own part
+# and its legs' channel noise, both referred through the input pair's gm.
+proc kearc::study::opamp_noise {design gains r temp gamma gms} {
+    variable excess
+    variable boltzmann
+    set four_kt [expr {4 * $boltzmann * ($temp + 273.15)}]
+    set sum 0.0
+    dict for {name conductance} [leg_conductance $design] {
+        if {![dict exists $gains $name] || ![dict exists $gms $name]} {
+            kearc::fail "kearc study: no noise gain or gm for op-amp $name"
+        }
+        set gm [expr {[dict get $gms $name] / $r}]
+        set density [expr {$four_kt * $excess / $gm + 2 * $four_kt * $gamma * $conductance / $r / ($gm * $gm)}]
+        set sum [expr {$sum + $density * [dict get $gains $name]}]
+    }
+    return [expr {sqrt($sum)}]
+}
+
+# Q spread of the highest-Q biquad per 8 % of tracking error
+# The probe's spread is scaled by the smaller gm of the biquad's two op-amps,
+# as the probe showed it falling about as 1/gm.
+proc kearc::study::q_spread {design gms injection} {
+    variable q_spread
+    variable q_spread_gm
+    set last [dict get [lindex [dict get $design sections] end] name]
+    if {![string match bq* $last]} {
+        return 0.0
+    }
+    set gm [expr {min([dict get $gms ${last}a], [dict get $gms ${last}b])}]
+    return [expr {[dict get $q_spread $injection] * $q_spread_gm / $gm}]
+}
+
+# Combine noise parts in root-sum-square
+proc kearc::study::rss {args} {
+    set sum 0.0
+    foreach value $args {
+        set sum [expr {$sum + $value * $value}]
+    }
+    return [expr {sqrt($sum)}]
+}
+
+# Pick the point that meets both rows with the most margin, or the nearest miss
+# Each point is a dict with noise and supply. The score is the larger of the
+# two figures over their limits, so below 1 both rows hold.
+proc kearc::study::choose {points noise_limit supply_limit} {
+    set best ""
+    foreach point $points {
+        foreach key {noise supply} {
+            if {![dict exists $point $key] || ![kearc::measure::number [dict get $point $key]]} {
+                kearc::fail "kearc study: a point has no $key figure"
+            }
+        }
+        set score [expr {max([dict get $point noise] / $noise_limit, [dict get $point supply] / $supply_limit)}]
+        if {$best eq "" || $score < [lindex $best 0]} {
+            set best [list $score $point]
+        }
+    }
+    if {$best eq ""} {
+        kearc::fail "kearc study: no candidate point to choose from"
+    }
+    return $best
+}
+
+# Print a line of progress
+proc kearc::study::say {message} {
+    puts "study: $message"
+    flush stdout
+}
+
+# Keep only the legs of the input resistors
+proc kearc::study::inputs_only {design} {
+    dict set design legs [lmap leg [dict get $design legs] {
+        expr {[dict get $leg kind] eq "input" ? $leg : [continue]}
+    }]
+    return $design
+}
+
+# Run the noise decks of every base and vicm
+proc kearc::study::noise_runs {designs kit corners workers} {
+    variable noise_corner
+    set temp [dict get $corners $noise_corner temp]
+    set jobs {}
+    set places {}
+    dict for {key design} $designs {
+        foreach mode {sim physical} {
+            set r [resistor_factor $kit $corners $noise_corner $mode]
+            set folder [kearc::run::folder study-[string map {. p} [join $key _]]-$mode]
+            set opamps [noise_deck $folder $design $r [expr {1.0 / $r}] $temp]
+            lappend jobs [list $folder study_noise.spice]
+            lappend places [list $key $mode $folder $opamps]
+        }
+    }
+    say "[llength $jobs] noise decks at $noise_corner on $workers workers"
+    set runs [kearc::run::decks $jobs $workers]
+    set results [dict create]
+    foreach place $places run $runs {
+        lassign $place key mode folder opamps
+        dict set results $key $mode [noise_result $folder $run $opamps]
+        file delete -force $folder
+    }
+    return $results
+}
+
+# Evaluate every candidate point
+proc kearc::study::evaluate {spec kit corners range workers} {
+    variable bases
+    variable vicms
+    variable leg_devices
+    variable leg_vds
+    variable leg_sets
+    variable input_lengths
+    variable noise_corner
+    variable supply_corners
+    variable headroom_corners
+    variable leg_gate
+    variable swing
+    variable gm_hold
+    variable cascode_vdsat
+    variable tail_length
+    variable input_gms
+
+    # Size the designs
+    set all_bases [lsort -real -unique [concat $bases [format %.3f [dict get $range base_pf]]]]
+    set designs [dict create]
+    set failed {}
+    foreach base $all_bases {
+        foreach vicm $vicms {
+            set options [dict create base_pf $base k [dict get $spec cap_k] vicm $vicm legs both]
+            if {[catch {kearc::values::design $spec $options [dict get $range unit_ohm] [dict get $range n_nom]} design]} {
+                lappend failed [list $base $vicm $design]
+                continue
+            }
+            dict set designs [list $base $vicm] $design
+        }
+    }
+    say "[dict size $designs] designs sized, [llength $failed] could not be quantized"
+
+    # Run the noise decks
+    set noise [noise_runs $designs $kit $corners $workers]
+
+    # Read the tables
+    set tail_rows [kearc::gmid::load pfet_01v8 $tail_length]
+    foreach length $input_lengths {
+        dict set input_rows $length [kearc::gmid::load pfet_01v8 $length]
+    }
+    foreach device $leg_devices {
+        set rows [kearc::gmid::load_triode {*}$device]
+        foreach vds $leg_vds {
+            foreach corner [concat $noise_corner $supply_corners] {
+                dict set id_gm $device $vds $corner [kearc::gmid::interpolate $rows $corner vgs $leg_gate id_gm [list vds $vds]]
+            }
+        }
+    }
+
+    # Factors, tails and headroom
+    # Headroom is judged with the mode of each corner that leaves the least.
+    set vdd [dict get $spec vdd]
+    foreach mode {sim physical} {
+        dict set factor noise $mode [resistor_factor $kit $corners $noise_corner $mode]
+        foreach corner [concat $supply_corners $headroom_corners] {
+            dict set factor $corner $mode [resistor_factor $kit $corners $corner $mode]
+        }
+    }
+    foreach length $input_lengths {
+        set rows [dict get $input_rows $length]
+        foreach corner $supply_corners {
+            foreach mode {sim physical} {
+                dict set tails $length $corner $mode [expr {[tail_current $rows $corner [dict get $factor $corner $mode] 1e-3] / 1e-3}]
+            }
+        }
+        foreach gm $input_gms {
+            foreach vicm $vicms {
+                set worst Inf
+                foreach corner $headroom_corners {
+                    foreach mode {sim physical} {
+                        set margin [headroom $rows $tail_rows $corner [dict get $factor $corner $mode] $gm $vdd $vicm]
+                        set worst [expr {min($worst, $margin)}]
+                    }
+                }
+                dict set room $length $gm $vicm $worst
+            }
+        }
+    }
+
+    # Keep each leg in triode down to the bottom of the swing
+    foreach device $leg_devices {
+        set rows [kearc::gmid::load_triode {*}$device]
+        foreach vds $leg_vds {
+            set hold Inf
+            foreach corner [dict keys $corners] {
+                set filter [list vds $vds]
+                set top [kearc::gmid::interpolate $rows $corner vgs $leg_gate gm_w $filter]
+                set bottom [kearc::gmid::interpolate $rows $corner vgs [expr {$leg_gate - $swing}] gm_w $filter]
+                set hold [expr {min($hold, $bottom / $top)}]
+            }
+            set reserve [expr {$leg_gate - $swing - 2 * $cascode_vdsat}]
+            dict set linearity $device $vds [expr {$hold >= $gm_hold && $vds <= $reserve + 1e-9}]
+            dict set holds $device $vds $hold
+        }
+    }
+
+    # Combine
+    set temp [dict get $corners $noise_corner temp]
+    set points {}
+    dict for {key both} $designs {
+        lassign $key base vicm
+        foreach injection $leg_sets {
+            set design [expr {$injection eq "both" ? $both : [inputs_only $both]}]
+            foreach gm $input_gms {
+
+                # Take the input length with the most headroom
+                set length [lindex [lsort -real -decreasing -index 1 [lmap length $input_lengths {
+                    list $length [dict get $room $length $gm $vicm]
+                }]] 0 0]
+                foreach device $leg_devices {
+                    foreach vds $leg_vds {
+                        set point [dict create base $base vicm $vicm legs $injection device [lindex $device 0] \
+                            length [lindex $device 1] vds $vds gm $gm input_length $length \
+                            headroom [dict get $room $length $gm $vicm] linear [dict get $linearity $device $vds]]
+
+                        # Raise each op-amp's gm to what its legs carry
+                        set loads {}
+                        foreach corner $supply_corners {
+                            foreach mode {sim physical} {
+                                lappend loads [list [dict get $factor $corner $mode] \
+                                    [dict get $id_gm $device $vds $corner] [dict get $tails $length $corner $mode]]
+                            }
+                        }
+                        set gms [input_gms $design $gm $loads]
+                        dict set point gms $gms
+                        dict set point q_spread [q_spread $design $gms $injection]
+
+                        # Noise at the R-high hot corner
+                        set gamma [leg_gamma [dict get $id_gm $device $vds $noise_corner] $vds]
+                        foreach mode {sim physical} {
+                            set result [dict get $noise $key $mode]
+                            set r [dict get $factor noise $mode]
+                            set amps [opamp_noise $design [dict get $result gains] $r $temp $gamma $gms]
+                            dict set point noise_res_$mode [dict get $result resistors]
+                            dict set point noise_amp_$mode $amps
+                            dict set point noise_$mode [rss [dict get $result resistors] $amps]
+                        }
+
+                        # Supply at the R-low hot corners
+                        set worst 0.0
+                        foreach mode {sim physical} {
+                            dict set point supply_$mode 0.0
+                            foreach corner $supply_corners {
+                                set parts [supply $design $gms [dict get $factor $corner $mode] \
+                                    [dict get $id_gm $device $vds $corner] [dict get $tails $length $corner $mode]]
+                                set current [dict get $parts total]
+                                if {$current > [dict get $point supply_$mode]} {
+                                    dict set point supply_$mode $current
+                                }
+                                if {$current > $worst} {
+                                    set worst $current
+                                    dict set point supply_parts [dict merge $parts [dict create corner $corner mode $mode]]
+                                }
+                            }
+                        }
+                        dict set point noise [expr {max([dict get $point noise_sim], [dict get $point noise_physical])}]
+                        dict set point supply [expr {max([dict get $point supply_sim], [dict get $point supply_physical])}]
+                        lappend points $point
+                    }
+                }
+            }
+        }
+    }
+    return [dict create points $points failed $failed designs $designs holds $holds]
+}
+
+# Score of a point, the larger of its two figures over their limits
+proc kearc::study::score {point noise_limit supply_limit} {
+    return [expr {max([dict get $point noise] / $noise_limit, [dict get $point supply] / $supply_limit)}]
+}
+
+# Points that keep their legs in triode and their tail out of saturation trouble
+proc kearc::study::feasible {points} {
+    return [lmap point $points {
+        expr {[dict get $point linear] && [dict get $point headroom] >= 0 ? $point : [continue]}
+    }]
+}
+
+# Best point among those whose keys hold the given values
+proc kearc::study::best {points match noise_limit supply_limit} {
+    set chosen {}
+    foreach point $points {
+        set keep 1
+        dict for {key value} $match {
+            if {[dict get $point $key] != $value} {
+                set keep 0
+                break
+            }
+        }
+        if {$keep} {
+            lappend chosen $point
+        }
+    }
+    if {![llength $chosen]} {
+        return ""
+    }
+    return [lindex [choose $chosen $noise_limit $supply_limit] 1]
+}
+
+# Format a point's figures for a table row
+proc kearc::study::figures {point} {
+    return [format "%.0f | %.0f | %.2f | %.2f" \
+        [expr {1e6 * [dict get $point noise_sim]}] [expr {1e6 * [dict get $point noise_physical]}] \
+        [expr {1e3 * [dict get $point supply_sim]}] [expr {1e3 * [dict get $point supply_physical]}]]
+}
+
+# Describe a point's legs
+proc kearc::study::legs_words {point} {
+    return [format "%s, L %.1f um, Vds %.2f V, on %s" [dict get $point device] \
+        [dict get $point length] [dict get $point vds] [dict get $point legs]]
+}
+
+# Write the gnuplot data and script, and draw the plot
+proc kearc::study::plot {points best_per_base noise_limit supply_limit svg folder} {
+    if {[auto_execok gnuplot] eq ""} {
+        kearc::fail "kearc study: gnuplot is not on PATH"
+    }
+    set lines {}
+    foreach point $points {
+        lappend lines [format "%.4f %.2f" [expr {1e3 * [dict get $point supply]}] [expr {1e6 * [dict get $point noise]}]]
+    }
+    kearc::run::write [file join $folder points.dat] [join $lines \n]\n
+    set lines {}
+    foreach point $best_per_base {
+        lappend lines [format "%.4f %.2f %.3f" [expr {1e3 * [dict get $point supply]}] \
+            [expr {1e6 * [dict get $point noise]}] [dict get $point base]]
+    }
+    kearc::run::write [file join $folder best.dat] [join $lines \n]\n
+    set script [join [list \
+        "set terminal svg size 720,480 font 'sans,12'" \
+        "set output 'study.svg'" \
+        "set xlabel 'supply current at R low, 85 C (mA)'" \
+        "set ylabel 'output noise at R high, 85 C (uVrms)'" \
+        "set grid" \
+        "set key top right" \
+        "set xrange \[1.5:8\]" \
+        "set yrange \[250:650\]" \
+        "set arrow from $supply_limit*1e3, graph 0 to $supply_limit*1e3, graph 1 nohead dt 2" \
+        "set arrow from graph 0, first $noise_limit*1e6 to graph 1, first $noise_limit*1e6 nohead dt 2" \
+        "plot 'points.dat' using 1:2 with points pt 7 ps 0.8 lc rgb '#b0b0b0' title 'best point of each base and vicm', \\" \
+        "     'best.dat' using 1:2 with linespoints pt 7 lw 2 lc rgb '#1f4e9a' title 'best point per base capacitance', \\" \
+        "     'best.dat' using 1:2:(sprintf('%.1f pF', \$3)) with labels offset 1.2,0.8 notitle"] \n]
+    kearc::run::write [file join $folder study.gp] $script\n
+    set here [pwd]
+    cd $folder
+    set status [catch {exec gnuplot study.gp 2>@1} message]
+    cd $here
+    if {$status || ![file exists [file join $folder study.svg]]} {
+        kearc::fail "kearc study: gnuplot failed: $message"
+    }
+    file copy -force [file join $folder study.svg] $svg.part
+    file rename -force $svg.part $svg
+}
+
+# Write the study page
+proc kearc::study::page {path command spec result chosen score noise_limit supply_limit seconds workers} {
+    variable bases
+    variable vicms
+    variable leg_devices
+    variable leg_vds
+    variable input_gms
+    variable input_lengths
+    variable noise_corner
+    variable supply_corners
+    variable headroom_corners
+    variable input_gm_id
+    variable excess
+    variable branch
+    variable bias_current
+    variable tail_gm_id
+    variable tail_length
+    variable headroom_margin
+    variable swing
+    variable gm_hold
+
+    set points [dict get $result points]
+    set usable [feasible $points]
+    set met [lmap point $usable {expr {[score $point $noise_limit $supply_limit] <= 1 ? $point : [continue]}}]
+    set noise_margin [expr {1e6 * ($noise_limit - [dict get $chosen noise])}]
+    set supply_margin [expr {1e3 * ($supply_limit - [dict get $chosen supply])}]
+    set name [dict get $spec name]
+
+    set out {}
+    lappend out "<!-- generated by $command, do not edit -->" ""
+    lappend out "# Noise against supply study of $name" ""
+    lappend out "This study fixes the design point of $name before any filter layout. It sizes the component values of each candidate point, runs the output noise in ngspice at the R-high, 85 C corner, and adds up the supply current at the R-low, 85 C corners from the gm/ID tables. You rerun it with `make study`, which needs the tables of `bin/kearc gmid`." ""
+
+    # Outcome
+    lappend out "## Outcome" ""
+    if {[llength $met]} {
+        lappend out "[llength $met] of the [llength $usable] usable points meet both rows. The chosen point below is the one with the most margin on the row that it comes nearest." ""
+    } else {
+        lappend out "No point meets both rows. Of the [llength $usable] usable points, the one below comes nearest, at [format %.3f $score] times the limit of its worse row. The noise and supply rows therefore stay pending with these figures." ""
+    }
+    lappend out "| Design point | Value |" "|---|---|"
+    lappend out [format "| base capacitance | %.3f pF (the built bank at k = 1) |" [dict get $chosen base]]
+    lappend out [format "| op-amp input common mode | %.2f V |" [dict get $chosen vicm]]
+    lappend out "| legs | [legs_words $chosen] |"
+    lappend out [format "| input pair | pfet_01v8, L %.2f um, gm at least %.1f mS at tt |" [dict get $chosen input_length] [expr {1e3 * [dict get $chosen gm]}]]
+    lappend out [format "| tail headroom at ss, -40 C | %+.0f mV beyond the %.0f mV reserve |" [expr {1e3 * [dict get $chosen headroom]}] [expr {1e3 * $headroom_margin}]]
+    lappend out [format "| Q spread of the last biquad | %.1f %% per 8 %% of tracking error, estimated |" [expr {100 * [dict get $chosen q_spread]}]]
+    lappend out "" "| Row | Without temperature coefficient | With it | Limit | Margin |" "|---|---|---|---|---|"
+    lappend out [format "| noise at %s (uVrms) | %.0f | %.0f | %.0f | %+.0f |" $noise_corner \
+        [expr {1e6 * [dict get $chosen noise_sim]}] [expr {1e6 * [dict get $chosen noise_physical]}] [expr {1e6 * $noise_limit}] $noise_margin]
+    lappend out [format "| resistors and shift resistors (uVrms) | %.0f | %.0f | | |" \
+        [expr {1e6 * [dict get $chosen noise_res_sim]}] [expr {1e6 * [dict get $chosen noise_res_physical]}]]
+    lappend out [format "| op-amps and legs (uVrms) | %.0f | %.0f | | |" \
+        [expr {1e6 * [dict get $chosen noise_amp_sim]}] [expr {1e6 * [dict get $chosen noise_amp_physical]}]]
+    lappend out [format "| supply at %s (mA) | %.2f | %.2f | %.1f | %+.2f |" [join $supply_corners " and "] \
+        [expr {1e3 * [dict get $chosen supply_sim]}] [expr {1e3 * [dict get $chosen supply_physical]}] [expr {1e3 * $supply_limit}] $supply_margin]
+    lappend out "" "Each row is held to the worse of its two columns. The kit's res_xhigh_po has no temperature coefficient in ngspice, so the first column is what the benches will see. The second applies the body's tc1 and tc2, which lower the resistance by some 13% at 85 C. Lower resistance means a larger tuned capacitance and less noise, but more leg and shift current." ""
+    lappend out "The input gm of each op-amp is at least the point's figure. An op-amp whose legs carry more current than its tail needs gets the larger tail for free, since that current leaves through the legs, so its gm is raised to match, as the table shows." ""
+    lappend out "| Op-amp | Input gm at tt (mS) |" "|---|---|"
+    dict for {opamp gm} [dict get $chosen gms] {
+        lappend out [format "| %s | %.2f |" $opamp [expr {1e3 * $gm}]]
+    }
+    lappend out ""
+
+    # Supply parts
+    set parts [dict get $chosen supply_parts]
+    set mode [expr {[dict get $parts mode] eq "sim" ? "without" : "with"}]
+    lappend out "The supply current is largest at [dict get $parts corner], $mode the temperature coefficient. It is made up as follows." ""
+    lappend out "| Part | Legs (mA) | Tail and branches (mA) | Drawn (mA) |" "|---|---|---|---|"
+    dict for {opamp part} [dict get $parts parts] {
+        lappend out [format "| op-amp %s | %.3f | %.3f | %.3f |" $opamp [expr {1e3 * [dict get $part legs]}] \
+            [expr {1e3 * [dict get $part own]}] [expr {1e3 * [dict get $part current]}]]
+    }
+    lappend out [format "| level shift | | | %.3f |" [expr {1e3 * [dict get $parts shift]}]]
+    lappend out [format "| bias, replica and monitor | | | %.3f |" [expr {1e3 * $bias_current}]]
+    lappend out [format "| total | | | %.3f |" [expr {1e3 * [dict get $parts total]}]] ""
+
+    # Curve over base capacitance
+    lappend out "## Noise against supply current" ""
+    lappend out "The plot shows the best usable point of each base capacitance and vicm, and as a line the best point of each base capacitance. The dashed lines are the limits, and a point that meets both rows lies below and left of them." ""
+    lappend out {![Noise against supply current](study.svg)} ""
+    lappend out "| Base (pF) | Vicm (V) | Legs | Input gm (mS) | Noise (uVrms) | With tc | Supply (mA) | With tc | Score |" "|---|---|---|---|---|---|---|---|---|"
+    set per_base {}
+    foreach base [lsort -real -unique [lmap point $usable {dict get $point base}]] {
+        set point [best $usable [dict create base $base] $noise_limit $supply_limit]
+        lappend per_base $point
+        lappend out [format "| %.3f | %.2f | %s | %.1f | %s | %.3f |" $base [dict get $point vicm] [legs_words $point] \
+            [expr {1e3 * [dict get $point gm]}] [figures $point] [score $point $noise_limit $supply_limit]]
+    }
+    lappend out ""
+
+    # Input common mode
+    lappend out "## Input common mode and headroom" ""
+    lappend out "A higher Vicm needs less shift current and adds less shift-resistor noise, but the input pair's source then rises towards VDD. The tail keeps its drain-source voltage [format %.0f [expr {1e3 * $headroom_margin}]] mV above saturation only while the margin below is positive, at [join $headroom_corners { and }], with each corner's resistance with and without its temperature coefficient." ""
+    lappend out "| Vicm (V) | Tail margin (mV) | Best noise (uVrms) | With tc | Supply (mA) | With tc |" "|---|---|---|---|---|---|"
+    foreach vicm $vicms {
+        set point [best $points [dict create base [dict get $chosen base] vicm $vicm legs [dict get $chosen legs] \
+            device [dict get $chosen device] length [dict get $chosen length] vds [dict get $chosen vds] gm [dict get $chosen gm]] \
+            $noise_limit $supply_limit]
+        if {$point eq ""} {
+            continue
+        }
+        lappend out [format "| %.2f | %+.0f | %s |" $vicm [expr {1e3 * [dict get $point headroom]}] [figures $point]]
+    }
+    lappend out ""
+
+    # Leg devices
+    lappend out "## Leg device" ""
+    lappend out "Each leg device is shown at its best Vds. A leg must keep [format %.0f [expr {100 * $gm_hold}]]% of its gm with its gate [format %.1f $swing] V below the common mode at every corner, or it leaves triode at the bottom of the swing and the point is not usable." ""
+    lappend out "| Device | L (um) | Vds (V) | gm held | Noise (uVrms) | With tc | Supply (mA) | With tc |" "|---|---|---|---|---|---|---|---|"
+    foreach device $leg_devices {
+        lassign $device type length
+        set match [dict create base [dict get $chosen base] vicm [dict get $chosen vicm] legs [dict get $chosen legs] \
+            device $type length $length gm [dict get $chosen gm]]
+        set point [best $points $match $noise_limit $supply_limit]
+        set hold [dict get $result holds $device [dict get $point vds]]
+        lappend out [format "| %s | %.1f | %.2f | %.0f%% | %s |" $type $length [dict get $point vds] [expr {100 * $hold}] [figures $point]]
+    }
+    lappend out ""
+
+    # Legs at both ends
+    lappend out "## Legs at both ends" ""
+    lappend out "Legs at the driving end of each resistor between op-amps cut the Q spread that tracking errors cause, but every resistor except the filter's input one gets a second leg. The Q spread here scales the behavioural probe of the architecture's current injection section by the smaller input gm of the last biquad's op-amps. It is an estimate that the op-amp sizing replaces, and it does not count in the choice. The ripple budget leaves about 1 % for it." ""
+    lappend out "| Legs | Noise (uVrms) | With tc | Supply (mA) | With tc | Q spread |" "|---|---|---|---|---|---|"
+    foreach injection {inputs both} {
+        set point [best $points [dict create base [dict get $chosen base] vicm [dict get $chosen vicm] legs $injection \
+            device [dict get $chosen device] length [dict get $chosen length] vds [dict get $chosen vds] gm [dict get $chosen gm]] \
+            $noise_limit $supply_limit]
+        lappend out [format "| %s | %s | %.1f %% |" $injection [figures $point] [expr {100 * [dict get $point q_spread]}]]
+    }
+    lappend out ""
+
+    # Method
+    lappend out "## Method" ""
+    lappend out "The candidates are base capacitances of [join $bases {, }] pF and the built bank's, Vicm from [lindex $vicms 0] V to [lindex $vicms end] V, the leg devices [join [lmap device $leg_devices {format {%s at L %.1f um} {*}$device}] {, }], leg Vds of [join $leg_vds {, }] V, legs on the input resistors only or at both ends, input pair lengths of [join $input_lengths { and }] um, and an input gm of [join [lmap gm $input_gms {format %.1f [expr {1e3 * $gm}]}] {, }] mS. That gives [llength $points] points, of which [llength $usable] are usable." ""
+    lappend out "| Figure | How it is found |" "|---|---|"
+    lappend out "| resistor noise | ngspice .noise from 1 kHz to 10 MHz on the quantized values with ideal resistors and op-amps, each resistor at its corner value and each capacitor at its nominal value divided by the same factor, as the code search would tune it |"
+    lappend out "| op-amp noise | an AC run per op-amp with 1 V in series with its input gives its noise gain, which weighs a white input noise of 4kT [format %.1f $excess] / gm plus the legs' channel noise 4kT gamma G_legs / gm^2 on each side, gamma from the triode table's Id/gm |"
+    lappend out "| leg current | the gm of every leg is 1/R at the corner, times Id/gm at a gate of 0.9 V and the leg's Vds from the triode table |"
+    lappend out "| tail current | the constant-gm bias holds gm R, so the input device sized at gm/ID [format %.0f $input_gm_id] at tt runs at the current density that gives gm/r at the corner |"
+    lappend out [format "| allocation | %.0f uA in each output branch, %.1f mA for the bias, replica and monitor |" [expr {1e6 * $branch}] [expr {1e3 * $bias_current}]]
+    lappend out [format "| tail headroom | VDD minus Vicm, minus the input device's Vsg at its corner current, minus the Vdsat of a pfet_01v8 tail of L %.1f um at gm/ID %.0f, minus %.0f mV |" $tail_length $tail_gm_id [expr {1e3 * $headroom_margin}]]
+    lappend out ""
+    lappend out "The op-amp's own noise assumes the input pair gives 4/3 of 4kT/gm and its folding and load devices half as much again. Flicker noise, the level-shift path's share of the op-amp's output current and the bias noise are not modelled, and the common-mode loop is taken to hold. [format {The run took %.0f s on %d workers.} $seconds $workers]" ""
+    kearc::run::write $path.part [join $out \n]
+    file rename -force $path.part $path
+    return $per_base
+}
+
+# Print the resistor noise and op-amp noise gains of one point
+proc kearc::study::noise_point {spec text base vicm mode} {
+    variable noise_corner
+    set corners [kearc::measure::corners $text]
+    set kit [kearc::kit::parameters]
+    set range [kearc::range::compute $spec $kit]
+    set options [dict create base_pf $base k [dict get $spec cap_k] vicm $vicm legs inputs]
+    set design [kearc::values::design $spec $options [dict get $range unit_ohm] [dict get $range n_nom]]
+    set r [resistor_factor $kit $corners $noise_corner $mode]
+    set temp [dict get $corners $noise_corner temp]
+    set folder [kearc::run::folder study-point]
+    set opamps [noise_deck $folder $design $r [expr {1.0 / $r}] $temp]
+    set run [lindex [kearc::run::decks [list [list $folder study_noise.spice]] 1] 0]
+    set result [noise_result $folder $run $opamps]
+    puts [format "corner = %s" $noise_corner]
+    puts [format "temp = %g" $temp]
+    puts [format "rscale = %.9g" $r]
+    puts [format "cscale = %.9g" [expr {1.0 / $r}]]
+    puts [format "resistors = %.9g" [dict get $result resistors]]
+    dict for {name gain} [dict get $result gains] {
+        puts [format "gain_%s = %.9g" $name $gain]
+    }
+    file delete -force $folder
+    return 0
+}
+
+# Run the study
+proc kearc::study::main {argv} {
+    set params [kearc::params::check study [kearc::params::parse study $argv] {
+        {spec    path {} {}  specs/lpf5.tcl}
+        {page    path {} {}  build/study/study.md}
+        {limits  path {} {}  signoff/lpf5.limits.toml}
+        {workers int  1  256 {}}
+        {base    real 1.0 20.0 {}}
+        {vicm    real 0.3 1.2 {}}
+        {mode    choice {sim physical} {} sim}
+    }]
+    if {![dict exists $params workers]} {
+        dict set params workers [kearc::budget::cores]
+    }
+    set started [clock milliseconds]
+    set spec [kearc::spec::read [dict get $params spec]]
+    set text [kearc::slurp [dict get $params limits]]
+
+    # Print the noise of one base and vicm only
+    if {[dict exists $params base] || [dict exists $params vicm]} {
+        foreach key {base vicm} {
+            if {![dict exists $params $key]} {
+                kearc::fail "kearc study: $key is missing, a single point needs base and vicm"
+            }
+        }
+        return [noise_point $spec $text [dict get $params base] [dict get $params vicm] [dict get $params mode]]
+    }
+    set noise_limit [expr {[limit $text noise max] * 1e-6}]
+    set supply_limit [expr {[limit $text supply max] * 1e-3}]
+    set corners [kearc::measure::corners $text]
+    set kit [kearc::kit::parameters]
+    set range [kearc::range::compute $spec $kit]
+    say "[dict get $spec name]: noise limit [format %.0f [expr {1e6 * $noise_limit}]] uVrms, supply limit [format %.1f [expr {1e3 * $supply_limit}]] mA"
+
+    set result [evaluate $spec $kit $corners $range [dict get $params workers]]
+    set usable [feasible [dict get $result points]]
+    say "[llength [dict get $result points]] points, [llength $usable] usable"
+
+    # Choose among the points that the built bank can give
+    set base [format %.3f [dict get $range base_pf]]
+    set candidates [lmap point $usable {expr {[dict get $point base] == $base ? $point : [continue]}}]
+    lassign [choose $candidates $noise_limit $supply_limit] score chosen
+    say [format "chosen: base %.3f pF, vicm %.2f V, %s, input gm %.1f mS, score %.3f" $base [dict get $chosen vicm] \
+        [legs_words $chosen] [expr {1e3 * [dict get $chosen gm]}] $score]
+
+    # Write the page and the plot
+    set path [dict get $params page]
+    file mkdir [file dirname $path]
+    set folder [kearc::run::folder study-plot]
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    set command "tclsh benches/study.tcl"
+    set per_base [page $path $command $spec $result $chosen $score $noise_limit $supply_limit $seconds [dict get $params workers]]
+
+    # Plot the best point of each base and vicm, and the best of each base
+    set shown {}
+    foreach base [lsort -real -unique [lmap point $usable {dict get $point base}]] {
+        foreach vicm [lsort -real -unique [lmap point $usable {dict get $point vicm}]] {
+            set point [best $usable [dict create base $base vicm $vicm] $noise_limit $supply_limit]
+            if {$point ne ""} {
+                lappend shown $point
+            }
+        }
+    }
+    plot $shown $per_base $noise_limit $supply_limit [file join [file dirname $path] study.svg] $folder
+    set svg [file join [file dirname $path] study.svg]
+    set lines [split [kearc::slurp $svg] \n]
+    if {[string match "<?xml*" [lindex $lines 0]]} {
+        set lines [lreplace $lines 0 0]
+    }
+    kearc::run::write $svg.part "<!-- generated by $command, do not edit -->\n[join $lines \n]"
+    file rename -force $svg.part $svg
+    file delete -force $folder
+    say "finished, $path and study.svg written"
+    return 0
+}

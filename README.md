@@ -10,8 +10,10 @@ described in specs/lpf5.tcl.
 
 The project is young. What exists today is the first set of central cells
 (the unit resistor, the MiM units, the 7-bit bank and the resistor string)
-with their generators and measurements. signoff/pending lists everything of
-the specification that is not built or not met yet.
+with their generators and measurements, the synthesis of poles, sections and
+component values, the gm/ID tables, and the study that fixes lpf5's design
+point. signoff/pending lists everything of the specification that is not
+built or not met yet.
 
 ## Set-up
 
@@ -40,6 +42,7 @@ none is replaced.
 | netgen | 1.5 | LVS, inside signoff |
 | KLayout | 0.30 | DRC with the sky130A deck, inside signoff |
 | Python | 3.11 with numpy and scipy | independent checks in tests only |
+| gnuplot | 6.0, from Debian's gnuplot-nox | the study's plot |
 | signoff | the machine's command | the project's sign-off |
 
 `signoff` is the project's sign-off tool. It runs DRC in KLayout and Magic,
@@ -60,6 +63,10 @@ written.
 | `bin/kearc range specs/lpf5.tcl` | n_fix, span and step of the bank from the kit's parameters |
 | `bin/kearc bank specs/lpf5.tcl k=1` | build/mag/kearc_bank_k1.mag and build/spice/kearc_bank_k1.spice |
 | `bin/kearc string n=5 p=2` | build/mag/kearc_string_5x2.mag and build/spice/kearc_string_5x2.spice |
+| `bin/kearc poles specs/lpf5.tcl` | the poles in rad/s, one a line |
+| `bin/kearc sections specs/lpf5.tcl` | the first-order section and biquads with f0 and Q |
+| `bin/kearc values specs/lpf5.tcl` | resistor strings, capacitors, level shift and injection legs |
+| `bin/kearc gmid` | gm/ID tables of the op-amp and leg devices under build/gmid/ |
 
 For the bank, `k` is the number of units per LSB (1 to 16), `n_fix` the
 fixed part in units (taken from `kearc range` when you give a
@@ -84,6 +91,26 @@ included, because ngspice gives res_xhigh_po no temperature coefficient. It
 counts each fixed capacitor at its own value at every corner, since the
 kit's edge term does not scale with area. The tests compare the unit values
 with ngspice at the process corners.
+
+## Synthesis and the design point
+
+doc/synthesis.md describes the poles, sections and component values, and
+doc/gmid.md the gm/ID tables. `make study` sweeps the tables and runs the
+noise against supply study, which rewrites doc/study.md and doc/study.svg.
+The study computes, for each candidate base capacitance, input common mode,
+leg device, leg Vds, injection set and input gm, the output noise at the
+R-high, 85 C corner and the supply current at the R-low, 85 C corners. It
+records its chosen point, which specs/lpf5.tcl carries, and the margins.
+
+| Row | Limit | Chosen point, worse of with and without tc |
+|---|---|---|
+| noise at ss_rc_high_hot | 400 uVrms | 405 uVrms |
+| supply at R low, 85 C | 3.0 mA | 4.47 mA |
+
+No candidate point meets both rows, and both stay pending. The input pair's
+tail headroom at ss, -40 C holds vicm to 0.55 V, so the level-shift resistors
+draw about 1 mA and add noise, and the last biquad's op-amps need more gm than
+the supply leaves for them. doc/study.md gives the figures.
 
 ## Cells
 
