@@ -271,10 +271,9 @@ redesign.
      - serious
      - doc/ci_budget.md measures one start, one transient point and one AC
        point of a proxy of the filter's size and budgets every bench, corner
-       and sample. On 8 cores CI would take 43 minutes, on 2 cores 161
+       and sample. On 8 cores CI would take 49 minutes, on 2 cores 182
        minutes against the 60-minute limit, most of it in the IMD
-       transients (53 and 196 minutes in an earlier run on a busier
-       machine).
+       transients (43 and 161, and 53 and 196 minutes in earlier runs).
      - make budget, tests/budget.test. R10 stays open until the filter's
        own runs replace the proxy.
      - open

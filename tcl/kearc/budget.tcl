@@ -74,12 +74,16 @@ namespace eval kearc::budget {
     }
 
     # Rest of CI today in s, from one run of .ci/run on a clean clone of main
-    variable rest_source ".ci/run on a clean clone of main at commit 6eb3227"
+    # The gm/ID tables are taken at two workers, since they run side by side
+    # and would take three times as long on the small machine.
+    variable rest_source ".ci/run on a clean clone of main at commit 80a6157"
     variable rest {
-        {"package installs, unit tests and independent checks" 64}
+        {"package installs, unit tests and independent checks" 111}
         {"cell builds, make cells" 2}
-        {"extraction and bank measurement, make extract and bank_measure.tcl" 12}
-        {"DRC, LVS and extraction, signoff run signoff/lpf5.toml" 11}
+        {"extraction and bank measurement, make extract and bank_measure.tcl" 13}
+        {"gm/ID tables, bin/kearc gmid workers=2" 18}
+        {"noise against supply study, benches/study.tcl" 39}
+        {"DRC, LVS and extraction, signoff run signoff/lpf5.toml" 14}
     }
 }
 
