@@ -2,8 +2,6 @@
 
 source [file join [file dirname [info script]] common.tcl]
 
-set cases [file join $::repository tests cases specs]
-
 # Snapshot build/ apart from the test runner's own logs
 # tests/run writes build/test/ while this file runs, so it is left out.
 proc written {} {
@@ -76,20 +74,46 @@ test poles-spec-and-parameter {a parameter beside a specification} -body {
     refused {'order=3' cannot be given with a specification} poles specs/lpf5.tcl order=3
 } -result refused
 
+# Write lpf5's specification with one key changed, dropped or added
+# The copy goes under build/test, which the snapshot leaves out, so each case
+# keeps every other key of the real specification.
+proc edited_spec {name key value} {
+    set lines {}
+    set found 0
+    foreach line [split [kearc::slurp [file join $::repository specs lpf5.tcl]] \n] {
+        if {[lindex $line 0] eq $key} {
+            set found 1
+            if {$value eq "-"} {
+                continue
+            }
+            set line "$key $value"
+        }
+        lappend lines $line
+    }
+    if {!$found} {
+        lappend lines "$key $value"
+    }
+    set folder [file join $::repository build test specs]
+    file mkdir $folder
+    set path [file join $folder $name.tcl]
+    kearc::run::write $path [join $lines \n]
+    return $path
+}
+
 # Refuse bad specification files in every command that reads one
 foreach command {poles sections values} {
-    foreach {file pattern} {
-        order_zero {order must be a whole number from 1 to 9, got '0'}
-        order_ten {order must be a whole number from 1 to 9, got '10'}
-        ripple_zero {ripple_db must be a number from 0.01 to 3.0, got '0'}
-        ripple_negative {ripple_db must be a number from 0.01 to 3.0, got '-1.0'}
-        bandedge_zero {bandedge_hz must be a number from 1e3 to 1e9, got '0'}
-        bandedge_negative {bandedge_hz must be a number from 1e3 to 1e9, got '-5.0e6'}
-        no_bandedge {parameter 'bandedge_hz' is missing, it must be a number from 1e3 to 1e9}
-        unknown_key {unknown key 'stopband_hz' \(known: name, order, ripple_db, bandedge_hz, }
+    foreach {name key value pattern} {
+        order-zero        order       0       {order must be a whole number from 1 to 9, got '0'}
+        order-ten         order       10      {order must be a whole number from 1 to 9, got '10'}
+        ripple-zero       ripple_db   0       {ripple_db must be a number from 0.01 to 3.0, got '0'}
+        ripple-negative   ripple_db   -1.0    {ripple_db must be a number from 0.01 to 3.0, got '-1.0'}
+        bandedge-zero     bandedge_hz 0       {bandedge_hz must be a number from 1e3 to 1e9, got '0'}
+        bandedge-negative bandedge_hz -5.0e6  {bandedge_hz must be a number from 1e3 to 1e9, got '-5.0e6'}
+        no-bandedge       bandedge_hz -       {parameter 'bandedge_hz' is missing, it must be a number from 1e3 to 1e9}
+        unknown-key       stopband_hz 10.0e6  {unknown key 'stopband_hz' \(known: name, order, ripple_db, bandedge_hz, }
     } {
-        test $command-spec-[string map {_ -} $file] "$command with tests/cases/specs/$file.tcl" -body {
-            refused $pattern $command [file join $cases $file.tcl]
+        test $command-spec-$name "$command with lpf5's specification, $key set to $value" -body {
+            refused $pattern $command [edited_spec $name $key $value]
         } -result refused
     }
 }
