@@ -812,7 +812,7 @@ proc kearc::study::page {path command spec result chosen score noise_limit suppl
 
     # Legs at both ends
     lappend out "## Legs at both ends" ""
-    lappend out "Legs at the driving end of each resistor between op-amps cut the Q spread that tracking errors cause, but every resistor except the filter's input one gets a second leg. The Q spread here scales the behavioural probe of the architecture's current injection section by the smaller input gm of the last biquad's op-amps. It is an estimate that the op-amp sizing replaces, and it does not count in the choice. The ripple budget leaves about 1 % for it." ""
+    lappend out "Legs at the driving end of each resistor between op-amps cut the Q spread that tracking errors cause, but every resistor except the filter's input one gets a second leg. The Q spread here scales the behavioural probe of BQ2 in kearc architecture, section Current injection, by the smaller input gm of the last biquad's op-amps. It is an estimate that the op-amp sizing replaces, and it does not count in the choice. The ripple budget leaves about 1 % for it." ""
     lappend out "| Legs | Noise (uVrms) | With tc | Supply (mA) | With tc | Q spread |" "|---|---|---|---|---|---|"
     foreach injection {inputs both} {
         set point [best $points [dict create base [dict get $chosen base] vicm [dict get $chosen vicm] legs $injection \

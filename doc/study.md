@@ -93,7 +93,7 @@ Each leg device is shown at its best Vds. A leg must keep 90% of its gm with its
 
 ## Legs at both ends
 
-Legs at the driving end of each resistor between op-amps cut the Q spread that tracking errors cause, but every resistor except the filter's input one gets a second leg. The Q spread here scales the behavioural probe of the architecture's current injection section by the smaller input gm of the last biquad's op-amps. It is an estimate that the op-amp sizing replaces, and it does not count in the choice. The ripple budget leaves about 1 % for it.
+Legs at the driving end of each resistor between op-amps cut the Q spread that tracking errors cause, but every resistor except the filter's input one gets a second leg. The Q spread here scales the behavioural probe of BQ2 in kearc architecture, section Current injection, by the smaller input gm of the last biquad's op-amps. It is an estimate that the op-amp sizing replaces, and it does not count in the choice. The ripple budget leaves about 1 % for it.
 
 | Legs | Noise (uVrms) | With tc | Supply (mA) | With tc | Q spread |
 |---|---|---|---|---|---|
