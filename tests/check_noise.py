@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from checklib import ROOT, CheckError, report, results, run
+from checklib import CheckError, ROOT, expect_failure, report, results, run
 
 LIMITS = os.path.join(ROOT, "signoff", "lpf5.limits.toml")
 ORDER1 = os.path.join("tests", "cases", "study", "order1.tcl")
@@ -317,16 +317,6 @@ def check_one_pole():
     report("closed-form-gain-order1", abs(error) <= TOLERANCE,
            "closed form %.6g MHz, study %.6g MHz, %+.3f %%, limit %.0f %%"
            % (1e-6 * hand, 1e-6 * figures["gain_fos"], 100 * error, 100 * TOLERANCE))
-
-
-def expect_failure(label, action):
-    # A garbled or short input must raise, never pass
-    try:
-        action()
-    except CheckError as problem:
-        report("broken-" + label, True, "refused: %s" % problem)
-        return
-    report("broken-" + label, False, "accepted")
 
 
 def check_broken():

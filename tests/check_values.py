@@ -9,7 +9,7 @@ import sys
 import numpy as np
 from scipy import optimize, signal
 
-from checklib import ROOT, CheckError, kearc, report, results
+from checklib import CheckError, ROOT, expect_failure, kearc, report, results
 
 FOLDER = os.path.join(ROOT, "build", "run", "check_values.%d" % os.getpid())
 GAIN = 1e6
@@ -285,16 +285,6 @@ def scale_resistor(resistor, factor, halves="pn"):
         print("  %s: %d strings scaled by %g" % (resistor, len(found), factor), flush=True)
         return changed
     return change
-
-
-def expect_failure(label, action):
-    # A broken run or output must raise, never pass
-    try:
-        action()
-    except CheckError as problem:
-        report("broken-" + label, True, "refused: %s" % problem)
-        return
-    report("broken-" + label, False, "accepted")
 
 
 def check_broken(design):

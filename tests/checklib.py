@@ -25,3 +25,13 @@ def run(words):
 
 def kearc(*words):
     return run([os.path.join(ROOT, "bin", "kearc")] + list(words))
+
+
+def expect_failure(label, action):
+    # A broken run, a garbled input or a short output must raise, never pass
+    try:
+        action()
+    except CheckError as problem:
+        report("broken-" + label, True, "refused: %s" % problem)
+        return
+    report("broken-" + label, False, "accepted")
