@@ -459,14 +459,18 @@ proc kearc::study::evaluate {spec kit corners range workers} {
     foreach base $all_bases {
         foreach vicm $vicms {
             set options [dict create base_pf $base k [dict get $spec cap_k] vicm $vicm legs both]
-            if {[catch {kearc::values::design $spec $options [dict get $range unit_ohm] [dict get $range n_nom]} design]} {
+            # Leave out a pair that kearc values refuses, and stop on any other error
+            if {[catch {kearc::values::design $spec $options [dict get $range unit_ohm] [dict get $range n_nom]} design details]} {
+                if {[lindex [dict get $details -errorcode] 0] ne "KEARC"} {
+                    return -options $details $design
+                }
                 lappend failed [list $base $vicm $design]
                 continue
             }
             dict set designs [list $base $vicm] $design
         }
     }
-    say "[dict size $designs] designs sized, [llength $failed] could not be quantized"
+    say "[dict size $designs] designs sized, [llength $failed] refused by kearc values"
 
     # Run the noise decks
     set noise [noise_runs $designs $kit $corners $workers]
@@ -649,7 +653,7 @@ proc kearc::study::legs_words {point} {
 }
 
 # Write the gnuplot data and script, and draw the plot
-proc kearc::study::plot {points best_per_base noise_limit supply_limit svg folder} {
+proc kearc::study::plot {points best_per_base noise_limit supply_limit folder} {
     if {[auto_execok gnuplot] eq ""} {
         kearc::fail "kearc study: gnuplot is not on PATH"
     }
@@ -686,8 +690,6 @@ proc kearc::study::plot {points best_per_base noise_limit supply_limit svg folde
     if {$status || ![file exists [file join $folder study.svg]]} {
         kearc::fail "kearc study: gnuplot failed: $message"
     }
-    file copy -force [file join $folder study.svg] $svg.part
-    file rename -force $svg.part $svg
 }
 
 # Write the study page
@@ -825,6 +827,18 @@ proc kearc::study::page {path command spec result chosen score noise_limit suppl
     # Method
     lappend out "## Method" ""
     lappend out "The candidates are base capacitances of [join $bases {, }] pF and the built bank's, Vicm from [lindex $vicms 0] V to [lindex $vicms end] V, the leg devices [join [lmap device $leg_devices {format {%s at L %.1f um} {*}$device}] {, }], leg Vds of [join $leg_vds {, }] V, legs on the input resistors only or at both ends, input pair lengths of [join $input_lengths { and }] um, and an input gm of [join [lmap gm $input_gms {format %.1f [expr {1e3 * $gm}]}] {, }] mS. That gives [llength $points] points, of which [llength $usable] are usable." ""
+    set failed [dict get $result failed]
+    if {[llength $failed]} {
+        lappend out "[llength $failed] pairs of base capacitance and vicm were refused by kearc values and are left out." ""
+        lappend out "| Base (pF) | Vicm (V) | Reason |" "|---|---|---|"
+        foreach entry $failed {
+            lassign $entry base vicm reason
+            lappend out [format "| %.3f | %.2f | %s |" $base $vicm $reason]
+        }
+        lappend out ""
+    } else {
+        lappend out "kearc values sized every pair of base capacitance and vicm." ""
+    }
     lappend out "| Figure | How it is found |" "|---|---|"
     lappend out "| resistor noise | ngspice .noise from 1 kHz to 10 MHz on the quantized values with ideal resistors and op-amps, each resistor at its corner value and each capacitor at its nominal value divided by the same factor, as the code search would tune it |"
     lappend out "| op-amp noise | an AC run per op-amp with 1 V in series with its input gives its noise gain, which weighs a white input noise of 4kT [format %.1f $excess] / gm plus the legs' channel noise 4kT gamma G_legs / gm^2 on each side, gamma from the triode table's Id/gm |"
@@ -834,8 +848,7 @@ proc kearc::study::page {path command spec result chosen score noise_limit suppl
     lappend out [format "| tail headroom | VDD minus Vicm, minus the input device's Vsg at its corner current, minus the Vdsat of a pfet_01v8 tail of L %.1f um at gm/ID %.0f, minus %.0f mV |" $tail_length $tail_gm_id [expr {1e3 * $headroom_margin}]]
     lappend out ""
     lappend out "The op-amp's own noise assumes the input pair gives 4/3 of 4kT/gm and its folding and load devices half as much again. Flicker noise, the level-shift path's share of the op-amp's output current and the bias noise are not modelled, and the common-mode loop is taken to hold. [format {The run took %.0f s on %d workers.} $seconds $workers]" ""
-    kearc::run::write $path.part [join $out \n]
-    file rename -force $path.part $path
+    kearc::run::write $path [join $out \n]
     return $per_base
 }
 
@@ -910,32 +923,39 @@ proc kearc::study::main {argv} {
     say [format "chosen: base %.3f pF, vicm %.2f V, %s, input gm %.1f mS, score %.3f" $base [dict get $chosen vicm] \
         [legs_words $chosen] [expr {1e3 * [dict get $chosen gm]}] $score]
 
-    # Write the page and the plot
+    # Write the page and the plot in a run folder, then install both
+    # Neither file reaches its place unless both were made.
     set path [dict get $params page]
-    file mkdir [file dirname $path]
-    set folder [kearc::run::folder study-plot]
+    set folder [kearc::run::folder study-page]
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     set command "tclsh benches/study.tcl"
-    set per_base [page $path $command $spec $result $chosen $score $noise_limit $supply_limit $seconds [dict get $params workers]]
+    set per_base [page [file join $folder study.md] $command $spec $result $chosen $score \
+        $noise_limit $supply_limit $seconds [dict get $params workers]]
 
     # Plot the best point of each base and vicm, and the best of each base
     set shown {}
-    foreach base [lsort -real -unique [lmap point $usable {dict get $point base}]] {
+    foreach value [lsort -real -unique [lmap point $usable {dict get $point base}]] {
         foreach vicm [lsort -real -unique [lmap point $usable {dict get $point vicm}]] {
-            set point [best $usable [dict create base $base vicm $vicm] $noise_limit $supply_limit]
+            set point [best $usable [dict create base $value vicm $vicm] $noise_limit $supply_limit]
             if {$point ne ""} {
                 lappend shown $point
             }
         }
     }
-    plot $shown $per_base $noise_limit $supply_limit [file join [file dirname $path] study.svg] $folder
-    set svg [file join [file dirname $path] study.svg]
+    plot $shown $per_base $noise_limit $supply_limit $folder
+
+    # Name the generator in the plot's first line
+    set svg [file join $folder study.svg]
     set lines [split [kearc::slurp $svg] \n]
     if {[string match "<?xml*" [lindex $lines 0]]} {
         set lines [lreplace $lines 0 0]
     }
-    kearc::run::write $svg.part "<!-- generated by $command, do not edit -->\n[join $lines \n]"
-    file rename -force $svg.part $svg
+    kearc::run::write $svg "<!-- generated by $command, do not edit -->\n[join $lines \n]"
+    file mkdir [file dirname $path]
+    file copy -force [file join $folder study.md] $path.part
+    file copy -force $svg [file join [file dirname $path] study.svg.part]
+    file rename -force $path.part $path
+    file rename -force [file join [file dirname $path] study.svg.part] [file join [file dirname $path] study.svg]
     file delete -force $folder
     say "finished, $path and study.svg written"
     return 0

@@ -104,6 +104,8 @@ Legs at the driving end of each resistor between op-amps cut the Q spread that t
 
 The candidates are base capacitances of 3.0, 4.0, 5.0, 6.0, 7.0, 8.0 pF and the built bank's, Vicm from 0.50 V to 0.75 V, the leg devices nfet_03v3_nvt at L 0.5 um, nfet_03v3_nvt at L 0.9 um, nfet_01v8 at L 0.5 um, nfet_01v8 at L 0.9 um, nfet_01v8_lvt at L 0.5 um, nfet_01v8_lvt at L 0.9 um, leg Vds of 0.10, 0.15, 0.20, 0.25, 0.30 V, legs on the input resistors only or at both ends, input pair lengths of 0.15 and 0.25 um, and an input gm of 1.0, 1.5, 2.0, 3.0, 4.0 mS. That gives 12600 points, of which 1400 are usable.
 
+kearc values sized every pair of base capacitance and vicm.
+
 | Figure | How it is found |
 |---|---|
 | resistor noise | ngspice .noise from 1 kHz to 10 MHz on the quantized values with ideal resistors and op-amps, each resistor at its corner value and each capacitor at its nominal value divided by the same factor, as the code search would tune it |
@@ -113,4 +115,4 @@ The candidates are base capacitances of 3.0, 4.0, 5.0, 6.0, 7.0, 8.0 pF and the 
 | allocation | 20 uA in each output branch, 0.4 mA for the bias, replica and monitor |
 | tail headroom | VDD minus Vicm, minus the input device's Vsg at its corner current, minus the Vdsat of a pfet_01v8 tail of L 0.5 um at gm/ID 12, minus 150 mV |
 
-The op-amp's own noise assumes the input pair gives 4/3 of 4kT/gm and its folding and load devices half as much again. Flicker noise, the level-shift path's share of the op-amp's output current and the bias noise are not modelled, and the common-mode loop is taken to hold. The run took 35 s on 8 workers.
+The op-amp's own noise assumes the input pair gives 4/3 of 4kT/gm and its folding and load devices half as much again. Flicker noise, the level-shift path's share of the op-amp's output current and the bias noise are not modelled, and the common-mode loop is taken to hold. The run took 39 s on 8 workers.
