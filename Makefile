@@ -4,7 +4,7 @@ SPEC ?= specs/lpf5.tcl
 KEARC := bin/kearc
 CONFIG := signoff/lpf5.toml
 
-.PHONY: all cells bank string signoff extract measure budget gmid study test clean
+.PHONY: all cells bank string signoff extract measure budget gmid study opamp opamp-page test clean
 
 all: signoff
 
@@ -36,6 +36,14 @@ gmid:
 # Run the noise against supply study and rewrite its page
 study: gmid
 	tclsh benches/study.tcl spec=$(SPEC) page=doc/study.md
+
+# Size the op-amp and write its schematic
+opamp: gmid
+	$(KEARC) opamp $(SPEC)
+
+# Run the op-amp's benches at nine corners and rewrite its page
+opamp-page: gmid
+	tclsh benches/opamp.tcl spec=$(SPEC) page=doc/opamp.md
 
 # Measure the CI budget on a proxy of the whole filter and rewrite its page
 budget: bank

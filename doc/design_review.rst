@@ -83,10 +83,16 @@ redesign.
      - The common-mode loop runs out of range because leg, output and
        constant-gm currents follow the corners differently.
      - serious
-     - The loop steers the pfet loads, and the headroom report gives every
-       branch current at both extremes.
-     - The headroom report at nine corners.
-     - open
+     - The loop steers the pfet loads through a mirrored diode, and the
+       folding sources are sized from the legs' current at every corner,
+       so no folding source or cascode runs out of current. kearc opamp's
+       headroom report gives every branch current at ss_rc_high_cold and
+       ff_rc_low_hot, with and without the temperature factor. The output
+       common mode sits 9 to 35 mV below vocm at the extremes and up to
+       74 mV below at ff_rc_high_cold in the common-mode bench, P17.
+     - kearc opamp, tests/opamp.test at tt, and the opamp-headroom line of
+       benches/opamp.tcl at both extremes, a listed miss for P15.
+     - covered
    * - R7
      - The code search cannot see the whole reach of the bank, and a failed
        measure keeps a stale value.
@@ -308,9 +314,14 @@ redesign.
        its current against the resistor's, 2 gm per volt per leg, which the
        common-mode loop must carry.
      - moderate
-     - The chosen point puts legs on the input resistors only. The op-amp
-       and injection steps weigh it if driving-end legs return.
-     - Not covered yet, the injection step.
+     - The op-amp step put legs at both ends, P13. A driving-end leg gated
+       from the opposite half sinks more current under an output whose
+       opposite half rises, so at common mode it adds to the loop's own
+       feedback. The section bench's legs follow their gates about vocm and
+       carry this current, but the common-mode loop bench holds the legs at
+       their DC current.
+     - The section bench in part. The common-mode bench with real legs
+       comes with the injection step.
      - open
    * - P12
      - The kit's @m[gm] and @m[gds] belong to the device's internal nodes,
@@ -324,6 +335,96 @@ redesign.
      - tests/gmid.test, against finite differences and a direct operating
        point.
      - covered
+   * - P13
+     - With legs on the input resistors only, each op-amp of the last
+       biquad still drives the resistor into the other summing node and its
+       own shift resistors. The summing node's conductance over the input gm
+       amplifies that current into damping, and the section bench reads Q
+       65% low at every corner, which no Q resistor can centre.
+     - critical
+     - Legs at both ends of every resistor between op-amps, in
+       specs/lpf5.tcl and specs/lpf3.tcl. The study puts that point at 385
+       uVrms and 6.80 mA with the temperature factor.
+     - The section bench of benches/opamp.tcl, doc/opamp.md.
+     - covered
+   * - P14
+     - Every leg's signal current passes the nfet cascode of its folding
+       node, so each cascode carries at least its output's peak current, and
+       the pfet loads carry that and the output's DC current into the shift
+       resistors. The sized op-amps with their legs and the shift current
+       draw 7.15 mA at ff_rc_low_hot with the temperature factor, before the
+       bias.
+     - critical
+     - None within the op-amp. The legs' step may lower their DC current
+       with a raised source rail, which the sizing takes from its leg table.
+     - kearc opamp's supply lines, doc/opamp.md.
+     - open
+   * - P15
+     - The leg's Vds of 0.30 V and 0.1 V for its cascode below the folding
+       node, and the nfet cascode's Vdsat below the 0.5 V bottom of the
+       output swing, leave the folding node a window of about 11 mV. The
+       replica bias holds it within 19 mV of the legs' reserve, and at 0.4
+       V peak the nfet cascode leaves saturation by up to 11 mV at
+       ss_rc_low_hot.
+     - serious
+     - None yet. The legs' step chooses the leg's Vds and source level with
+       this window.
+     - The opamp-headroom and opamp-swing-margin_v lines of
+       benches/opamp.tcl, listed misses.
+     - open
+   * - P16
+     - The last biquad's Q spreads over the corners with transistor-level
+       op-amps and ideal legs. A first sizing read 8.1%, from the short input
+       devices' output conductance, which takes a share of the legs' current
+       at the folding node that moves with the process corner.
+     - critical
+     - Input cascodes with their gates on VSS cut it to 3.41% over the
+       corners, and 20.8% with tracking errors of -8% to +8%, against about
+       1% that the ripple budget leaves. Q moves 1.1% per % of tracking
+       error at tt. Doubling the tail of both op-amps, with the folding
+       sources raised by as much, left the spread at 4.6% with a folding
+       source out of saturation at three corners (tclsh
+       benches/bq2_bench.tcl specs/lpf5.tcl), so a larger gm alone does not
+       close the gap.
+     - The opamp-section-q-spread and opamp-section-q-tracking lines of
+       benches/opamp.tcl, listed misses.
+     - open
+   * - P17
+     - The error amplifier's transconductance leaves an output common-mode
+       error where the load current the corner asks for departs from the
+       error pair's balance at tt, up to 74 mV at ff_rc_high_cold.
+     - moderate
+     - None yet. It eats the nfet cascode's headroom, P15.
+     - The common-mode bench of benches/opamp.tcl.
+     - open
+   * - P18
+     - The first op-amp drained each input device under the output of the
+       same side, which gives (OUTP - OUTN) = -A (INP - INN), so every
+       integrator that kearc values wires would have been a positive
+       feedback loop.
+     - critical
+     - Each input device drains under the opposite output.
+     - The loop bench reads the sign at every corner, and tests/opbench.test
+       and tests/bq2bench.test at tt.
+     - covered
+   * - P19
+     - The differential loop of bq1b keeps 57.4 degrees of phase margin at
+       ss_rc_low_hot against the project's 60, from the input cascode's
+       source node and the folding node at its 0.6 GHz crossing.
+     - moderate
+     - None yet.
+     - The opamp-loop-pm_deg line of benches/opamp.tcl, a listed miss.
+     - open
+   * - P20
+     - With its legs in place, an op-amp in its integrator reaches 0.733 V
+       of differential output at 1 dB of gain loss at bq1b ff_rc_low_hot
+       against the project's 0.8 V. The DC bench still lets the op-amp
+       carry its local resistor's current, which at signal frequencies
+       returns through the capacitor.
+     - moderate
+     - None yet.
+     - The opamp-swing-swing_v line of benches/opamp.tcl, a listed miss.
+     - open
 
 Runs behind the figures
 -----------------------
@@ -338,4 +439,6 @@ share of the phase. The P8 figures come from make budget, as
 doc/ci_budget.md gives them. The P9 figures come from ``bin/kearc values``
 on specs/lpf5.tcl and specs/lpf3.tcl, the R1 and P10 figures from make
 study, as doc/study.md gives them, and the P12 figures from the comparison
-in tests/gmid.test.
+in tests/gmid.test. The R6 and P13 to P20 figures come from the run of
+benches/opamp.tcl that doc/opamp.md names, and from ``bin/kearc opamp
+specs/lpf5.tcl``.

@@ -18,8 +18,11 @@ opamp_shift  0.05
 range_margin 0.02
 
 # Design point from the noise against supply study
+# Legs sit at both ends of every resistor between op-amps, since with legs
+# on the input resistors only the last biquad loses three quarters of its Q
+# in the op-amp sizing's section bench and cannot be centred.
 vicm         0.55
-legs         inputs
+legs         both
 cap_k        1,1,1,1,1
 leg_device   nfet_03v3_nvt
 leg_length   0.9

@@ -2,35 +2,6 @@
 
 source [file join [file dirname [info script]] common.tcl]
 
-# Snapshot build/ apart from the test runner's own logs
-# tests/run writes build/test/ while this file runs, so it is left out.
-proc written {} {
-    lmap entry [build_snapshot] {
-        if {[string match */build/test/* [lindex $entry 0]]} continue
-        set entry
-    }
-}
-
-# Run a bad command and check the status, the message and build/
-proc refused {pattern args} {
-    set before [written]
-    lassign [run_kearc {*}$args] status output
-    set after [written]
-    if {$status == 0} {
-        return "accepted: $output"
-    }
-    if {$status != 1} {
-        return "status $status: $output"
-    }
-    if {![regexp -- $pattern $output]} {
-        return "message does not match: $output"
-    }
-    if {$before ne $after} {
-        return "build/ changed"
-    }
-    return refused
-}
-
 # Refuse bad parameters of poles and sections
 foreach command {poles sections} {
     foreach {name pattern words} {
@@ -73,32 +44,6 @@ test snapshot-sees-a-file {a file written under build/run changes the snapshot} 
 test poles-spec-and-parameter {a parameter beside a specification} -body {
     refused {'order=3' cannot be given with a specification} poles specs/lpf5.tcl order=3
 } -result refused
-
-# Write lpf5's specification with one key changed, dropped or added
-# The copy goes under build/test, which the snapshot leaves out, so each case
-# keeps every other key of the real specification.
-proc edited_spec {name key value} {
-    set lines {}
-    set found 0
-    foreach line [split [kearc::slurp [file join $::repository specs lpf5.tcl]] \n] {
-        if {[lindex $line 0] eq $key} {
-            set found 1
-            if {$value eq "-"} {
-                continue
-            }
-            set line "$key $value"
-        }
-        lappend lines $line
-    }
-    if {!$found} {
-        lappend lines "$key $value"
-    }
-    set folder [file join $::repository build test specs]
-    file mkdir $folder
-    set path [file join $folder $name.tcl]
-    kearc::run::write $path [join $lines \n]
-    return $path
-}
 
 # Refuse bad specification files in every command that reads one
 foreach command {poles sections values} {

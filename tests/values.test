@@ -9,35 +9,6 @@ proc near {value expected {tolerance 1e-9}} {
     return "$value, expected $expected"
 }
 
-# Snapshot build/ apart from the test runner's own logs
-# tests/run writes build/test/ while this file runs, so it is left out.
-proc written {} {
-    lmap entry [build_snapshot] {
-        if {[string match */build/test/* [lindex $entry 0]]} continue
-        set entry
-    }
-}
-
-# Run a bad command and check the status, the message and build/
-proc refused {pattern args} {
-    set before [written]
-    lassign [run_kearc {*}$args] status output
-    set after [written]
-    if {$status == 0} {
-        return "accepted: [string range $output 0 200]"
-    }
-    if {$status != 1} {
-        return "status $status: [lindex [split $output \n] 0]"
-    }
-    if {![regexp -- $pattern $output]} {
-        return "message does not match: $output"
-    }
-    if {$before ne $after} {
-        return "build/ changed"
-    }
-    return refused
-}
-
 # Nearest string
 puts "values: nearest, local_strings, parallel and within"
 foreach {x expected} {
@@ -312,12 +283,12 @@ test spice-view-names {the spice view opens and closes the same subcircuit} -bod
 test k-given {k given as five multiples is accepted} -body {
     lassign [run_kearc values specs/lpf5.tcl k=1,1,1,1,1] status output
     list $status [lindex [split $output \n] 0]
-} -result {0 {kearc values: lpf5, base 5.227 pF, k 1,1,1,1,1, vicm 0.550 V, legs on inputs}}
+} -result {0 {kearc values: lpf5, base 5.227 pF, k 1,1,1,1,1, vicm 0.550 V, legs at both ends}}
 
 test k-single {k given as one multiple is accepted} -body {
     lassign [run_kearc values specs/lpf3.tcl k=2 base_pf=3.0] status output
     list $status [lindex [split $output \n] 0]
-} -result {0 {kearc values: lpf3, base 3.000 pF, k 2,2,2, vicm 0.550 V, legs on inputs}}
+} -result {0 {kearc values: lpf3, base 3.000 pF, k 2,2,2, vicm 0.550 V, legs at both ends}}
 
 foreach {name pattern words} {
     vicm-at-vocm     {^kearc values: vicm must lie below vocm \(0.9 V\), got 0.9 V}    {vicm=0.9}

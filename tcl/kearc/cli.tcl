@@ -16,6 +16,8 @@ commands:
                                       component values, strings and injection legs
   gmid [devices=all|NAME,...] [workers=N]
                                       gm/ID tables under build/gmid
+  opamp SPEC [workers=N]              op-amp sizes, requirements and headroom,
+                                      build/spice/kearc_opamp.spice
   help                                this text}
 }
 
@@ -145,7 +147,7 @@ proc kearc::main {argv} {
         puts $kearc::cli::usage
         return [expr {$command eq "" ? 2 : 0}]
     }
-    if {$command ni {range bank string poles sections values gmid}} {
+    if {$command ni {range bank string poles sections values gmid opamp}} {
         puts stderr "kearc: unknown command '$command'"
         puts stderr $kearc::cli::usage
         return 2

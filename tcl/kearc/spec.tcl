@@ -23,6 +23,7 @@ namespace eval kearc::spec {
         {leg_vds      real   0.05  0.5    required}
         {input_length real   0.15  2.0    required}
         {input_gm     real   1e-4  2e-2   required}
+        {opamp_owner  name   {}    {}     {}}
     }
 }
 

@@ -814,8 +814,9 @@ proc kearc::values::shape {strings} {
 proc kearc::values::table {design} {
     set spec [dict get $design spec]
     set options [dict get $design options]
-    puts [format "kearc values: %s, base %.3f pF, k %s, vicm %.3f V, legs on %s" [dict get $spec name] \
-        [dict get $options base_pf] [join [dict get $design ks] ,] [dict get $options vicm] [dict get $options legs]]
+    set legs [expr {[dict get $options legs] eq "both" ? "legs at both ends" : "legs on inputs"}]
+    puts [format "kearc values: %s, base %.3f pF, k %s, vicm %.3f V, %s" [dict get $spec name] \
+        [dict get $options base_pf] [join [dict get $design ks] ,] [dict get $options vicm] $legs]
     puts [format "  %-26s %.6g Hz" "nominal -3 dB frequency" [dict get $design f3db]]
     puts [format "  %-26s %.6g Hz" "quantized -3 dB frequency" [dict get $design f3db_quantized]]
     puts [format "  %-26s %+.3f dB" "passband gain" [dict get $design gain_db]]

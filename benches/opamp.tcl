@@ -1,0 +1,5 @@
+# Op-amp sizing, benches and page
+
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
+package require kearc
+exit [kearc::guard opamp [list kearc::opamp_page::main $argv]]

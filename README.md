@@ -67,6 +67,7 @@ written.
 | `bin/kearc sections specs/lpf5.tcl` | the first-order section and biquads with f0 and Q |
 | `bin/kearc values specs/lpf5.tcl` | resistor strings, capacitors, level shift and injection legs |
 | `bin/kearc gmid` | gm/ID tables of the op-amp and leg devices under build/gmid/ |
+| `bin/kearc opamp specs/lpf5.tcl` | op-amp sizes, requirements and headroom, build/spice/kearc_opamp.spice |
 
 For the bank, `k` is the number of units per LSB (1 to 16), `n_fix` the
 fixed part in units (taken from `kearc range` when you give a
@@ -111,6 +112,32 @@ No candidate point meets both rows, and both stay pending. The input pair's
 tail headroom at ss, -40 C holds vicm to 0.55 V, so the level-shift resistors
 draw about 1 mA and add noise, and the last biquad's op-amps need more gm than
 the supply leaves for them. doc/study.md gives the figures.
+
+The study chose legs on the input resistors only. The op-amp's section bench
+then showed that the last biquad loses about two thirds of its Q that way and
+cannot be centred, so specs/lpf5.tcl and specs/lpf3.tcl put legs at both ends
+of every resistor between op-amps. The study gives that point 385 uVrms and
+6.80 mA with the temperature factor.
+
+## The op-amp
+
+`bin/kearc opamp specs/lpf5.tcl` sizes the fully differential folded-cascode
+op-amp from the gm/ID tables and writes build/spice/kearc_opamp.spice, whose
+header carries the device table and the requirements. It prints each
+device's W, L, fingers, current, gm/ID and Vds against Vdsat, the
+requirements of each integrator beside what the op-amp reaches, and a
+headroom report of every branch current and every device at
+ss_rc_high_cold and ff_rc_low_hot, with and without the resistors' physical
+temperature factor. lpf3 names lpf5 as the owner of its op-amp, so
+`bin/kearc opamp specs/lpf3.tcl` checks lpf5's op-amp against lpf3's
+requirements and writes nothing.
+
+`make opamp-page` runs the op-amp's benches at the nine corners and the last
+biquad with transistor-level op-amps, and rewrites doc/opamp.md, which gives
+every figure with the run that made it. `tclsh benches/opamp_benches.tcl
+specs/lpf5.tcl` and `tclsh benches/bq2_bench.tcl specs/lpf5.tcl` run the
+benches alone and print every reading, and the second also scales the last
+biquad's tails.
 
 ## Cells
 

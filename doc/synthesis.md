@@ -85,8 +85,8 @@ area for a local resistor, which has no leg, and one more leg elsewhere.
 
 `bin/kearc values specs/lpf5.tcl` gives a worst R_k C_i of +0.149% (fos_rf),
 a passband gain of +0.011 dB and a quantized -3 dB frequency of 5.1651 MHz
-against 5.1691 MHz, with 694 resistor units and 276 leg units over both
-halves. `bin/kearc values specs/lpf3.tcl` gives -0.160% (bq1_rq), 0.000 dB
+against 5.1691 MHz, with 694 resistor units and 488 leg units over both
+halves, legs at both ends. `bin/kearc values specs/lpf3.tcl` gives -0.160% (bq1_rq), 0.000 dB
 and 2.3347 MHz against 2.3350 MHz. The command stops when any product
 other than the gain-setting one is more than 0.5% off.
 
