@@ -277,9 +277,10 @@ redesign.
      - serious
      - doc/ci_budget.md measures one start, one transient point and one AC
        point of a proxy of the filter's size and budgets every bench, corner
-       and sample. On 8 cores CI would take 49 minutes, on 2 cores 182
+       and sample. On 8 cores CI would take 56 minutes, on 2 cores 197
        minutes against the 60-minute limit, most of it in the IMD
-       transients (43 and 161, and 53 and 196 minutes in earlier runs).
+       transients (43 and 161, 53 and 196, and 49 and 182 minutes in
+       earlier runs).
      - make budget, tests/budget.test. R10 stays open until the filter's
        own runs replace the proxy.
      - open

@@ -32,6 +32,15 @@ test opamp-supply {an input gm whose tail passes the supply row names the op-amp
         opamp [edited_spec opamp_supply input_gm 2e-2]
 } -result refused
 
+test opamp-supply-edge {an input gm whose op-amp draws just under the supply row is served} -body {
+    kearc::opamp::serve [kearc::opamp::plan [edited_spec opamp_supply_edge input_gm 16.3e-3]]
+} -match glob -result *
+
+test opamp-supply-past {an input gm whose op-amp draws just over the supply row is refused} -body {
+    refused {the op-amp bq2a draws 3\.01 mA at tt \(input gm 16\.40 mS\), past the supply row's 3\.00 mA} \
+        opamp [edited_spec opamp_supply_past input_gm 16.4e-3]
+} -result refused
+
 test opamp-owner-missing {an owner specification that cannot be read is named} -body {
     refused {takes its op-amp from lpf9, but .*lpf9\.tcl cannot be read} \
         opamp [edited_spec opamp_owner opamp_owner lpf9 name opamp_owner]
@@ -81,6 +90,33 @@ test least-empty {nothing to compare fails} -body {
 test least-garbled {a pair without a number fails} -body {
     kearc::opamp::least {{a 0.1} {b 0.2.3}} "margin"
 } -returnCodes error -result {kearc opamp: margin 'b 0.2.3' is not a label and a number}
+
+# Verdict lines of the page
+puts "opamp: verdicts of the page"
+proc verdict_line {args} {
+    set channel [open |[list tclsh << "lappend auto_path [list [file join $::repository tcl]]; package require kearc; puts \[kearc::opamp_page::verdict $args\]"] r]
+    set text [read $channel]
+    close $channel
+    return [string trim $text]
+}
+
+foreach {name value sense limit expected} {
+    most-inside 0.999 most 1.0 {PASS 0}
+    most-past 1.001 most 1.0 {FAIL 1}
+    least-inside 0.0 least 0 {PASS 0}
+    least-past -0.001 least 0 {FAIL 1}
+} {
+    test verdict-$name "a figure of $value against $sense $limit" -body {
+        set lines [split [verdict_line check $value $sense $limit text] \n]
+        list [lindex $lines 0 0] [lindex $lines end]
+    } -result $expected
+}
+
+foreach {name value sense} {garbled 0.4.1 most missing {} least sense 0.5 above} {
+    test verdict-$name "a verdict on a $name reading fails" -body {
+        kearc::opamp_page::verdict check $value $sense 1.0 text
+    } -returnCodes error -match glob -result {kearc opamp page: check *}
+}
 
 # Operating point output
 puts "opamp: reading an operating point"
@@ -234,6 +270,14 @@ test prediction-against-loop {the predicted A0 and unity-gain frequency of fos a
         [dict get $figures a0_db] [dict get $figures ugf_mhz]]
     list [expr {abs($a0 - [dict get $figures a0_db]) < 1.5}] [expr {abs($unity / [dict get $figures ugf_mhz] - 1) < 0.4}]
 } -result {1 1}
+
+test prediction-noise {the predicted white noise of fos at tt follows its noise bench at 10 MHz within half} -body {
+    set predicted [kearc::opamp::predict [dict get $plan instances fos] [dict get $points fos tt/sim] 27]
+    set figures [dict get [kearc::opbench::run_all $plan 1 "" noise fos tt/sim] noise fos tt/sim]
+    set hand [expr {[dict get $predicted noise] * 1e9}]
+    puts [format "opamp: predicted white noise %.2f nV/rtHz, noise bench at 10 MHz %.2f nV/rtHz" $hand [dict get $figures top_nv]]
+    expr {abs($hand / [dict get $figures top_nv] - 1) < 0.5}
+} -result 1
 
 # Whole command
 puts "opamp: kearc opamp on lpf5 and lpf3"

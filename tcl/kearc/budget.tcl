@@ -74,16 +74,18 @@ namespace eval kearc::budget {
     }
 
     # Rest of CI today in s, from one run of .ci/run on a clean clone of main
-    # The gm/ID tables are taken at two workers, since they run side by side
-    # and would take three times as long on the small machine.
-    variable rest_source ".ci/run on a clean clone of main at commit 80a6157"
+    # The gm/ID tables and the op-amp's page are taken at two workers, since
+    # they run side by side and would take longer on the small machine.
+    variable rest_source ".ci/run on a clean clone of main at commit 2e72e62, with the op-amp's page timed again at two workers"
     variable rest {
-        {"package installs, unit tests and independent checks" 111}
+        {"package installs, unit tests and independent checks" 121}
         {"cell builds, make cells" 2}
         {"extraction and bank measurement, make extract and bank_measure.tcl" 13}
         {"gm/ID tables, bin/kearc gmid workers=2" 18}
-        {"noise against supply study, benches/study.tcl" 39}
-        {"DRC, LVS and extraction, signoff run signoff/lpf5.toml" 14}
+        {"op-amp unit tests, tests/opamp.test, opbench.test and bq2bench.test" 76}
+        {"noise against supply study, benches/study.tcl" 49}
+        {"op-amp page, 50 operating points, 180 bench and 72 section decks, benches/opamp.tcl workers=2" 125}
+        {"DRC, LVS and extraction, signoff run signoff/lpf5.toml" 15}
     }
 }
 

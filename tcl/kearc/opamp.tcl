@@ -778,12 +778,14 @@ proc kearc::opamp::serve {plan} {
 
     # Hold each op-amp's own current to the supply row
     set limit [kearc::study::limit [kearc::slurp [file join $kearc::root $limits]] supply max]
+    set pairs {}
     dict for {name instance} [dict get $plan instances] {
-        set current [expr {[dict get $instance tail] + 2 * [dict get $instance corners tt/sim load]}]
-        if {$current * 1e3 > $limit} {
-            kearc::fail [format "kearc opamp: the op-amp %s draws %.2f mA at tt (input gm %.2f mS), past the supply row's %.2f mA, so input_gm and the currents must come down" \
-                $name [expr {$current * 1e3}] [expr {[dict get $instance gm] * 1e3}] $limit]
-        }
+        lappend pairs [list $name [expr {[dict get $instance tail] + 2 * [dict get $instance corners tt/sim load]}]]
+    }
+    lassign [greatest $pairs "op-amp current"] name current
+    if {$current * 1e3 > $limit} {
+        kearc::fail [format "kearc opamp: the op-amp %s draws %.2f mA at tt (input gm %.2f mS), past the supply row's %.2f mA, so input_gm and the currents must come down" \
+            $name [expr {$current * 1e3}] [expr {[dict get $plan instances $name gm] * 1e3}] $limit]
     }
     return $worst
 }

@@ -148,6 +148,12 @@ proc kearc::opamp_page::bench_rows {results} {
 
 # Judge a figure against a bound and print its line
 proc kearc::opamp_page::verdict {name value sense limit text} {
+    if {![kearc::measure::number $value] || ![kearc::measure::number $limit]} {
+        kearc::fail "kearc opamp page: $name reads '$value' against '$limit', not two numbers"
+    }
+    if {$sense ni {least most}} {
+        kearc::fail "kearc opamp page: $name has sense '$sense', not least or most"
+    }
     set pass [expr {$sense eq "least" ? $value >= $limit : $value <= $limit}]
     puts [format "%s %s: %s, limit %s %s (%s)" [expr {$pass ? "PASS" : "FAIL"}] $name $value \
         [expr {$sense eq "least" ? "at least" : "at most"}] $limit $text]

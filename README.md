@@ -186,10 +186,11 @@ the rest is the bank's own wiring. signoff/pending carries the fault as a
 point of a proxy deck of the whole filter's size and rewrites
 doc/ci_budget.md, a table of benches times corners times samples times run
 time. `make test` writes the same page to build/ci_budget.md. The page puts
-the filter's sign-off at 49 minutes of CI on 8 cores and 182 minutes on 2
-cores, against a limit of 60, most of it in the IMD transients. The readings
-move with the load of the machine, and earlier runs read 43 and 161 minutes
-and 53 and 196 minutes.
+the filter's sign-off at 56 minutes of CI on 8 cores and 197 minutes on 2
+cores, against a limit of 60, most of it in the IMD transients. The rest of
+CI now holds the op-amp's tests and page, about 3.4 minutes. The readings
+move with the load of the machine, and earlier runs read 43 and 161, 53 and
+196, and 49 and 182 minutes.
 
 ## Sign-off and open items
 
