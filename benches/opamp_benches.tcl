@@ -6,27 +6,22 @@ package require kearc
 proc run {argv} {
     set path [lindex $argv 0]
     if {$path eq "" || [string first = $path] >= 0} {
-        kearc::fail "usage: tclsh benches/opamp_benches.tcl SPEC \[workers=N\] \[polarity=1|-1\]"
+        kearc::fail "usage: tclsh benches/opamp_benches.tcl SPEC \[workers=N\]"
     }
     set params [kearc::params::check opamp_benches [kearc::params::parse opamp_benches [lrange $argv 1 end]] {
         {workers  int    1 8 2}
-        {polarity choice {1 -1} {} 1}
     }]
     set workers [dict get $params workers]
-    set polarity [dict get $params polarity]
 
     # Size the op-amp
     set start [clock milliseconds]
     kearc::opbench::say "sizing the op-amp for $path"
     set plan [kearc::opamp::plan $path]
     kearc::opbench::say [format "sized in %.1f s" [expr {([clock milliseconds] - $start) / 1000.0}]]
-    if {$polarity != 1} {
-        kearc::opbench::say "wiring INP to the xn node, against kearc values, for polarity $polarity"
-    }
 
     # Run every bench and judge it
     set start [clock milliseconds]
-    set results [kearc::opbench::run_all $plan $workers $polarity]
+    set results [kearc::opbench::run_all $plan $workers]
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     kearc::opbench::say [format "%d decks in %.1f s on %d workers, %d failed" $kearc::opbench::deck_count $seconds \
         $workers $kearc::opbench::failed_count]

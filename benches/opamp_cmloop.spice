@@ -23,8 +23,8 @@ Ilegn foldn 0 dc @LEG@
 * Join the op-amp to the network
 Vbreakp netp outp dc 0
 Vbreakn netn outn dc 0
-Vprobep inp @SUM_INP@ dc 0
-Vproben inn @SUM_INN@ dc 0
+Vprobep inp sump dc 0
+Vproben inn sumn dc 0
 
 * Break the loop at @CUT@, between its driver and the gates it drives
 Vcmbreak cutgate cut dc 0 ac 1

@@ -27,8 +27,8 @@ Iinjectp 0 netp dc 0 ac 0
 Iinjectn 0 netn dc 0 ac 0 180
 
 * Probe the inputs for the open-loop gain
-Vprobep inp @SUM_INP@ dc 0 ac 0
-Vproben inn @SUM_INN@ dc 0 ac 0 180
+Vprobep inp sump dc 0 ac 0
+Vproben inn sumn dc 0 ac 0 180
 
 Xop inp inn outp outn foldp foldn vocm ibtail ibfold ibcm ibcas vdd 0 kearc_opamp
 

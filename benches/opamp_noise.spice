@@ -27,8 +27,8 @@ Vbreakn netn outn dc 0
 
 * Refer the noise to a source in series with INP, which sees the whole
 * differential input
-Vprobep inp @SUM_INP@ dc 0 ac 1
-Vproben inn @SUM_INN@ dc 0
+Vprobep inp sump dc 0 ac 1
+Vproben inn sumn dc 0
 
 Xop inp inn outp outn foldp foldn vocm ibtail ibfold ibcm ibcas vdd 0 kearc_opamp
 

@@ -30,12 +30,12 @@ Vbreakn netn outn dc 0
 * The ramp is slow against every time constant of the bench, so that each
 * step is an operating point, and a transient reaches each step from the
 * last far more surely than a DC sweep does through the kit's resistors.
-Vprobep servedp @SUM_INP@ dc 0
-Vproben servedn @SUM_INN@ dc 0
+Vprobep servedp sump dc 0
+Vproben servedn sumn dc 0
 Vbalance balance 0 dc 0
 Vsweep sweep balance dc -@SWEEP_BACK@ pwl(0 -@SWEEP_BACK@ @RAMP@ @SWEEP@)
-Esweepp inp servedp sweep 0 @HALF@
-Esweepn inn servedn sweep 0 @MINUS_HALF@
+Esweepp inp servedp sweep 0 0.5
+Esweepn inn servedn sweep 0 -0.5
 
 * Reference of the output common mode, trimmed below to hold vocm
 Vreference reference 0 dc @VOCM@
@@ -57,7 +57,7 @@ set rndseed=1
 
 * Hold the outputs and balance the input pins against the network
 op
-let balanced = -@POLARITY@*(v(inp) - v(inn))
+let balanced = -(v(inp) - v(inn))
 alter vbalance dc = $&balanced
 op
 let headroom_output = v(outp) - v(outn)

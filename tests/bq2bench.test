@@ -219,7 +219,7 @@ test netlist-bad-error {an error that is no number fails} -body {
 
 # The drawn op-amp's sign, which the bench wires for
 puts "bq2bench: op-amp polarity at tt"
-test opamp-polarity {(OUTP - OUTN) / (INP - INN) of the drawn op-amp has the sign that the bench wires for} -body {
+test opamp-polarity {(OUTP - OUTN) / (INP - INN) of the op-amp is positive, as the bench wires it} -body {
     set folder [kearc::run::folder bq2bench-test-polarity]
     try {
         set instance [dict get $plan instances bq2b]
@@ -235,7 +235,7 @@ test opamp-polarity {(OUTP - OUTN) / (INP - INN) of the drawn op-amp has the sig
     set figures [kearc::measure::parse [dict get $result output] opamp_op_done]
     set gain [dict get $figures gain]
     list [expr {$gain > 0 ? 1 : -1}] [expr {abs($gain) > 10}]
-} -result [list $kearc::bq2bench::polarity 1]
+} -result {1 1}
 
 # Reading canned outputs
 puts "bq2bench: canned outputs"

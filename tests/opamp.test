@@ -265,7 +265,7 @@ test prediction-against-loop {the predicted A0 and unity-gain frequency of fos a
     set predicted [kearc::opamp::predict $instance [dict get $points fos tt/sim] 27 [kearc::opamp::sense_farads $plan]]
     set a0 [expr {20 * log10([dict get $predicted a0])}]
     set unity [expr {[dict get $predicted unity] / 1e6}]
-    set figures [dict get [kearc::opbench::run_all $plan 1 "" loop fos tt/sim] loop fos tt/sim]
+    set figures [dict get [kearc::opbench::run_all $plan 1 loop fos tt/sim] loop fos tt/sim]
     puts [format "opamp: predicted A0 %.2f dB and fu %.1f MHz, loop bench %.2f dB and %.1f MHz" $a0 $unity \
         [dict get $figures a0_db] [dict get $figures ugf_mhz]]
     list [expr {abs($a0 - [dict get $figures a0_db]) < 1.5}] [expr {abs($unity / [dict get $figures ugf_mhz] - 1) < 0.4}]
@@ -273,11 +273,20 @@ test prediction-against-loop {the predicted A0 and unity-gain frequency of fos a
 
 test prediction-noise {the predicted white noise of fos at tt follows its noise bench at 10 MHz within half} -body {
     set predicted [kearc::opamp::predict [dict get $plan instances fos] [dict get $points fos tt/sim] 27]
-    set figures [dict get [kearc::opbench::run_all $plan 1 "" noise fos tt/sim] noise fos tt/sim]
+    set figures [dict get [kearc::opbench::run_all $plan 1 noise fos tt/sim] noise fos tt/sim]
     set hand [expr {[dict get $predicted noise] * 1e9}]
     puts [format "opamp: predicted white noise %.2f nV/rtHz, noise bench at 10 MHz %.2f nV/rtHz" $hand [dict get $figures top_nv]]
     expr {abs($hand / [dict get $figures top_nv] - 1) < 0.5}
 } -result 1
+
+test prediction-headroom {the swing bench's headroom at 0.4 V peak follows the operating point of fos at tt} -body {
+    set figures [dict get $points fos tt/sim]
+    set hand [expr {0.9 - 0.4 - [dict get $figures node_foldn] - abs([dict get $figures xncn_vdsat])}]
+    set swing [dict get [kearc::opbench::run_all $plan 1 swing fos tt/sim] swing fos tt/sim]
+    puts [format "opamp: hand margin of XNCN %.1f mV, swing bench %.1f mV in %s" [expr {1000 * $hand}] \
+        [expr {1000 * [dict get $swing margin_v]}] [dict get $swing device]]
+    list [dict get $swing device] [expr {abs($hand - [dict get $swing margin_v]) < 0.015}]
+} -result {XNCN 1}
 
 # Whole command
 puts "opamp: kearc opamp on lpf5 and lpf3"

@@ -346,16 +346,13 @@ test opbench-cut-netlist-missing {a cut at a node that gates nothing fails} -bod
     failure {kearc::opbench::cut_netlist [dict get [plan] sized] NOWHERE}
 } -match glob -result "*no device of kearc_opamp has its gate alone on NOWHERE*"
 
-test opbench-prepare-polarity {the polarity puts INP on the xp or the xn node} -body {
+test opbench-prepare-inputs {INP joins the xp node as kearc values wires it} -body {
     set folder [kearc::run::folder opbench-test]
-    set result {}
-    foreach polarity {1 -1} {
-        kearc::opbench::prepare $folder [plan] loop fos tt/sim $polarity
-        lappend result [lsearch -inline -regexp [split [kearc::slurp [file join $folder opamp_loop.spice]] \n] {^Vprobep}]
-    }
+    kearc::opbench::prepare $folder [plan] loop fos tt/sim
+    set result [lsearch -inline -regexp [split [kearc::slurp [file join $folder opamp_loop.spice]] \n] {^Vprobep}]
     file delete -force $folder
     set result
-} -result {{Vprobep inp sump dc 0 ac 0} {Vprobep inp sumn dc 0 ac 0}}
+} -result {Vprobep inp sump dc 0 ac 0}
 
 test opbench-prepare-filled {every placeholder of every bench is filled} -body {
     set folder [kearc::run::folder opbench-test]
@@ -440,15 +437,14 @@ test opbench-legs-held-gates {legs gated by another op-amp or the filter input s
     set result
 } -result {4 2 4 4 4 4 6 2 2 4}
 
-test opbench-prepare-bad-names {a bad bench, instance, case or polarity fails naming it} -body {
+test opbench-prepare-bad-names {a bad bench, instance or case fails naming it} -body {
     set folder [kearc::run::folder opbench-test]
     set result [list [failure {kearc::opbench::prepare $folder [plan] gain fos tt/sim}] \
         [failure {kearc::opbench::prepare $folder [plan] loop bq3a tt/sim}] \
-        [failure {kearc::opbench::prepare $folder [plan] loop fos nokit/sim}] \
-        [failure {kearc::opbench::prepare $folder [plan] loop fos tt/sim 2}]]
+        [failure {kearc::opbench::prepare $folder [plan] loop fos nokit/sim}]]
     file delete -force $folder
     set result
-} -match glob -result {*bench 'gain'* *instance 'bq3a'* *case 'nokit/sim'* *polarity must be 1 or -1*}
+} -match glob -result {*bench 'gain'* *instance 'bq3a'* *case 'nokit/sim'*}
 
 # Live runs at tt
 
@@ -589,15 +585,11 @@ test opbench-live-loop-hand {the loop bench's A0, unity-gain frequency and phase
     puts [format "opbench: hand A0 %.3f dB, unity-gain frequency %.1f MHz (gm over C_out alone %.1f MHz), phase margin %.1f deg" \
         $a0_hand $ugf_hand $ugf_simple $pm_hand]
 
-    # Run the loop bench, wired for negative feedback with the sign it reads
+    # Run the loop bench
     puts "opbench: running the loop bench of $name at $case"
-    set figures [dict get [kearc::opbench::run_all $plan 1 "" loop $name $case] loop $name $case]
+    set figures [dict get [kearc::opbench::run_all $plan 1 loop $name $case] loop $name $case]
     if {[dict exists $figures failed]} {
         error [dict get $figures failed]
-    }
-    if {[dict get $figures sign] != $kearc::opbench::polarity} {
-        puts "opbench: the op-amp's sign is [dict get $figures sign], running again with that polarity"
-        set figures [dict get [kearc::opbench::run_all $plan 1 [dict get $figures sign] loop $name $case] loop $name $case]
     }
     set a0 [dict get $figures a0_db]
     set ugf [dict get $figures ugf_mhz]
@@ -608,7 +600,7 @@ test opbench-live-loop-hand {the loop bench's A0, unity-gain frequency and phase
 
 test opbench-live-sign {the op-amp's differential gain at tt has the sign its interface gives} -body {
     puts "opbench: running the loop bench of bq1a at tt"
-    set figures [dict get [kearc::opbench::run_all [plan] 1 "" loop bq1a tt/sim] loop bq1a tt/sim]
+    set figures [dict get [kearc::opbench::run_all [plan] 1 loop bq1a tt/sim] loop bq1a tt/sim]
     puts "opbench: (OUTP - OUTN) over (INP - INN) has the sign [dict get $figures sign], the feedback is [dict get $figures feedback]"
     list [dict get $figures sign] [dict get $figures feedback]
 } -result {1 negative}
@@ -616,7 +608,7 @@ test opbench-live-sign {the op-amp's differential gain at tt has the sign its in
 test opbench-live-noise-open {the input-referred noise of bq1b at tt holds with the feedback network removed} -body {
     set plan [plan]
     puts "opbench: running the noise bench of bq1b at tt"
-    set closed [dict get [kearc::opbench::run_all $plan 1 "" noise bq1b tt/sim] noise bq1b tt/sim]
+    set closed [dict get [kearc::opbench::run_all $plan 1 noise bq1b tt/sim] noise bq1b tt/sim]
 
     # Drop the integrating capacitors and every resistor from the outputs to the summing nodes
     set folder [kearc::run::folder opbench-noise]
@@ -640,8 +632,8 @@ test opbench-live-swing-gain {the swing bench's gain at zero output matches the 
     set name bq2a
     set case tt/sim
     puts "opbench: running the loop and swing benches of $name at tt"
-    set plain [dict get [kearc::opbench::run_all $plan 1 "" loop $name $case] loop $name $case]
-    set swing [dict get [kearc::opbench::run_all $plan 1 "" swing $name $case] swing $name $case]
+    set plain [dict get [kearc::opbench::run_all $plan 1 loop $name $case] loop $name $case]
+    set swing [dict get [kearc::opbench::run_all $plan 1 swing $name $case] swing $name $case]
 
     # Swap the loop deck's DC sinks for the swing bench's legs
     set folder [kearc::run::folder opbench-loop-legs]
@@ -663,13 +655,53 @@ test opbench-live-swing-gain {the swing bench's gain at zero output matches the 
         [expr {[dict get $legs a0_db] > [dict get $plain a0_db] + 1}]
 } -result {1 1}
 
+# Common-mode step of one cmloop deck, with the gates held at a level or not
+# A common-mode current of 1 uA into both outputs moves their mean by the
+# returned step. Held gates open the loop, so the two steps give its DC gain.
+proc common_mode_step {plan name case held} {
+    set folder [kearc::run::folder opbench-cmstep]
+    try {
+        kearc::opbench::prepare $folder $plan cmloop $name $case
+        set text [kearc::slurp [file join $folder opamp_cmloop.spice]]
+        set circuit [string range $text 0 [expr {[string first .control $text] - 1}]]
+        if {$held ne ""} {
+            set circuit [string map [list "Vcmbreak cutgate cut dc 0 ac 1" "Vcmbreak cutgate 0 dc $held"] $circuit]
+        }
+        append circuit "Istepp 0 outp dc 0\nIstepn 0 outn dc 0\n"
+        set lines [list .control "set num_threads=1" "set rndseed=1" op "let before = (v(outp) + v(outn))/2" \
+            "print before" "let gate = v(cutgate)" "print gate" "alter istepp dc = 1e-6" "alter istepn dc = 1e-6" op \
+            "let after = (v(outp) + v(outn))/2" "print after" {echo "opbench_step_done"} "quit 0" .endc .end]
+        kearc::run::write [file join $folder step.spice] $circuit[join $lines \n]\n
+        set result [lindex [kearc::run::decks [list [list $folder step.spice]] 1] 0]
+    } finally {
+        file delete -force $folder
+    }
+    set figures [kearc::measure::parse [dict get $result output] opbench_step_done]
+    if {[llength [dict get $figures errors]] || ![dict exists $figures after]} {
+        error "the step deck failed: [dict get $result output]"
+    }
+    return [list [expr {[dict get $figures after] - [dict get $figures before]}] [dict get $figures gate]]
+}
+
+test opbench-live-cmloop-step {the common-mode loop's DC gain follows a closed and an open common-mode step} -body {
+    set plan [plan]
+    puts "opbench: stepping the common mode of bq1b at tt with the loop closed and open"
+    lassign [common_mode_step $plan bq1b tt/sim ""] closed gate
+    lassign [common_mode_step $plan bq1b tt/sim $gate] open
+    set hand [expr {20 * log10($open / $closed - 1)}]
+    set figures [dict get [kearc::opbench::run_all $plan 1 cmloop bq1b tt/sim] cmloop bq1b tt/sim]
+    puts [format "opbench: steps %.4g V closed and %.4g V open give %.2f dB, the cmloop bench reads %.2f dB" \
+        $closed $open $hand [dict get $figures t0_db]]
+    expr {abs($hand - [dict get $figures t0_db]) < 1.0}
+} -result 1
+
 test opbench-live-cmloop-cut {the common-mode loop reads the same cut at CMC and at CMS} -body {
     set plan [plan]
     set readings {}
     foreach node {CMC CMS} {
         set kearc::opbench::cut_node $node
         puts "opbench: running the common-mode bench of bq1b at tt cut at $node"
-        lappend readings [dict get [kearc::opbench::run_all $plan 1 "" cmloop bq1b tt/sim] cmloop bq1b tt/sim]
+        lappend readings [dict get [kearc::opbench::run_all $plan 1 cmloop bq1b tt/sim] cmloop bq1b tt/sim]
     }
     set kearc::opbench::cut_node CMC
     lassign $readings at_cmc at_cms

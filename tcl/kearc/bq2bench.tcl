@@ -18,12 +18,6 @@ namespace eval kearc::bq2bench {
     # Differential gain of the ideal op-amp
     variable ideal_gain 1e6
 
-    # Sign of (OUTP - OUTN) / (INP - INN) of the op-amp
-    # The bench puts the summing node that the capacitor from OUTP joins on
-    # the inverting pin for a positive sign, and the ideal op-amp takes the
-    # same sign, so that a test of the op-amp's sign guards both sections.
-    variable polarity 1
-
     # Devices of each op-amp whose operating point the deck prints
     variable watched {XTAIL XINP XFP XNCP XPCP XLP}
 
@@ -67,7 +61,6 @@ proc kearc::bq2bench::rename {map net} {
 # The nets that drive its input resistor become inp and inn, its outputs
 # outp and outn, and VSS the ground.
 proc kearc::bq2bench::bench {plan} {
-    variable polarity
     set design [dict get $plan setting design]
     set names [dict get $design names]
     lassign [integrators $design] a b
@@ -140,15 +133,11 @@ proc kearc::bq2bench::bench {plan} {
 
     # Name the op-amps' pins
     # The capacitor from OUTP joins xn, which goes to the inverting input.
-    if {$polarity ni {1 -1}} {
-        kearc::fail "kearc bq2bench: polarity must be 1 or -1, got '$polarity'"
-    }
     set opamps {}
     foreach name [list $a $b] {
         lassign [kearc::values::summing $names [lsearch -exact $names $name]] xn xp
         lassign [lmap node [list $xn $xp] {rename $map [lindex $node 0]}] minus plus
-        set pins [expr {$polarity > 0 ? [list inp $plus inn $minus] : [list inp $minus inn $plus]}]
-        lappend opamps [dict create name $name {*}$pins outp [rename $map [lindex $xn 1]] outn [rename $map [lindex $xp 1]]]
+        lappend opamps [dict create name $name inp $plus inn $minus outp [rename $map [lindex $xn 1]] outn [rename $map [lindex $xp 1]]]
     }
     set section [lindex [dict get $design sections] end]
     return [dict create names [list $a $b] strings $strings capacitors $capacitors legs $legs opamps $opamps \
@@ -160,8 +149,7 @@ proc kearc::bq2bench::bench {plan} {
 # bias currents find a path and change nothing.
 proc kearc::bq2bench::ideal_opamp {fold_level} {
     variable ideal_gain
-    variable polarity
-    set half [expr {$polarity * $ideal_gain / 2.0}]
+    set half [expr {$ideal_gain / 2.0}]
     return [join [list \
         "* kearc_opamp stand-in, an ideal fully differential op-amp, written by kearc bq2bench" \
         "" \

@@ -58,7 +58,6 @@ namespace eval kearc::opamp {
     variable q_budget 0.01
     variable tracking 0.08
     variable gm_spread 0.15
-    variable excess 2.0
     variable boltzmann 1.380649e-23
 
     # Corners
@@ -868,21 +867,14 @@ proc kearc::opamp::sense_farads {plan} {
 }
 
 # Requirements of each instance against what the sizing reaches
-proc kearc::opamp::requirement_lines {plan points} {
+# Each reading holds the values in the units that the tables print.
+proc kearc::opamp::requirement_readings {plan points} {
     variable swing
     variable tracking
-    variable q_budget
-    variable gm_spread
-    variable excess
-    variable boltzmann
-    set setting [dict get $plan setting]
-    set design [dict get $setting design]
-    set lines [list [format "%-6s %7s %7s %8s %8s %6s %10s %10s %8s %8s %9s %9s" \
-        op-amp C(pF) top(pF) Rmin(k) legs(uS) drains "Iinj(uA)" "Inoinj(uA)" gm(mS) A0(dB) "fu(MHz)" "noise"]]
+    set design [dict get $plan setting design]
+    set result {}
     dict for {name instance} [dict get $plan instances] {
         set others [conductance [dict get $instance driven] {local 0}]
-        set with [expr {$swing * ($tracking * [dict get $instance g_legs] + $others)}]
-        set without [expr {$swing * ([dict get $instance g_legs] + $others)}]
         set smallest Inf
         foreach part [dict get $instance driven] {
             set smallest [expr {min($smallest, [dict get $part ohms])}]
@@ -894,13 +886,33 @@ proc kearc::opamp::requirement_lines {plan points} {
                 incr drains [dict get $leg p]
             }
         }
-        set figures [dict get $points $name tt/sim]
-        set predicted [predict $instance $figures 27 [sense_farads $plan]]
-        lappend lines [format "%-6s %7.3f %7.3f %8.2f %8.1f %6d %10.1f %10.1f %8.2f %8.1f %9.1f %9.2f" \
-            $name [expr {[dict get $instance capacitance] * 1e12}] [expr {[dict get $instance top] * 1e12}] \
-            [expr {$smallest / 1e3}] [expr {[dict get $instance g_legs] * 1e6}] $drains [expr {$with * 1e6}] \
-            [expr {$without * 1e6}] [expr {[dict get $predicted gm] * 1e3}] [expr {20 * log10([dict get $predicted a0])}] \
-            [expr {[dict get $predicted unity] / 1e6}] [expr {[dict get $predicted noise] * 1e9}]]
+        set predicted [predict $instance [dict get $points $name tt/sim] 27 [sense_farads $plan]]
+        lappend result [dict create name $name c_pf [expr {[dict get $instance capacitance] * 1e12}] \
+            top_pf [expr {[dict get $instance top] * 1e12}] smallest_kohm [expr {$smallest / 1e3}] \
+            legs_us [expr {[dict get $instance g_legs] * 1e6}] drains $drains \
+            with_ua [expr {1e6 * $swing * ($tracking * [dict get $instance g_legs] + $others)}] \
+            without_ua [expr {1e6 * $swing * ([dict get $instance g_legs] + $others)}] \
+            gm_ms [expr {[dict get $predicted gm] * 1e3}] a0_db [expr {20 * log10([dict get $predicted a0])}] \
+            unity_mhz [expr {[dict get $predicted unity] / 1e6}] noise_nv [expr {[dict get $predicted noise] * 1e9}]]
+    }
+    return $result
+}
+
+# Formats of the requirement columns, in the order the tables give them
+proc kearc::opamp::requirement_formats {} {
+    return {name %s c_pf %.3f top_pf %.3f smallest_kohm %.2f legs_us %.1f drains %d with_ua %.1f without_ua %.1f
+        gm_ms %.2f a0_db %.1f unity_mhz %.1f noise_nv %.2f}
+}
+
+# Lines of the requirement table
+proc kearc::opamp::requirement_lines {plan points} {
+    set lines [list [format "%-6s %7s %7s %8s %8s %6s %10s %10s %8s %8s %9s %9s" \
+        op-amp C(pF) top(pF) Rmin(k) legs(uS) drains "Iinj(uA)" "Inoinj(uA)" gm(mS) A0(dB) "fu(MHz)" "noise"]]
+    foreach reading [requirement_readings $plan $points] {
+        dict with reading {
+            lappend lines [format "%-6s %7.3f %7.3f %8.2f %8.1f %6d %10.1f %10.1f %8.2f %8.1f %9.1f %9.2f" \
+                $name $c_pf $top_pf $smallest_kohm $legs_us $drains $with_ua $without_ua $gm_ms $a0_db $unity_mhz $noise_nv]
+        }
     }
     return $lines
 }
@@ -916,8 +928,6 @@ proc kearc::opamp::section_lines {plan points} {
     variable tracking
     variable q_budget
     variable gm_spread
-    variable excess
-    variable boltzmann
     set design [dict get $plan setting design]
     set last [lindex [dict get $design sections] end]
     set q [dict get $last q]

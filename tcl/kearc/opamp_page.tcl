@@ -37,9 +37,12 @@ proc kearc::opamp_page::device_rows {plan points} {
 # Rows of the requirements of each integrator
 proc kearc::opamp_page::requirement_rows {plan points} {
     set rows {}
-    foreach line [lrange [kearc::opamp::requirement_lines $plan $points] 1 end] {
-        lassign $line name c top rmin legs drains with without gm a0 unity noise
-        lappend rows [list $name $c $top $rmin $legs $drains $with $without $gm $a0 $unity $noise]
+    foreach reading [kearc::opamp::requirement_readings $plan $points] {
+        set row {}
+        dict for {key format} [kearc::opamp::requirement_formats] {
+            lappend row [format $format [dict get $reading $key]]
+        }
+        lappend rows $row
     }
     return $rows
 }

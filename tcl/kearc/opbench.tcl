@@ -43,11 +43,6 @@ namespace eval kearc::opbench {
     # The gates it drives move to a new port beside it.
     variable cut_node CMC
 
-    # Sign of the op-amp's differential gain that the benches wire for
-    # kearc values wires every integrator for +1, with INP on the xp node.
-    # At -1 the benches put INP on the xn node instead.
-    variable polarity 1
-
     # Counts of the last run
     variable deck_count 0
     variable failed_count 0
@@ -279,7 +274,7 @@ proc kearc::opbench::density_index {frequency} {
 }
 
 # Fill a run folder with one bench of one instance at one case
-proc kearc::opbench::prepare {folder plan bench name case {polarity ""}} {
+proc kearc::opbench::prepare {folder plan bench name case} {
     variable benches
     variable ac_start
     variable ac_stop
@@ -295,12 +290,6 @@ proc kearc::opbench::prepare {folder plan bench name case {polarity ""}} {
     variable density_frequency
     variable peak
     variable cut_node
-    if {$polarity eq ""} {
-        set polarity $kearc::opbench::polarity
-    }
-    if {$polarity ni {1 -1}} {
-        kearc::fail "kearc opbench: polarity must be 1 or -1, got '$polarity'"
-    }
     if {$bench ni $benches} {
         kearc::fail "kearc opbench: bench '$bench' is not one of [join $benches {, }]"
     }
@@ -336,12 +325,10 @@ proc kearc::opbench::prepare {folder plan bench name case {polarity ""}} {
         @NETWORK@ [join [network $plan $name $case [expr {$bench ne "noise"}]] \n] \
         @START@ $ac_start @STOP@ $ac_stop @PER_DECADE@ $per_decade \
         @SWEEP_BACK@ $swing_back @SWEEP@ $swing_sweep @RAMP@ $ramp @RAMP_STEP@ $ramp_step \
-        @DROP@ $swing_drop @POLARITY@ $polarity @HEADROOM@ [join [headroom_prints] \n] \
+        @DROP@ $swing_drop @HEADROOM@ [join [headroom_prints] \n] \
         @HIGH@ [expr {[dict get $spec vocm] + $peak}] @LOW@ [expr {[dict get $spec vocm] - $peak}] \
         @NOISE_START@ $noise_start @NOISE_STOP@ $noise_stop @NOISE_PER_DECADE@ $noise_per_decade \
-        @DENSITY_INDEX@ [density_index $density_frequency] @TOP_INDEX@ [density_index $noise_stop] @CUT@ $cut_node \
-        @SUM_INP@ [expr {$polarity > 0 ? "sump" : "sumn"}] @SUM_INN@ [expr {$polarity > 0 ? "sumn" : "sump"}] \
-        @HALF@ [expr {0.5 * $polarity}] @MINUS_HALF@ [expr {-0.5 * $polarity}]]
+        @DENSITY_INDEX@ [density_index $density_frequency] @TOP_INDEX@ [density_index $noise_stop] @CUT@ $cut_node]
     if {$bench eq "swing"} {
         lappend map @LEGS@ [join [legs $plan $name $case] \n]
     }
@@ -661,7 +648,7 @@ proc kearc::opbench::finished {labels index result} {
 # Run every bench on every instance at every case
 # Returns a dict of bench, instance, case and figures. A deck that fails
 # gives the figures {failed REASON}, which fails every figure judged on it.
-proc kearc::opbench::run_all {plan workers {polarity ""} {benches ""} {names ""} {cases ""}} {
+proc kearc::opbench::run_all {plan workers {benches ""} {names ""} {cases ""}} {
     variable deck_count
     variable failed_count
     if {$benches eq ""} {
@@ -684,7 +671,7 @@ proc kearc::opbench::run_all {plan workers {polarity ""} {benches ""} {names ""}
                 foreach case $cases {
                     set folder [file join $parent $bench-$name-[string map {/ -} $case]]
                     file mkdir $folder
-                    lappend jobs [list $folder [prepare $folder $plan $bench $name $case $polarity]]
+                    lappend jobs [list $folder [prepare $folder $plan $bench $name $case]]
                     lappend keys [list $bench $name $case]
                     lappend labels "$bench $name [lindex [split $case /] 0]"
                 }

@@ -6,7 +6,7 @@ Every integrator of the filter uses one fully differential folded-cascode op-amp
 
     tclsh benches/opamp.tcl spec=specs/lpf5.tcl check=specs/lpf3.tcl page=doc/opamp.md
 
-on 8 workers, which took 38 s.
+on 8 workers, which took 41 s.
 
 ## Design
 
