@@ -3,25 +3,16 @@
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
 package require kearc
 
-# Read the specification and the worker count
-set path ""
-set workers 2
-foreach word $argv {
-    if {[regexp {^workers=(\d+)$} $word -> count]} {
-        set workers $count
-    } elseif {$path eq "" && ![string match *=* $word]} {
-        set path $word
-    } else {
-        puts stderr "bq2_bench: cannot read '$word', give a specification and workers=N"
-        exit 2
+proc bench {argv} {
+    set path [lindex $argv 0]
+    if {$path eq "" || [string first = $path] >= 0} {
+        kearc::fail "usage: tclsh benches/bq2_bench.tcl SPEC \[workers=N\]"
     }
-}
-if {$path eq ""} {
-    puts stderr "bq2_bench: a specification file is required"
-    exit 2
-}
+    set params [kearc::params::check bq2_bench [kearc::params::parse bq2_bench [lrange $argv 1 end]] {
+        {workers  int    1 8 2}
+    }]
+    set workers [dict get $params workers]
 
-try {
     # Size the op-amp
     kearc::bq2bench::say "sizing the op-amp for $path"
     set plan [kearc::opamp::plan $path]
@@ -61,7 +52,10 @@ try {
     puts ""
     puts [format "run_tail: %d decks in %.1f s on %d workers" $decks $seconds $workers]
     puts "bq2_bench_done"
-} trap {KEARC USER} {message} {
-    puts stderr $message
-    exit 1
+    return 0
 }
+
+proc run {argv} {
+    return [kearc::guard bq2_bench [list bench $argv]]
+}
+exit [run $argv]

@@ -2,4 +2,8 @@
 
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
 package require kearc
-exit [kearc::guard opamp [list kearc::opamp_page::main $argv]]
+
+proc run {argv} {
+    return [kearc::guard opamp [list kearc::opamp_page::main $argv]]
+}
+exit [run $argv]

@@ -3,7 +3,7 @@
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
 package require kearc
 
-proc run {argv} {
+proc benches {argv} {
     set path [lindex $argv 0]
     if {$path eq "" || [string first = $path] >= 0} {
         kearc::fail "usage: tclsh benches/opamp_benches.tcl SPEC \[workers=N\]"
@@ -30,4 +30,8 @@ proc run {argv} {
     kearc::opbench::say "finished, $failed figures failed"
     return [expr {$failed ? 1 : 0}]
 }
-exit [kearc::guard opamp_benches [list run $argv]]
+
+proc run {argv} {
+    return [kearc::guard opamp_benches [list benches $argv]]
+}
+exit [run $argv]

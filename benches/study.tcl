@@ -2,4 +2,8 @@
 
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
 package require kearc
-exit [kearc::guard study {kearc::study::main $argv}]
+
+proc run {argv} {
+    return [kearc::guard study [list kearc::study::main $argv]]
+}
+exit [run $argv]

@@ -294,6 +294,10 @@ test read-start-past {a sweep that starts 1.01 degrees off the DC phase fails} -
     kearc::bq2bench::read [edited good.out "phase_start_deg = -2.73047e-03" "phase_start_deg = 1.01"] start
 } -returnCodes error -result {kearc bq2bench: start failed: the sweep starts 1.01 degrees off the DC phase, beyond 1}
 
+test read-start-past-below {a sweep that starts -1.01 degrees off the DC phase fails} -body {
+    kearc::bq2bench::read [edited good.out "phase_start_deg = -2.73047e-03" "phase_start_deg = -1.01"] start
+} -returnCodes error -result {kearc bq2bench: start failed: the sweep starts -1.01 degrees off the DC phase, beyond 1}
+
 test read-zero-gain {a DC gain of zero fails} -body {
     kearc::bq2bench::read [edited good.out "gain_dc = 1.037672e+00" "gain_dc = 0.0"] zero
 } -returnCodes error -result {kearc bq2bench: zero failed: gain_dc is 0.0, not above zero}

@@ -136,6 +136,14 @@ test sections-wrong-conjugate {a lower pole that is not the conjugate of the upp
     kearc::cheby::sections {{-1.0 0.0} {-0.5 2.0} {-0.7 -3.0}}
 } -returnCodes error -result {kearc: pole -0.7 -3.0 has no conjugate among the poles}
 
+test sections-wrong-real-part {a lower pole whose real part alone differs from the upper one's} -body {
+    kearc::cheby::sections {{-1.0 0.0} {-0.5 2.0} {-0.7 -2.0}}
+} -returnCodes error -result {kearc: pole -0.7 -2.0 has no conjugate among the poles}
+
+test sections-wrong-imaginary-part {a lower pole whose imaginary part alone differs from the upper one's} -body {
+    kearc::cheby::sections {{-1.0 0.0} {-0.5 2.0} {-0.5 -2.5}}
+} -returnCodes error -result {kearc: pole -0.5 -2.5 has no conjugate among the poles}
+
 test direct-poles-order-zero {poles refuses order 0 when called directly} -body {
     kearc::cheby::poles 0 1.0 1.0
 } -returnCodes error -match glob -result {*order of 1 or more*}

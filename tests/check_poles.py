@@ -170,7 +170,7 @@ except (RuntimeError, ValueError) as problem:
     acceptance = None
     report("poles-acceptance-hand", False, str(problem))
 
-# Show that the matching catches a swap, a lost conjugate and a factor of 2 pi
+# Show that the matching catches a swap, a lost conjugate, a factor of 2 pi and one pole off
 print("== sharpness of the pole matching", flush=True)
 planted = {
     "swapped-real-imag": [complex(p.imag, p.real) for p in hand],
@@ -178,6 +178,7 @@ planted = {
     "conjugate-as-upper": hand[:-1] + [hand[-2]],
     "times-2pi": [2 * np.pi * p for p in hand],
     "over-2pi": [p / (2 * np.pi) for p in hand],
+    "one-of-five-off-3e-3": [p * (1.003 if i == 0 else 1.0) for i, p in enumerate(scipy_poles(5, 1.0, 1.0))],
 }
 for name, poles in planted.items():
     worst = match(poles, scipy_poles(5, 1.0, 1.0))

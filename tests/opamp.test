@@ -17,6 +17,34 @@ test opamp-vicm-beyond-edge {a vicm just past the headroom is refused} -body {
     refused {vicm 0\.560 V leaves the tail} opamp [edited_spec opamp_vicm_past vicm 0.56]
 } -result refused
 
+# Judge the tail at a hot corner, where the physical resistors sit lower than
+# the plain ones and so leave the tail the least margin.
+test opamp-tail-margin-physical {at ss_rc_low_hot the least tail margin is that of the physical mode} -setup {
+    set saved_corners $kearc::opamp::headroom_corners
+    set kearc::opamp::headroom_corners ss_rc_low_hot
+} -body {
+    set plan [kearc::opamp::plan [file join $::repository specs lpf5.tcl]]
+    set setting [dict get $plan setting]
+    foreach mode {sim physical} {
+        set r [kearc::study::resistor_factor [dict get $setting kit] [dict get $setting corners] ss_rc_low_hot $mode]
+        set margin($mode) [kearc::study::headroom [dict get $plan tables input] [dict get $plan tables tail] ss_rc_low_hot \
+            $r [dict get $plan instances bq2a gm] [dict get $setting spec vdd] [dict get $setting spec vicm]]
+    }
+    list [expr {$margin(physical) < $margin(sim) - 0.01}] [expr {abs([kearc::opamp::serve $plan] - $margin(physical)) < 1e-9}]
+} -cleanup {
+    set kearc::opamp::headroom_corners $saved_corners
+} -result {1 1}
+
+test opamp-tail-margin-physical-refused {a vicm that only the physical mode leaves short is refused} -setup {
+    set saved_corners $kearc::opamp::headroom_corners
+    set kearc::opamp::headroom_corners ss_rc_low_hot
+} -body {
+    set plan [kearc::opamp::plan [edited_spec opamp_physical vicm 0.81]]
+    list [catch {kearc::opamp::serve $plan} message] $message
+} -cleanup {
+    set kearc::opamp::headroom_corners $saved_corners
+} -match glob -result {1 {kearc opamp: vicm 0.810 V leaves the tail * mV short of its 150 mV reserve above saturation in * at ss_rc_low_hot/physical,*}}
+
 test opamp-input-length {an input length that was not swept names input_length and the swept lengths} -body {
     refused {input_length 0.2 um was not swept for pfet_01v8, which has L 0.15, 0.25, 0.35, 0.5, 1.0 um} \
         opamp [edited_spec opamp_length input_length 0.2]

@@ -218,6 +218,10 @@ test opbench-read-noise-frequency {a density read away from 1 MHz fails} -body {
     failure {read_bench noise [replaced [canned noise] noise_density_hz 1.1e6]}
 } -match glob -result "*read at 1.1e6 Hz, not*"
 
+test opbench-read-noise-top-frequency {a top density read at 9 MHz fails} -body {
+    failure {read_bench noise [replaced [canned noise] noise_top_hz 9e6]}
+} -result {kearc opbench: noise: the top density was read at 9e6 Hz, not 1e7 Hz}
+
 test opbench-read-unknown-bench {an unknown bench fails naming the benches} -body {
     failure {kearc::opbench::read gain [canned loop] 0 0.9}
 } -match glob -result "*bench 'gain' is not one of loop, cmloop, swing, noise*"

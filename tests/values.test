@@ -269,6 +269,26 @@ test limit-above {a limit just above lpf5's worst error} -setup {
     set kearc::values::limit $saved_limit
 } -result {fos_rf ok}
 
+test limit-below-negative {a limit just below lpf3's worst error, which is negative} -setup {
+    set kearc::values::limit [expr {abs([dict get $designs(lpf3) worst]) * (1 - 1e-6)}]
+} -body {
+    design_of lpf3
+} -cleanup {
+    set kearc::values::limit $saved_limit
+} -returnCodes error -match glob -result "kearc values: * is -0.160 % off its ideal R_k C_i, beyond the 0.16 % that quantization may leave"
+
+foreach {label error} {low -0.0051 high 0.0051} {
+    test hold-products-$label "a product [expr {100 * $error}] % off is refused" -body {
+        kearc::values::hold_products [list [resistor a 0 0.001] [resistor b 0 $error]]
+    } -returnCodes error -result [format "kearc values: b is %+.3f %% off its ideal R_k C_i, beyond the 0.50 %% that quantization may leave" [expr {100 * $error}]]
+}
+
+foreach {label error} {low -0.0049 high 0.0049} {
+    test hold-products-inside-$label "a product [expr {100 * $error}] % off is kept" -body {
+        kearc::values::hold_products [list [resistor b 0 $error] [resistor a 0 0.001]]
+    } -result [list $error b]
+}
+
 test limit-restored {the limit is back at 0.5 %} -body {
     set kearc::values::limit
 } -result 0.005

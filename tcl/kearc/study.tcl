@@ -285,6 +285,23 @@ proc kearc::study::headroom {input_rows tail_rows corner r gm vdd vicm} {
     return [expr {$vdd - $vicm - $vsg - $vdsat - $headroom_margin}]
 }
 
+# Input length with the most tail headroom, from a dict of length and headroom
+proc kearc::study::input_length {headrooms} {
+    set best ""
+    dict for {length room} $headrooms {
+        if {![kearc::measure::number $room]} {
+            error "kearc study: the headroom of input length $length is '$room', not a number"
+        }
+        if {$best eq "" || $room > [dict get $headrooms $best]} {
+            set best $length
+        }
+    }
+    if {$best eq ""} {
+        error "kearc study: no input length to choose from"
+    }
+    return $best
+}
+
 # Input gm of each op-amp, in S at tt
 # Each op-amp gets at least the candidate gm. Where its legs carry more
 # current than its tail and branches need, the tail's current leaves through
@@ -545,10 +562,9 @@ proc kearc::study::evaluate {spec kit corners range workers} {
             set design [expr {$injection eq "both" ? $both : [inputs_only $both]}]
             foreach gm $input_gms {
 
-                # Take the input length with the most headroom
-                set length [lindex [lsort -real -decreasing -index 1 [lmap length $input_lengths {
+                set length [input_length [dict create {*}[concat {*}[lmap length $input_lengths {
                     list $length [dict get $room $length $gm $vicm]
-                }]] 0 0]
+                }]]]]
                 foreach device $leg_devices {
                     foreach vds $leg_vds {
                         set point [dict create base $base vicm $vicm legs $injection device [lindex $device 0] \

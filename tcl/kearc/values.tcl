@@ -534,6 +534,17 @@ proc kearc::values::worst_error {resistors} {
     return [list $worst $name]
 }
 
+# Refuse a worst product error past the limit on either side
+proc kearc::values::hold_products {resistors} {
+    variable limit
+    lassign [worst_error $resistors] worst name
+    if {abs($worst) > $limit} {
+        kearc::fail [format "kearc values: %s is %+.3f %% off its ideal R_k C_i, beyond the %.2f %% that quantization may leave" \
+            $name [expr {100 * $worst}] [expr {100 * $limit}]]
+    }
+    return [list $worst $name]
+}
+
 # Output nets of integrator i
 proc kearc::values::outputs {names i} {
     if {$i < 0} {
@@ -656,11 +667,7 @@ proc kearc::values::design {spec options r_unit units} {
     }
 
     # Hold every product to the limit
-    lassign [worst_error $resistors] worst worst_name
-    if {abs($worst) > $limit} {
-        kearc::fail [format "kearc values: %s is %+.3f %% off its ideal R_k C_i, beyond the %.2f %% that quantization may leave" \
-            $worst_name [expr {100 * $worst}] [expr {100 * $limit}]]
-    }
+    lassign [hold_products $resistors] worst worst_name
 
     # Level-shift resistors to VSS at every summing node
     # All resistors at a node come from nets at vocm, so a shift conductance

@@ -69,6 +69,11 @@ written.
 | `bin/kearc gmid` | gm/ID tables of the op-amp and leg devices under build/gmid/ |
 | `bin/kearc opamp specs/lpf5.tcl` | op-amp sizes, requirements and headroom, build/spice/kearc_opamp.spice |
 
+kearc and every script under benches/ exit with status 1 when an argument
+or an input is refused and 3 on an internal error, which also prints the
+trace. A bench script that judges its figures also exits with 1 when one of
+them fails. kearc gives 2 for a missing or unknown command.
+
 For the bank, `k` is the number of units per LSB (1 to 16), `n_fix` the
 fixed part in units (taken from `kearc range` when you give a
 specification), and `bits` must be 7. For the string, `n` is the number of
