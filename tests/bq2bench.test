@@ -125,6 +125,17 @@ proc lines_of {text pattern} {
     return [lsearch -all -inline -regexp [split $text \n] $pattern]
 }
 
+test netlist-unequal-r {op-amps whose resistor factors differ by 1 ppm either way fail} -body {
+    set result {}
+    foreach factor {1.000001 0.999999} {
+        set changed $plan
+        set r [dict get $changed instances bq2b corners tt/sim r]
+        dict set changed instances bq2b corners tt/sim r [expr {$r * $factor}]
+        lappend result [catch {kearc::bq2bench::netlist $bench $changed tt {}} message] [string match "kearc bq2bench: bq2b has r * at tt, not *" $message]
+    }
+    set result
+} -result {1 1 1 1}
+
 test netlist-resistors {every resistor is its tt value times r at ss_rc_high_cold} -body {
     set r [dict get $plan instances bq2a corners ss_rc_high_cold/sim r]
     set text [kearc::bq2bench::netlist $bench $plan ss_rc_high_cold {}]

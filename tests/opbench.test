@@ -205,6 +205,10 @@ test opbench-read-swing-pins {a swing output with unbalanced input pins fails} -
     failure {read_bench swing [replaced [canned swing] headroom_input 0.002]}
 } -match glob -result "*input pins were left*"
 
+test opbench-read-swing-pins-negative {a swing output whose input pins were left apart the other way fails} -body {
+    failure {read_bench swing [replaced [canned swing] headroom_input -0.002]}
+} -match glob -result "*input pins were left*"
+
 test opbench-read-swing-against-ramp {a swing whose output ran against the ramp fails} -body {
     failure {read_bench swing [replaced [canned swing] swing_v -0.35]}
 } -match glob -result "*ran against the input ramp*"
@@ -217,6 +221,14 @@ test opbench-read-swing-negative-margin {a negative margin is kept and named} -b
 test opbench-read-noise-frequency {a density read away from 1 MHz fails} -body {
     failure {read_bench noise [replaced [canned noise] noise_density_hz 1.1e6]}
 } -match glob -result "*read at 1.1e6 Hz, not*"
+
+test opbench-read-noise-frequency-below {a density read below 1 MHz fails} -body {
+    failure {read_bench noise [replaced [canned noise] noise_density_hz 0.9e6]}
+} -match glob -result "*read at 0.9e6 Hz, not*"
+
+test opbench-read-noise-top-frequency-above {a top density read at 11 MHz fails} -body {
+    failure {read_bench noise [replaced [canned noise] noise_top_hz 1.1e7]}
+} -result {kearc opbench: noise: the top density was read at 1.1e7 Hz, not 1e7 Hz}
 
 test opbench-read-noise-top-frequency {a top density read at 9 MHz fails} -body {
     failure {read_bench noise [replaced [canned noise] noise_top_hz 9e6]}
@@ -333,6 +345,22 @@ test opbench-network-bq1a {bq1a's network holds its inputs, outputs, shift and c
     list $counts [expr {abs([lindex $feedback 3] / (16049.954 * $r) - 1) < 1e-6}] \
         [expr {abs([lindex $capacitor 3] * $r / [dict get [plan] instances bq1a capacitance] - 1) < 1e-6}] [lrange $capacitor 1 2]
 } -result {{8 4 4 2} 1 1 {sumn netp}}
+
+test opbench-network-local-mismatch {a local resistor that the outputs drive 1 % off its input counterpart fails, either way} -body {
+    set result {}
+    foreach factor {1.01 0.99} {
+        set changed [plan]
+        set driven [lmap part [dict get $changed instances fos driven] {
+            if {[dict get $part local]} {
+                dict set part ohms [expr {[dict get $part ohms] * $factor}]
+            }
+            set part
+        }]
+        dict set changed instances fos driven $driven
+        lappend result [failure {kearc::opbench::network $changed fos tt/sim}]
+    }
+    set result
+} -match glob -result {{*fos drives * S into its own summing nodes but takes * S from its outputs} {*fos drives * S into its own summing nodes*}}
 
 test opbench-network-noiseless {the noise bench's resistors are noiseless} -body {
     set lines [kearc::opbench::network [plan] fos tt/sim 0]
