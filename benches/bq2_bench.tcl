@@ -4,14 +4,7 @@ lappend auto_path [file join [file dirname [file dirname [file normalize [info s
 package require kearc
 
 proc bench {argv} {
-    set path [lindex $argv 0]
-    if {$path eq "" || [string first = $path] >= 0} {
-        kearc::fail "usage: tclsh benches/bq2_bench.tcl SPEC \[workers=N\]"
-    }
-    set params [kearc::params::check bq2_bench [kearc::params::parse bq2_bench [lrange $argv 1 end]] {
-        {workers  int    1 8 2}
-    }]
-    set workers [dict get $params workers]
+    lassign [kearc::params::spec_workers bq2_bench $argv] path workers
 
     # Size the op-amp
     kearc::bq2bench::say "sizing the op-amp for $path"

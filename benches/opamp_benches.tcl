@@ -4,14 +4,7 @@ lappend auto_path [file join [file dirname [file dirname [file normalize [info s
 package require kearc
 
 proc benches {argv} {
-    set path [lindex $argv 0]
-    if {$path eq "" || [string first = $path] >= 0} {
-        kearc::fail "usage: tclsh benches/opamp_benches.tcl SPEC \[workers=N\]"
-    }
-    set params [kearc::params::check opamp_benches [kearc::params::parse opamp_benches [lrange $argv 1 end]] {
-        {workers  int    1 8 2}
-    }]
-    set workers [dict get $params workers]
+    lassign [kearc::params::spec_workers opamp_benches $argv] path workers
 
     # Size the op-amp
     set start [clock milliseconds]

@@ -149,4 +149,21 @@ test spec-no-tcl {a specification that runs a command} -body {
     list [refused {unknown key 'exec'} range $path] [file exists [file join $::repository build pwned]]
 } -result {refused 0}
 
+# A bench script's specification and workers
+test spec-workers-default {two workers unless given} -body {
+    kearc::params::spec_workers bench {specs/lpf5.tcl}
+} -result {specs/lpf5.tcl 2}
+
+test spec-workers-edge {eight workers at most} -body {
+    kearc::params::spec_workers bench {specs/lpf5.tcl workers=8}
+} -result {specs/lpf5.tcl 8}
+
+test spec-workers-past {nine workers are refused} -body {
+    kearc::params::spec_workers bench {specs/lpf5.tcl workers=9}
+} -returnCodes error -result {kearc bench: workers must be a whole number from 1 to 8, got '9'}
+
+test spec-workers-no-spec {a key first in place of the specification} -body {
+    kearc::params::spec_workers bench {workers=2}
+} -returnCodes error -result {usage: tclsh benches/bench.tcl SPEC [workers=N]}
+
 cleanupTests

@@ -106,3 +106,15 @@ proc kearc::params::check {command given schema} {
     }
     return $checked
 }
+
+# Read a bench script's SPEC and workers=N, as {path workers}
+proc kearc::params::spec_workers {script argv} {
+    set path [lindex $argv 0]
+    if {$path eq "" || [string first = $path] >= 0} {
+        kearc::fail "usage: tclsh benches/$script.tcl SPEC \[workers=N\]"
+    }
+    set params [check $script [parse $script [lrange $argv 1 end]] {
+        {workers  int    1 8 2}
+    }]
+    return [list $path [dict get $params workers]]
+}
