@@ -562,9 +562,11 @@ proc kearc::study::evaluate {spec kit corners range workers} {
             set design [expr {$injection eq "both" ? $both : [inputs_only $both]}]
             foreach gm $input_gms {
 
-                set length [input_length [dict create {*}[concat {*}[lmap length $input_lengths {
-                    list $length [dict get $room $length $gm $vicm]
-                }]]]]
+                set headrooms [dict create]
+                foreach length $input_lengths {
+                    dict set headrooms $length [dict get $room $length $gm $vicm]
+                }
+                set length [input_length $headrooms]
                 foreach device $leg_devices {
                     foreach vds $leg_vds {
                         set point [dict create base $base vicm $vicm legs $injection device [lindex $device 0] \
