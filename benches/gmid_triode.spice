@@ -15,13 +15,13 @@ set wr_singlescale
 set wr_vecnames
 
 * Sweep the gate at each drain level
-save @m.xdut.@INNER@[id] @m.xdut.@INNER@[gm] @m.xdut.@INNER@[gds] @m.xdut.@INNER@[gmbs]
+save @m.xdut.@INNER@[id] @m.xdut.@INNER@[gm] @m.xdut.@INNER@[gds] @m.xdut.@INNER@[gmbs] @m.xdut.@INNER@[vdsat]
 save @m.xdut.@INNER@[vgs] @m.xdut.@INNER@[vds] @m.xdut.@INNER@[vbs]
 foreach millivolts @VDS_MILLIVOLTS@
   let level = $millivolts*1e-3
   alter vds dc = $&level
   dc vgs @START@ @STOP@ @STEP@
-  wrdata triode_{$millivolts}.dat @m.xdut.@INNER@[id] @m.xdut.@INNER@[gm] @m.xdut.@INNER@[gds] @m.xdut.@INNER@[gmbs] @m.xdut.@INNER@[vgs] @m.xdut.@INNER@[vds] @m.xdut.@INNER@[vbs]
+  wrdata triode_{$millivolts}.dat @m.xdut.@INNER@[id] @m.xdut.@INNER@[gm] @m.xdut.@INNER@[gds] @m.xdut.@INNER@[gmbs] @m.xdut.@INNER@[vdsat] @m.xdut.@INNER@[vgs] @m.xdut.@INNER@[vds] @m.xdut.@INNER@[vbs]
   destroy all
 end
 

@@ -85,8 +85,12 @@ test gmid-load-long-name {the kit's full device name finds the same table} -body
 test gmid-load-triode-rows {a triode table loads with its columns} -body {
     set rows [kearc::gmid::load_triode nfet_03v3_nvt 0.9 $cases]
     set last [lindex $rows end]
-    list [llength $rows] [dict get $last corner] [dict get $last vds] [dict get $last id_gm]
-} -result {9 ff_rc_low_hot 0.150 1.6}
+    list [llength $rows] [dict get $last corner] [dict get $last vds] [dict get $last id_gm] [dict get $last vdsat]
+} -result {9 ff_rc_low_hot 0.150 1.6 0.45}
+
+test gmid-load-triode-old-columns {a triode table without vdsat fails naming the columns it needs} -body {
+    failure {kearc::gmid::load_triode nfet_03v3_nvt 0.9 [file join $cases old]}
+} -result {kearc gmid: nfet_03v3_nvt_l900_triode.tab names the columns '# corner temp vgs vds id_w gm_w id_gm', expected '# corner temp vgs vds id_w gm_w id_gm vdsat'}
 
 test gmid-load-missing {a missing table fails naming it} -body {
     failure {kearc::gmid::load nfet_01v8 0.5 $cases}
@@ -183,6 +187,12 @@ test gmid-interpolate-triode-absent-level {a drain level the table lacks fails} 
     set rows [kearc::gmid::load_triode nfet_03v3_nvt 0.9 $cases]
     failure {kearc::gmid::interpolate $rows ff_rc_low_hot vgs 0.9 id_gm {vds 0.1}}
 } -result {kearc gmid: nfet_03v3_nvt_l900_triode at ff_rc_low_hot, vds 0.1 has 0 rows, too few to interpolate}
+
+test gmid-interpolate-triode-vdsat {vdsat interpolates at one drain level} -body {
+    set rows [kearc::gmid::load_triode nfet_03v3_nvt 0.9 $cases]
+    list [rounded [kearc::gmid::interpolate $rows tt vgs 0.85 vdsat {vds 0.1}]] \
+        [rounded [kearc::gmid::interpolate $rows ff_rc_low_hot vgs 0.95 vdsat {vds 0.15}]]
+} -result {0.325 0.425}
 
 test gmid-interpolate-bad-filter {a filter of three values fails} -body {
     set rows [kearc::gmid::load_triode nfet_03v3_nvt 0.9 $cases]
@@ -424,7 +434,7 @@ test gmid-command-writes-tables {kearc gmid writes whole tables and removes its 
         lappend result [list [llength $loaded] [llength $corners]]
     }
     lappend result [llength [glob -nocomplain -directory [file join $::repository build run] gmid.*]]
-} -result {{1449 9} {1449 9} {7614 9} {1989 9} 0}
+} -result {{1449 9} {1449 9} {8694 9} {1989 9} 0}
 
 test gmid-native-reaches-1ua {the native device's saturation sweep starts at -0.4 V and holds 1 uA/um at every corner} -body {
     lassign [sweep_once] status output
@@ -448,6 +458,22 @@ test gmid-native-reaches-1ua {the native device's saturation sweep starts at -0.
     }
     set result
 } -result {-0.400 9 -0.400 9}
+
+test gmid-native-triode-start {the native device's triode sweep starts at 0.2 V at every drain level} -body {
+    lassign [sweep_once] status output
+    if {$status != 0} {
+        return "exit $status: $output"
+    }
+    set rows [kearc::gmid::load_triode nfet_03v3_nvt 0.9]
+    set starts [dict create]
+    foreach row $rows {
+        set key [list [dict get $row corner] [dict get $row vds]]
+        if {![dict exists $starts $key]} {
+            dict set starts $key [dict get $row vgs]
+        }
+    }
+    list [dict size $starts] [lsort -unique [dict values $starts]]
+} -result {54 0.200}
 
 test gmid-saturation-against-op {two saturation rows agree with operating points} -body {
     lassign [sweep_once] status output
@@ -489,7 +515,7 @@ test gmid-native-against-op {a native row below 0 V agrees with an operating poi
     lsort -unique $verdicts
 } -result agree
 
-test gmid-triode-against-steps {one triode Id/gm agrees with two DC points} -body {
+test gmid-triode-against-steps {one triode Id/gm agrees with two DC points, and vdsat with the model's operating point} -body {
     lassign [sweep_once] status output
     if {$status != 0} {
         return "exit $status: $output"
@@ -504,7 +530,20 @@ test gmid-triode-against-steps {one triode Id/gm agrees with two DC points} -bod
     lappend verdicts [agree "id_gm against two points" [dict get $row id_gm] $hand 1.0]
     lappend verdicts [agree "gm_w against two points" [dict get $row gm_w] [expr {[dict get $op gm_step] / 5.0}] 1.0]
     lappend verdicts [agree "id_w against terminal" [dict get $row id_w] [expr {$id / 5.0}] 1.0]
+    lappend verdicts [agree "vdsat against model" [dict get $row vdsat] [dict get $op vdsat_model] 1.0]
     lsort -unique $verdicts
+} -result agree
+
+test gmid-triode-vdsat-bottom {a triode vdsat at the bottom of the native sweep agrees with the model's operating point} -body {
+    lassign [sweep_once] status output
+    if {$status != 0} {
+        return "exit $status: $output"
+    }
+    set rows [kearc::gmid::load_triode nfet_03v3_nvt 0.9]
+    set row [find_row $rows ss_rc_high_cold 0.5 0.3]
+    puts "  nfet_03v3_nvt L 0.9 um at ss_rc_high_cold, Vgs 0.5 V, Vds 0.3 V, W 5 um"
+    set op [operating_point nfet_03v3_nvt 0.9 ss_rc_high_cold 0.5 0.3 10e-3]
+    agree "vdsat against model" [dict get $row vdsat] [dict get $op vdsat_model] 1.0
 } -result agree
 
 cleanupTests
