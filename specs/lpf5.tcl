@@ -26,6 +26,13 @@ legs         both
 cap_k        1,1,1,1,1
 leg_device   nfet_03v3_nvt
 leg_length   0.9
-leg_vds      0.30
+# The legs run at 0.25 V, since at 0.30 V they leave triode at the bottom
+# of the swing at ss, -40 C.
+leg_vds      0.25
 input_length 0.15
-input_gm     1.0e-3
+# Input gm of each op-amp at tt, near the square root of its noise weight,
+# with the pair at gm/ID 15 over a tail at 16 and quiet loads at 5
+input_gm     1.1e-3,2.6e-3,1.5e-3,3.0e-3,1.6e-3
+input_gm_id  15.0
+tail_gm_id   16.0
+load_gm_id   5.0

@@ -91,5 +91,8 @@ proc edited_spec {name key value args} {
     file mkdir $folder
     set path [file join $folder $name.tcl]
     kearc::run::write $path [join $lines \n]
+
+    # Copy the measured peaks, which serve while the network stays lpf5's
+    file copy -force [file join $::repository specs lpf5.peaks] [file join $folder $name.peaks]
     return $path
 }

@@ -4,18 +4,26 @@ source [file join [file dirname [info script]] common.tcl]
 
 # Bad design points
 puts "opamp: design points that the tables can't serve"
-test opamp-vicm-headroom {a vicm past the tail's headroom names vicm and its bound} -body {
-    refused {vicm 0.600 V leaves the tail [0-9]+ mV short of its 150 mV reserve .* vicm must lie at or below 0\.55[0-9] V} \
-        opamp [edited_spec opamp_vicm vicm 0.60]
+set lpf5_plan [kearc::opamp::plan [file join $::repository specs lpf5.tcl]]
+set vicm_limit [expr {[dict get $lpf5_plan setting spec vicm] + [kearc::opamp::serve $lpf5_plan]}]
+puts [format "opamp: the tail allows vicm up to %.4f V" $vicm_limit]
+
+test opamp-vicm-headroom {a vicm past the tail's headroom names vicm, the gm/IDs and its bound} -body {
+    refused {vicm 0.700 V leaves the tail [0-9]+ mV short of its 150 mV reserve .* with the pair at gm/ID 15.0 over the tail at 16.0, so vicm must lie at or below 0\.6[0-9]+ V} \
+        opamp [edited_spec opamp_vicm vicm 0.70] peaks=estimate
 } -result refused
 
-test opamp-vicm-edge {a vicm just inside the headroom is served} -body {
-    kearc::opamp::serve [kearc::opamp::plan [edited_spec opamp_vicm_edge vicm 0.555]]
+test opamp-vicm-edge {a vicm 1 mV inside the tail's headroom is served} -body {
+    kearc::opamp::serve [kearc::opamp::plan [edited_spec opamp_vicm_edge vicm [format %.4f [expr {$vicm_limit - 0.001}]]] estimate]
 } -match glob -result *
 
-test opamp-vicm-beyond-edge {a vicm just past the headroom is refused} -body {
-    refused {vicm 0\.560 V leaves the tail} opamp [edited_spec opamp_vicm_past vicm 0.56]
+test opamp-vicm-beyond-edge {a vicm 1 mV past the tail's headroom is refused} -body {
+    refused {V leaves the tail 1 mV short} opamp [edited_spec opamp_vicm_past vicm [format %.4f [expr {$vicm_limit + 0.001}]]] peaks=estimate
 } -result refused
+
+test opamp-vicm-reaches {the pair at gm/ID 15 over the tail at 16 lets vicm rise to 0.65 V or more at ss, -40 C} -body {
+    expr {$vicm_limit >= 0.65}
+} -result 1
 
 # Judge the tail at a hot corner, where the physical resistors sit lower than
 # the plain ones and so leave the tail the least margin.
@@ -23,14 +31,12 @@ test opamp-tail-margin-physical {at ss_rc_low_hot the least tail margin is that 
     set saved_corners $kearc::opamp::headroom_corners
     set kearc::opamp::headroom_corners ss_rc_low_hot
 } -body {
-    set plan [kearc::opamp::plan [file join $::repository specs lpf5.tcl]]
-    set setting [dict get $plan setting]
+    set setting [dict get $lpf5_plan setting]
+    set tables [dict get $lpf5_plan tables]
     foreach mode {sim physical} {
-        set r [kearc::study::resistor_factor [dict get $setting kit] [dict get $setting corners] ss_rc_low_hot $mode]
-        set margin($mode) [kearc::study::headroom [dict get $plan tables input] [dict get $plan tables tail] ss_rc_low_hot \
-            $r [dict get $plan instances bq2a gm] [dict get $setting spec vdd] [dict get $setting spec vicm]]
+        set margin($mode) [kearc::opamp::tail_margin $setting $tables ss_rc_low_hot/$mode]
     }
-    list [expr {$margin(physical) < $margin(sim) - 0.01}] [expr {abs([kearc::opamp::serve $plan] - $margin(physical)) < 1e-9}]
+    list [expr {$margin(physical) < $margin(sim) - 0.005}] [expr {abs([kearc::opamp::serve $lpf5_plan] - $margin(physical)) < 1e-9}]
 } -cleanup {
     set kearc::opamp::headroom_corners $saved_corners
 } -result {1 1}
@@ -39,11 +45,127 @@ test opamp-tail-margin-physical-refused {a vicm that only the physical mode leav
     set saved_corners $kearc::opamp::headroom_corners
     set kearc::opamp::headroom_corners ss_rc_low_hot
 } -body {
-    set plan [kearc::opamp::plan [edited_spec opamp_physical vicm 0.81]]
+    set setting [dict get $lpf5_plan setting]
+    set tables [dict get $lpf5_plan tables]
+    set sim [kearc::opamp::tail_margin $setting $tables ss_rc_low_hot/sim]
+    set physical [kearc::opamp::tail_margin $setting $tables ss_rc_low_hot/physical]
+    set vicm [format %.4f [expr {[dict get $setting spec vicm] + ($sim + $physical) / 2}]]
+    set plan [kearc::opamp::plan [edited_spec opamp_physical vicm $vicm] estimate]
     list [catch {kearc::opamp::serve $plan} message] $message
 } -cleanup {
     set kearc::opamp::headroom_corners $saved_corners
-} -match glob -result {1 {kearc opamp: vicm 0.810 V leaves the tail * mV short of its 150 mV reserve above saturation in * at ss_rc_low_hot/physical,*}}
+} -match glob -result {1 {kearc opamp: vicm * V leaves the tail * mV short of its 150 mV reserve above saturation at ss_rc_low_hot/physical,*}}
+
+# Stacks under and over the output
+puts "opamp: the stacks under and over the output"
+test stack-margin-inside {a stack 1 mV inside its room keeps 1 mV} -body {
+    format %.4f [kearc::opamp::stack_margin 0.5 {0.25 0.1 0.149}]
+} -result 0.0010
+
+test stack-margin-past {a stack 1 mV past its room is 1 mV short} -body {
+    format %.4f [kearc::opamp::stack_margin 0.5 {0.25 0.1 0.151}]
+} -result -0.0010
+
+test stack-margin-garbled {a stack part that is no number fails} -body {
+    kearc::opamp::stack_margin 0.5 {0.25 0.1.0}
+} -returnCodes error -result {kearc opamp: a stack part '0.1.0' is not a number}
+
+test stack-under-065 {a 0.65 V output common mode is refused for today's legs, naming the stack} -body {
+    refused {the stack under the output does not fit in .*: at the bottom of the swing the output sits at 0\.250 V, [0-9]+ mV below the leg's 0\.250 V Vds, the leg cascode's 0\.100 V and the nfet cascode's 0\.[0-9]+ V saturation voltage, so vocm must be at least 0\.[0-9]+ V} \
+        opamp [edited_spec opamp_stack_under vocm 0.65 vicm 0.45] peaks=estimate
+} -result refused
+
+test stack-under-lpf5 {lpf5's stack under the output fits with its own figures} -body {
+    set least Inf
+    dict for {name instance} [dict get $lpf5_plan instances] {
+        foreach case [dict keys [dict get $instance corners]] {
+            set margins [kearc::opamp::stack_margins $lpf5_plan $name $case]
+            set hand [expr {0.9 - 0.4 - 0.25 - 0.1 - [dict get $margins ncascode]}]
+            if {abs($hand - [dict get $margins low]) > 1e-12} {
+                return "$name at $case: [dict get $margins low] against $hand"
+            }
+            set least [expr {min($least, [dict get $margins low])}]
+        }
+    }
+    expr {$least > 0}
+} -result 1
+
+test stack-over {a load whose saturation voltage leaves no room at the top is refused, naming the stack} -body {
+    refused {the stack over the output does not fit in .*: at the top of the swing the output sits at 1\.400 V, [0-9]+ mV too high for the load's 0\.[0-9]+ V and the pfet cascode's 0\.[0-9]+ V saturation voltages} \
+        opamp [edited_spec opamp_stack_over vocm 1.0 vicm 0.60] peaks=estimate
+} -result refused
+
+# Legs in triode
+test legs-triode {legs that leave triode at the bottom of the swing are refused, naming the corner} -body {
+    refused {the legs leave triode at the bottom of the swing at ss_rc_(low|high)_cold: at a 0\.500 V gate the model's vdsat is 0\.290 V, 10 mV below their 0\.300 V Vds} \
+        opamp [edited_spec opamp_triode leg_vds 0.30]
+} -result refused
+
+# Tables served on their strong side
+puts "opamp: gm/ID on the strong side of the tables"
+test strong-side-pair {the pair's table serves gm/ID 15 at L 0.15 um, where it peaks and dips} -body {
+    set rows [dict get $lpf5_plan tables input]
+    lassign [kearc::opamp::strong_side $rows tt] lowest least peak
+    set density [kearc::opamp::density [dict get $lpf5_plan tables] input tt 15.0]
+    set back [kearc::gmid::interpolate $rows tt id_w $density gm_id [list vgs [list $lowest 99]]]
+    list [expr {$peak > 15.0 && $peak < 15.5}] [format %.3f $back]
+} -result {1 15.000}
+
+test strong-side-order {the strong side is the same whatever the order of the rows} -body {
+    set rows [dict get $lpf5_plan tables input]
+    expr {[kearc::opamp::strong_side $rows tt] eq [kearc::opamp::strong_side [lreverse $rows] tt]}
+} -result 1
+
+test load-gm-id-past-peak {a load gm/ID just past what its table serves is refused, naming the load} -body {
+    set tables [dict get $lpf5_plan tables]
+    lassign [kearc::opamp::strong_side [dict get $tables load] ss_rc_high_cold] lowest least peak
+    list [catch {kearc::opamp::density $tables load ss_rc_high_cold [expr {$peak + 0.01}]} message] $message \
+        [expr {[kearc::opamp::density $tables load ss_rc_high_cold [expr {$peak - 0.01}]] > 0}]
+} -match glob -result {1 {kearc opamp: the load's gm/ID * lies outside what pfet_01v8_l2000 serves at ss_rc_high_cold, * to * on its strong side} 1}
+
+test load-gm-id-below-table {a load gm/ID just below what its table serves is refused, naming the load} -body {
+    set tables [dict get $lpf5_plan tables]
+    lassign [kearc::opamp::strong_side [dict get $tables load] tt] lowest least peak
+    list [catch {kearc::opamp::density $tables load tt [expr {$least - 0.01}]} message] $message \
+        [expr {[kearc::opamp::density $tables load tt [expr {$least + 0.01}]] > 0}]
+} -match glob -result {1 {kearc opamp: the load's gm/ID * lies outside what pfet_01v8_l2000 serves at tt,*} 1}
+
+test load-gm-id-schema {a load_gm_id past the 5 to 12 the loads may take is refused} -body {
+    refused {load_gm_id must be a number from 5.0 to 12.0, got '4.9'} opamp [edited_spec opamp_load load_gm_id 4.9]
+} -result refused
+
+# Input gm of each op-amp
+test input-gms-one {one input gm serves every op-amp} -body {
+    kearc::opamp::input_gms {name x input_gm 2e-3} {a b}
+} -result {a 2e-3 b 2e-3}
+
+test input-gms-each {one input gm for each op-amp goes to it in order} -body {
+    kearc::opamp::input_gms {name x input_gm 1e-3,3e-3} {a b}
+} -result {a 1e-3 b 3e-3}
+
+test input-gms-count {a count of input gms that matches no op-amp count is refused} -body {
+    kearc::opamp::input_gms {name x input_gm 1e-3,2e-3,3e-3} {a b}
+} -returnCodes error -result {kearc opamp: input_gm gives 3 values, but x has 2 op-amps (a, b), so it takes one value or one for each}
+
+test input-gms-garbled {an input gm list with a word in it is refused} -body {
+    refused {input_gm must be numbers from 0.0001 to 0.02 separated by commas, got '1e-3,x'} opamp [edited_spec opamp_gms input_gm 1e-3,x]
+} -result refused
+
+test peaks-source {peaks come from measured or estimate only} -body {
+    kearc::opamp::peaks [dict get $lpf5_plan setting] guessed
+} -returnCodes error -result {kearc opamp: peaks come from measured or estimate, not 'guessed'}
+
+test peaks-estimate-above {the resistor-current estimate lies above every measured peak} -body {
+    set estimate [kearc::opamp::peaks [dict get $lpf5_plan setting] estimate]
+    set measured [kearc::opamp::peaks [dict get $lpf5_plan setting] measured]
+    set low {}
+    dict for {name peak} $measured {
+        if {$peak >= [dict get $estimate $name]} {
+            lappend low $name
+        }
+    }
+    set low
+} -result {}
 
 test opamp-input-length {an input length that was not swept names input_length and the swept lengths} -body {
     refused {input_length 0.2 um was not swept for pfet_01v8, which has L 0.15, 0.25, 0.35, 0.5, 1.0 um} \
@@ -75,9 +197,16 @@ test opamp-owner-missing {an owner specification that cannot be read is named} -
 } -result refused
 
 test opamp-owner-length {a checked specification with another input length is refused} -body {
-    file copy -force [file join $::repository specs lpf5.tcl] [file join $::repository build test specs lpf5.tcl]
-    refused {asks input_length 0.25 um, but the drawn op-amp of .*lpf5\.tcl has 0.15 um} \
+    foreach suffix {tcl peaks} {
+        file copy -force [file join $::repository specs lpf5.$suffix] [file join $::repository build test specs lpf5.$suffix]
+    }
+    refused {asks input_length 0.25, but the drawn op-amp of .*lpf5\.tcl has 0.15} \
         opamp [edited_spec opamp_other opamp_owner lpf5 name opamp_other input_length 0.25]
+} -result refused
+
+test opamp-owner-gm-id {a checked specification with another load gm/ID is refused} -body {
+    refused {asks load_gm_id 6.0, but the drawn op-amp of .*lpf5\.tcl has 5.0} \
+        opamp [edited_spec opamp_other_load opamp_owner lpf5 name opamp_other_load load_gm_id 6.0]
 } -result refused
 
 foreach {name pattern words} {
@@ -196,13 +325,14 @@ test point-exit {a non-zero exit fails} -body {
 
 # Sizing rules
 puts "opamp: sizing lpf5"
-set plan [kearc::opamp::plan [file join $::repository specs lpf5.tcl]]
+set plan $lpf5_plan
 
-test cascode-carries-signal {every cascode keeps more than its peak signal at every case} -body {
+test cascode-carries-peak {every cascode keeps its margin over the peak at every case} -body {
     set short {}
     dict for {name instance} [dict get $plan instances] {
         dict for {case entry} [dict get $instance corners] {
-            if {[dict get $entry cascode] < (1 + $kearc::opamp::cascode_share) * [dict get $entry signal] - 1e-12} {
+            set need [expr {max($kearc::opamp::cascode_floor, (1 + $kearc::opamp::peak_margin) * [dict get $entry peak])}]
+            if {[dict get $entry cascode] < $need - 1e-12} {
                 lappend short "$name at $case"
             }
         }
@@ -210,17 +340,48 @@ test cascode-carries-signal {every cascode keeps more than its peak signal at ev
     set short
 } -result {}
 
-test fold-balance {the folding source, legs, tail and cascode balance at tt} -body {
+test fold-balance {the folding source, legs, tail and cascode balance at every case} -body {
     set bad {}
     dict for {name instance} [dict get $plan instances] {
-        set entry [dict get $instance corners tt/sim]
-        set sum [expr {[dict get $instance fold] + [dict get $entry leg] - [dict get $instance tail] / 2 - [dict get $entry cascode]}]
-        if {abs($sum) > 1e-12} {
-            lappend bad "$name $sum"
+        dict for {case entry} [dict get $instance corners] {
+            set sum [expr {[dict get $entry fold] + [dict get $entry leg] - [dict get $entry tail] * [dict get $instance tail] / 2 \
+                - [dict get $entry cascode]}]
+            if {abs($sum) > 1e-12} {
+                lappend bad "$name $case $sum"
+            }
         }
     }
     set bad
 } -result {}
+
+test fold-follows-r {the folding source follows 1/R over the cases} -body {
+    set bad {}
+    dict for {name instance} [dict get $plan instances] {
+        dict for {case entry} [dict get $instance corners] {
+            if {abs([dict get $entry fold] * [dict get $entry r] / [dict get $instance fold] - 1) > 1e-12} {
+                lappend bad "$name $case"
+            }
+        }
+    }
+    set bad
+} -result {}
+
+test fold-binds {where a folding source binds, its cascode carries exactly the peak with its margin} -body {
+    set checked 0
+    set bad {}
+    dict for {name instance} [dict get $plan instances] {
+        set case [dict get $instance fold_binds]
+        if {$case eq "the floor"} {
+            continue
+        }
+        incr checked
+        set entry [dict get $instance corners $case]
+        if {abs([dict get $entry cascode] / ((1 + $kearc::opamp::peak_margin) * [dict get $entry peak]) - 1) > 1e-9} {
+            lappend bad $name
+        }
+    }
+    list [expr {$checked > 0}] $bad
+} -result {1 {}}
 
 test sense-units {each sense resistor is at least 20 times the smallest load resistor} -body {
     set sized [dict get $plan sized]

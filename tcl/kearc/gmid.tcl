@@ -6,8 +6,8 @@ namespace eval kearc::gmid {
     # carries more than 1 uA/um at 0.2 V. Its triode sweep starts at 0.2 V, so
     # that a leg's gate can sit 0.4 V below a common mode of 0.6 V.
     variable devices {
-        pfet_01v8     {polarity p lengths {0.15 0.25 0.35 0.5 1.0} triode 0}
-        nfet_01v8     {polarity n lengths {0.5 0.9} triode 1}
+        pfet_01v8     {polarity p lengths {0.15 0.25 0.35 0.5 1.0 2.0} triode 0}
+        nfet_01v8     {polarity n lengths {0.5 0.9 2.0} triode 1}
         nfet_01v8_lvt {polarity n lengths {0.5 0.9} triode 1}
         nfet_03v3_nvt {polarity n lengths {0.5 0.9} triode 1 saturation_start -0.4 triode_start 0.2}
     }

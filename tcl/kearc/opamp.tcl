@@ -5,17 +5,21 @@ namespace eval kearc::opamp {
     variable ports {INP INN OUTP OUTN FOLDP FOLDN VOCM IBTAIL IBFOLD IBCM IBCAS VDD VSS}
 
     # Devices of each role, with the gm/ID each is sized at
-    # The input length comes from the specification.
+    # The input length and the gm/ID of the input pair, the tail and the loads
+    # come from the specification. The folding sources and the loads run long
+    # and at low gm/ID, since their noise reaches the input through the pair's
+    # gm and the band starts at 1 kHz, where flicker noise rules.
     variable roles {
-        input    {device pfet_01v8 gm_id 14.0}
+        input    {device pfet_01v8 gm_id 15.0}
         input_cascode {device pfet_01v8 length 0.25 gm_id 12.0}
-        tail     {device pfet_01v8 length 0.5 gm_id 12.0}
-        fold     {device nfet_01v8 length 0.9 gm_id 8.0}
+        tail     {device pfet_01v8 length 0.5 gm_id 16.0}
+        fold     {device nfet_01v8 length 2.0 gm_id 8.0}
         ncascode {device nfet_01v8 length 0.5 gm_id 14.0}
         pcascode {device pfet_01v8 length 0.5 gm_id 12.0}
-        load     {device pfet_01v8 length 0.5 gm_id 10.0}
+        load     {device pfet_01v8 length 2.0 gm_id 10.0}
         error    {device nfet_01v8 length 0.5 gm_id 16.0}
     }
+    variable spec_roles {input input_gm_id tail tail_gm_id load load_gm_id}
     variable prefix sky130_fd_pr__
     variable finger 5.0
     variable diffusion_length 0.29
@@ -40,9 +44,11 @@ namespace eval kearc::opamp {
     variable headroom_reserve 0.15
     variable leg_cascode_vdsat 0.1
 
-    # The cascode of each side keeps cascode_share more current than the
-    # peak signal current it carries, and never less than cascode_floor.
-    variable cascode_share 0.1
+    # The cascode of each side keeps peak_margin more current than the peak
+    # signal current it swings, and never less than cascode_floor. The peak
+    # is measured in a two-tone run of each section, since the sum of the
+    # resistor currents at the swing reads 1.4 to 2.2 times too high.
+    variable peak_margin 0.2
     variable cascode_floor 10e-6
     variable fold_floor 5e-6
 
@@ -83,9 +89,8 @@ proc kearc::opamp::table {key device length} {
 
 # Read every table the sizing needs
 proc kearc::opamp::tables {spec} {
-    variable roles
     set result [dict create]
-    dict for {role about} $roles {
+    dict for {role about} [roles $spec] {
         set length [expr {$role eq "input" ? [dict get $spec input_length] : [dict get $about length]}]
         set key [expr {$role eq "input" ? "input_length" : "the $role length"}]
         dict set result $role [table $key [dict get $about device] $length]
@@ -103,9 +108,79 @@ proc kearc::opamp::tables {spec} {
     return $result
 }
 
+# Roles of a specification, with its own gm/ID of the pair, tail and loads
+proc kearc::opamp::roles {spec} {
+    variable roles
+    variable spec_roles
+    set result $roles
+    dict for {role key} $spec_roles {
+        if {[dict exists $spec $key]} {
+            dict set result $role gm_id [dict get $spec $key]
+        }
+    }
+    return $result
+}
+
+# Strong side of a table at a corner, as {lowest_vgs least_gm_id peak_gm_id}
+# A short pfet peaks in gm/ID in moderate inversion and dips below the peak
+# before it rises again in weak inversion, so one gm/ID can have three
+# densities. The strong side runs down from the highest gate voltage to the
+# first peak, where each gm/ID has one density.
+proc kearc::opamp::strong_side {rows corner} {
+    set points {}
+    foreach row $rows {
+        if {[dict get $row corner] eq $corner} {
+            lappend points [list [dict get $row vgs] [dict get $row gm_id]]
+        }
+    }
+    if {[llength $points] < 2} {
+        kearc::fail "kearc opamp: [dict get [lindex $rows 0] table] has no rows at $corner"
+    }
+    set points [lsort -real -decreasing -index 0 $points]
+    lassign [lindex $points 0] lowest least
+    set peak $least
+    foreach point [lrange $points 1 end] {
+        lassign $point vgs gm_id
+        if {$gm_id < $peak} {
+            break
+        }
+        set lowest $vgs
+        set peak $gm_id
+    }
+    return [list $lowest $least $peak]
+}
+
 # Current density of a role's device at a gm/ID and corner, in A/um
 proc kearc::opamp::density {tables role corner gm_id} {
-    return [kearc::gmid::interpolate [dict get $tables $role] $corner gm_id $gm_id id_w]
+    set rows [dict get $tables $role]
+    lassign [strong_side $rows $corner] lowest least peak
+    if {![kearc::measure::number $gm_id] || $gm_id < $least || $gm_id > $peak} {
+        kearc::fail [format "kearc opamp: the %s's gm/ID %s lies outside what %s serves at %s, %.2f to %.2f on its strong side" \
+            [string map {_ " "} $role] $gm_id [dict get [lindex $rows 0] table] $corner $least $peak]
+    }
+    return [kearc::gmid::interpolate $rows $corner gm_id $gm_id id_w [list vgs [list $lowest 99]]]
+}
+
+# Current density of a device at a corner that gives a gm per width, in A/um
+proc kearc::opamp::gm_density {rows corner gm_w} {
+    set points {}
+    foreach row $rows {
+        if {[dict get $row corner] eq $corner} {
+            lappend points [dict create table "[dict get $row table] gm per width" corner $corner \
+                gm_w [expr {[dict get $row gm_id] * [dict get $row id_w]}] id_w [dict get $row id_w]]
+        }
+    }
+    return [kearc::gmid::interpolate $points $corner gm_w $gm_w id_w]
+}
+
+# Current density of the input devices at a corner, in A/um
+# The constant-gm bias holds gm R, so at a corner of resistance factor r the
+# input device sized at tt keeps its width and runs at the density that gives
+# gm / r.
+proc kearc::opamp::pair_density {tables roles corner r} {
+    set gm_id [dict get $roles input gm_id]
+    set id_w [density $tables input tt $gm_id]
+    return [gm_density [dict get $tables input] $corner [expr {$gm_id * $id_w / $r}]]
 }
 
 # Read a column of a role's table at a current density
@@ -123,7 +198,7 @@ proc kearc::opamp::setting {path} {
         vicm [dict get $spec vicm] legs [dict get $spec legs]]
     set design [kearc::values::design $spec $options [dict get $range unit_ohm] [dict get $range n_nom]]
     set corners [kearc::measure::corners [kearc::slurp [file join $kearc::root $limits]]]
-    return [dict create path $path spec $spec kit $kit range $range design $design corners $corners]
+    return [dict create path $path spec $spec kit $kit range $range design $design corners $corners roles [roles $spec]]
 }
 
 # Resistors of a design that an op-amp's outputs drive, one half
@@ -208,7 +283,7 @@ proc kearc::opamp::cases {corners} {
 # Factors of one corner and mode against tt
 # r scales every resistor, legs the leg current at a fixed conductance, and
 # tail the constant-gm currents.
-proc kearc::opamp::factors {setting tables case gm} {
+proc kearc::opamp::factors {setting tables case} {
     lassign [split $case /] corner mode
     set spec [dict get $setting spec]
     set r [kearc::study::resistor_factor [dict get $setting kit] [dict get $setting corners] $corner $mode]
@@ -216,29 +291,87 @@ proc kearc::opamp::factors {setting tables case gm} {
     set vocm [dict get $spec vocm]
     set id_gm [kearc::gmid::interpolate [dict get $tables leg] $corner vgs $vocm id_gm $filter]
     set id_gm_tt [kearc::gmid::interpolate [dict get $tables leg] tt vgs $vocm id_gm $filter]
-    set rows [dict get $tables input]
-    set tail [expr {[kearc::study::tail_current $rows $corner $r $gm] / [kearc::study::tail_current $rows tt 1.0 $gm]}]
+    set roles [dict get $setting roles]
+    set tail [expr {[pair_density $tables $roles $corner $r] / [pair_density $tables $roles tt 1.0]}]
     return [dict create r $r legs [expr {$id_gm / $id_gm_tt / $r}] tail $tail id_gm $id_gm]
 }
 
-# Requirements and currents of each op-amp of a design
-proc kearc::opamp::instances {setting tables} {
+# Input gm of each op-amp at tt, as a dict
+# input_gm gives one gm for every op-amp or one for each, in the order of
+# the design's integrators.
+proc kearc::opamp::input_gms {spec names} {
+    set values [split [dict get $spec input_gm] ,]
+    if {[llength $values] == 1} {
+        set values [lrepeat [llength $names] [lindex $values 0]]
+    }
+    if {[llength $values] != [llength $names]} {
+        kearc::fail "kearc opamp: input_gm gives [llength $values] values, but [dict get $spec name] has\
+            [llength $names] op-amps ([join $names {, }]), so it takes one value or one for each"
+    }
+    set result [dict create]
+    foreach name $names value $values {
+        dict set result $name $value
+    }
+    return $result
+}
+
+# Resistor-current estimate of each op-amp's peak output current at tt, one side
+# The output carries the input resistors' current, through the capacitor,
+# and the current of the resistors it drives into other summing nodes, each
+# at the whole swing. A local feedback resistor's current returns through
+# the capacitor, so it does not count.
+proc kearc::opamp::estimate {design} {
     variable swing
-    variable cascode_share
+    set result [dict create]
+    foreach name [dict get $design names] {
+        set driven [driven $design $name]
+        set load [expr {[conductance [inputs $design $name]] + [conductance $driven] - [conductance $driven {local 1}]}]
+        dict set result $name [expr {$swing * $load}]
+    }
+    return $result
+}
+
+# Peak cascode currents of a specification's op-amps at tt, one side
+# source is measured, for the two-tone runs in the peaks file beside the
+# specification, or estimate, for the resistor currents that the two-tone
+# bench itself sizes its op-amps with.
+proc kearc::opamp::peaks {setting source} {
+    switch -- $source {
+        estimate {
+            return [estimate [dict get $setting design]]
+        }
+        measured {
+            set path [file rootname [dict get $setting path]].peaks
+            return [kearc::tones::read_peaks $path [dict get $setting design]]
+        }
+    }
+    kearc::fail "kearc opamp: peaks come from measured or estimate, not '$source'"
+}
+
+# Requirements and currents of each op-amp of a design
+proc kearc::opamp::instances {setting tables peaks} {
+    variable peak_margin
     variable cascode_floor
     variable fold_floor
-    variable roles
     set spec [dict get $setting spec]
     set design [dict get $setting design]
     set range [dict get $setting range]
     set vocm [dict get $spec vocm]
     set vicm [dict get $spec vicm]
-    set gm_min [dict get $spec input_gm]
-    set gm_id [dict get $roles input gm_id]
+    set names [dict get $design names]
+    set gms [input_gms $spec $names]
+    set gm_id [dict get $setting roles input gm_id]
     set legs [kearc::study::leg_conductance $design]
     set cases [cases [dict get $setting corners]]
+    set factors [dict create]
+    foreach case $cases {
+        dict set factors $case [factors $setting $tables $case]
+    }
     set result [dict create]
-    foreach name [dict get $design names] capacitance [dict get $design capacitances] {
+    foreach name $names capacitance [dict get $design capacitances] {
+        if {![dict exists $peaks $name]} {
+            kearc::fail "kearc opamp: no peak current for $name"
+        }
         set driven [driven $design $name]
         set inputs [inputs $design $name]
         set g_legs [dict get $legs $name]
@@ -249,48 +382,42 @@ proc kearc::opamp::instances {setting tables} {
         foreach part $driven {
             set out_dc [expr {$out_dc + ($vocm - $vicm) / [dict get $part ohms]}]
         }
-
-        # Leg and signal currents at tt, one side
-        # The output carries the input resistors' current, through the
-        # capacitor, and the current of the resistors it drives into other
-        # summing nodes. A local feedback resistor's current returns through
-        # the capacitor, so it does not count.
         set id_gm [kearc::gmid::interpolate [dict get $tables leg] tt vgs $vocm id_gm [list vds [dict get $spec leg_vds]]]
         set leg_dc [expr {$g_legs * $id_gm}]
-        set signal [expr {$swing * ($g_inputs + $g_driven - $g_local)}]
-
-        # Raise the tail while the legs carry it at every corner
-        # A tail whose half the legs take at each corner, beside the cascode's
-        # share, costs no supply current, since it leaves through the legs.
-        set free Inf
-        foreach case $cases {
-            set f [factors $setting $tables $case $gm_min]
-            set need [expr {max($cascode_floor, (1 + $cascode_share) * $signal / [dict get $f r])}]
-            set free [expr {min($free, ([dict get $f legs] * $leg_dc - $need) / [dict get $f tail])}]
-        }
-        set free_gm [expr {max(0.0, $free) * $gm_id}]
-        set gm [expr {max($gm_min, $free_gm)}]
+        set peak [dict get $peaks $name]
+        set gm [dict get $gms $name]
         set tail [expr {2 * $gm / $gm_id}]
 
-        # Size the folding source from the corner that leaves the legs shortest
+        # Size the folding source at the case that leaves its cascode least
+        # The folding source follows the replica current, 1/R, so at a case of
+        # resistance factor r it carries fold / r. Its cascode carries that
+        # and the legs' current less half the tail, which must exceed the
+        # peak with its margin.
         set fold $fold_floor
-        set table {}
+        set binds "the floor"
         foreach case $cases {
-            set f [factors $setting $tables $case $gm]
-            set need [expr {max($cascode_floor, (1 + $cascode_share) * $signal / [dict get $f r])}]
-            set fold [expr {max($fold, ($need - [dict get $f legs] * $leg_dc) / [dict get $f tail] + $tail / 2)}]
+            set f [dict get $factors $case]
+            set r [dict get $f r]
+            set need [expr {max($cascode_floor, (1 + $peak_margin) * $peak / $r)}]
+            set want [expr {$r * ($need + [dict get $f tail] * $tail / 2 - [dict get $f legs] * $leg_dc)}]
+            if {$want > $fold} {
+                set fold $want
+                set binds $case
+            }
         }
+        set table [dict create]
         foreach case $cases {
-            set f [factors $setting $tables $case $gm]
+            set f [dict get $factors $case]
+            set r [dict get $f r]
             set leg [expr {[dict get $f legs] * $leg_dc}]
-            set cascode [expr {[dict get $f tail] * ($fold - $tail / 2) + $leg}]
-            set load [expr {$cascode + $out_dc / [dict get $f r]}]
-            dict set table $case [dict merge $f [dict create leg $leg cascode $cascode load $load \
-                out_dc [expr {$out_dc / [dict get $f r]}] signal [expr {$signal / [dict get $f r]}]]]
+            set cascode [expr {$fold / $r + $leg - [dict get $f tail] * $tail / 2}]
+            set load [expr {$cascode + $out_dc / $r}]
+            dict set table $case [dict merge $f [dict create leg $leg fold [expr {$fold / $r}] cascode $cascode \
+                load $load out_dc [expr {$out_dc / $r}] peak [expr {$peak / $r}]]]
         }
         dict set result $name [dict create capacitance $capacitance top [expr {$capacitance * [dict get $range span_hi]}] \
             g_legs $g_legs g_driven $g_driven g_local $g_local g_inputs $g_inputs driven $driven inputs $inputs \
-            out_dc $out_dc leg_dc $leg_dc signal $signal gm $gm free_gm $free_gm tail $tail fold $fold corners $table]
+            out_dc $out_dc leg_dc $leg_dc peak $peak gm $gm tail $tail fold $fold fold_binds $binds corners $table]
     }
     return $result
 }
@@ -302,23 +429,8 @@ proc kearc::opamp::fingers {width {finger 5.0} {multiple 1}} {
     return [list [expr {$nf * $finger}] $nf]
 }
 
-# Width and length of a diode that drops a gate voltage at a current
-# Below the narrowest width the length grows instead, scaled from the
-# table's length as a square-law device would.
-proc kearc::opamp::diode {tables role gate current} {
-    variable roles
-    set id_w [kearc::gmid::interpolate [dict get $tables $role] tt vgs $gate id_w]
-    set length [dict get $roles $role length]
-    set width [expr {$current / $id_w}]
-    if {$width >= 0.42} {
-        return [list [expr {round($width * 100) / 100.0}] $length]
-    }
-    return [list 0.42 [expr {ceil($length * 0.42 / $width * 20) / 20.0}]]
-}
-
 # Size every device from the instances
 proc kearc::opamp::size {setting tables instances} {
-    variable roles
     variable tail_ratio
     variable mirror_ratio
     variable error_ratio
@@ -330,6 +442,7 @@ proc kearc::opamp::size {setting tables instances} {
     variable leg_cascode_vdsat
     variable cascode_bias
     set spec [dict get $setting spec]
+    set roles [dict get $setting roles]
     set vdd [dict get $spec vdd]
     set vocm [dict get $spec vocm]
 
@@ -340,7 +453,7 @@ proc kearc::opamp::size {setting tables instances} {
         lappend tails [list $name [dict get $instance tail]]
         dict for {case entry} [dict get $instance corners] {
             dict lappend pairs tail [list "$name at $case" [expr {[dict get $entry tail] * [dict get $instance tail]}]]
-            dict lappend pairs fold [list "$name at $case" [expr {[dict get $entry tail] * [dict get $instance fold]}]]
+            dict lappend pairs fold [list "$name at $case" [dict get $entry fold]]
             dict lappend pairs cascode [list "$name at $case" [dict get $entry cascode]]
             dict lappend pairs load [list "$name at $case" [dict get $entry load]]
         }
@@ -474,8 +587,9 @@ proc kearc::opamp::size {setting tables instances} {
 }
 
 # Bias currents of an instance at a corner and mode, in A
-# IBTAIL and IBFOLD follow the constant-gm bias. IBCM follows it too, and
-# balances the error amplifier's pair on the instance's load current at tt.
+# IBTAIL follows the constant-gm bias, and IBFOLD the replica current, which
+# follows 1/R. IBCM follows the constant-gm bias too, and balances the error
+# amplifier's pair on the instance's load current at tt.
 # IBCAS follows 1/R, a fixed voltage over unit resistors, so that its drop
 # across the cascode bias resistors holds over the corners. It takes the
 # simulated resistance even in the physical mode, since the kit's resistors
@@ -486,7 +600,7 @@ proc kearc::opamp::bias {sized instance case} {
     set sizes [dict get $sized sizes]
     set entry [dict get $instance corners $case]
     set tail [expr {[dict get $instance tail] * [dict get $entry tail]}]
-    set fold [expr {[dict get $instance fold] * [dict get $entry tail] / [dict get $sizes fold nf]}]
+    set fold [expr {[dict get $entry fold] / [dict get $sizes fold nf]}]
     set cm [expr {[centre $instance] * [dict get $entry tail]}]
     set cascode [expr {[dict get $sized cascode_bias] / [dict get $instance corners $corner/sim r]}]
     return [dict create ibtail [expr {$tail / $tail_ratio}] ibfold $fold ibcm $cm ibcas $cascode]
@@ -738,41 +852,124 @@ proc kearc::opamp::operating_points {setting sized instances cases workers} {
 
 # Size the op-amp for a specification
 # Returns the setting, tables, instances and sizes that the benches share.
-proc kearc::opamp::plan {path} {
+# The branches take the measured peaks, or the resistor-current estimate
+# when source is estimate.
+proc kearc::opamp::plan {path {source measured}} {
     set setting [setting $path]
     set tables [tables [dict get $setting spec]]
-    set instances [instances $setting $tables]
+    set instances [instances $setting $tables [peaks $setting $source]]
     set sized [size $setting $tables $instances]
-    return [dict create setting $setting tables $tables instances $instances sized $sized]
+    return [dict create setting $setting tables $tables instances $instances sized $sized peaks $source]
+}
+
+# Margin of a stack of voltages within the room it has, in V
+proc kearc::opamp::stack_margin {room parts} {
+    set margin $room
+    foreach part $parts {
+        if {![kearc::measure::number $part]} {
+            kearc::fail "kearc opamp: a stack part '$part' is not a number"
+        }
+        set margin [expr {$margin - $part}]
+    }
+    return $margin
+}
+
+# Tail margin at a corner and mode, in V
+# The pair's source sits a Vsg above vicm, at the density that the corner's
+# tracked gm asks, and the tail below it keeps headroom_reserve above its
+# saturation voltage. The tail runs at its tt density times the corner's tail
+# factor, as it does in the op-amp with the largest tail.
+proc kearc::opamp::tail_margin {setting tables case} {
+    variable headroom_reserve
+    lassign [split $case /] corner mode
+    set spec [dict get $setting spec]
+    set roles [dict get $setting roles]
+    set r [kearc::study::resistor_factor [dict get $setting kit] [dict get $setting corners] $corner $mode]
+    set id_w [pair_density $tables $roles $corner $r]
+    set vsg [at_density $tables input $corner $id_w vgs]
+    set factor [expr {$id_w / [pair_density $tables $roles tt 1.0]}]
+    set tail_w [expr {[density $tables tail tt [dict get $roles tail gm_id]] * $factor}]
+    set vdsat [at_density $tables tail $corner $tail_w vdsat]
+    return [stack_margin [expr {[dict get $spec vdd] - [dict get $spec vicm]}] [list $vsg $vdsat $headroom_reserve]]
+}
+
+# Stack margins of an instance at a case, under and over the output, in V
+# At the bottom of the swing the output stands on the nfet cascode, the
+# leg's cascode and the leg's Vds, and at the top it hangs from the pfet
+# cascode and the load. Each device is taken at its DC current, and the swing
+# bench measures the margins with the signal current on top.
+proc kearc::opamp::stack_margins {plan name case} {
+    variable swing
+    variable leg_cascode_vdsat
+    lassign [split $case /] corner
+    set spec [dict get $plan setting spec]
+    set tables [dict get $plan tables]
+    set sizes [dict get $plan sized sizes]
+    set entry [dict get $plan instances $name corners $case]
+    set vocm [dict get $spec vocm]
+    set id_w [expr {[dict get $entry cascode] / [dict get $sizes ncascode w]}]
+    set ncascode [at_density $tables ncascode $corner $id_w vdsat]
+    set low [stack_margin [expr {$vocm - $swing}] [list [dict get $spec leg_vds] $leg_cascode_vdsat $ncascode]]
+    set load [at_density $tables load $corner [expr {[dict get $entry load] / [dict get $sizes load w]}] vdsat]
+    set pcascode [at_density $tables pcascode $corner [expr {[dict get $entry load] / [dict get $sizes pcascode w]}] vdsat]
+    set high [stack_margin [expr {[dict get $spec vdd] - $vocm - $swing}] [list $load $pcascode]]
+    return [dict create low $low high $high ncascode $ncascode load $load pcascode $pcascode]
 }
 
 # Check the design point against what the tables can serve
-# The tail keeps its reserve above saturation at the headroom corners, and
-# no op-amp draws more at tt than the whole supply row allows.
+# The legs stay in triode at the bottom of the swing at every corner, the
+# tail keeps its reserve at the headroom corners, the stacks under and over
+# the output fit at every case, and no op-amp draws more at tt than the
+# whole supply row allows. Returns the least tail margin.
 proc kearc::opamp::serve {plan} {
     variable headroom_corners
-    variable roles
     variable limits
+    variable swing
+    variable leg_cascode_vdsat
     set setting [dict get $plan setting]
     set tables [dict get $plan tables]
     set spec [dict get $setting spec]
     set vicm [dict get $spec vicm]
+    set vocm [dict get $spec vocm]
+
+    # Hold the legs in triode
+    kearc::leg::triode [dict get $tables leg] [dict keys [dict get $setting corners]] $vocm $swing [dict get $spec leg_vds]
 
     # Find the least tail margin over the headroom corners
     set pairs {}
-    dict for {name instance} [dict get $plan instances] {
-        foreach corner $headroom_corners {
-            foreach mode {sim physical} {
-                set r [kearc::study::resistor_factor [dict get $setting kit] [dict get $setting corners] $corner $mode]
-                lappend pairs [list "$name at $corner/$mode" [kearc::study::headroom [dict get $tables input] \
-                    [dict get $tables tail] $corner $r [dict get $instance gm] [dict get $spec vdd] $vicm]]
-            }
+    foreach corner $headroom_corners {
+        foreach mode {sim physical} {
+            lappend pairs [list "$corner/$mode" [tail_margin $setting $tables $corner/$mode]]
         }
     }
     lassign [least $pairs "tail margin"] where worst
     if {$worst < 0} {
-        kearc::fail [format "kearc opamp: vicm %.3f V leaves the tail %.0f mV short of its %.0f mV reserve above saturation in %s, so vicm must lie at or below %.3f V" \
-            $vicm [expr {-1000 * $worst}] [expr {1000 * $kearc::study::headroom_margin}] $where [expr {$vicm + $worst}]]
+        kearc::fail [format "kearc opamp: vicm %.3f V leaves the tail %.0f mV short of its %.0f mV reserve above saturation at %s, with the pair at gm/ID %.1f over the tail at %.1f, so vicm must lie at or below %.3f V" \
+            $vicm [expr {-1000 * $worst}] [expr {1000 * $kearc::opamp::headroom_reserve}] $where \
+            [dict get $setting roles input gm_id] [dict get $setting roles tail gm_id] [expr {$vicm + $worst}]]
+    }
+
+    # Fit the stacks under and over the output
+    set lows {}
+    set highs {}
+    dict for {name instance} [dict get $plan instances] {
+        foreach case [dict keys [dict get $instance corners]] {
+            set margins [stack_margins $plan $name $case]
+            lappend lows [list "$name at $case" [dict get $margins low] [dict get $margins ncascode]]
+            lappend highs [list "$name at $case" [dict get $margins high] [dict get $margins load] [dict get $margins pcascode]]
+        }
+    }
+    lassign [least [lmap item $lows {lrange $item 0 1}] "stack margin under the output"] where low
+    if {$low < 0} {
+        set ncascode [lindex [lsearch -inline -index 0 $lows $where] 2]
+        kearc::fail [format "kearc opamp: the stack under the output does not fit in %s: at the bottom of the swing the output sits at %.3f V, %.0f mV below the leg's %.3f V Vds, the leg cascode's %.3f V and the nfet cascode's %.3f V saturation voltage, so vocm must be at least %.3f V" \
+            $where [expr {$vocm - $swing}] [expr {-1000 * $low}] [dict get $spec leg_vds] $leg_cascode_vdsat $ncascode [expr {$vocm - $low}]]
+    }
+    lassign [least [lmap item $highs {lrange $item 0 1}] "stack margin over the output"] where high
+    if {$high < 0} {
+        lassign [lrange [lsearch -inline -index 0 $highs $where] 2 3] load pcascode
+        kearc::fail [format "kearc opamp: the stack over the output does not fit in %s: at the top of the swing the output sits at %.3f V, %.0f mV too high for the load's %.3f V and the pfet cascode's %.3f V saturation voltages, so vocm must be at most %.3f V or the loads must run at a higher gm/ID" \
+            $where [expr {$vocm + $swing}] [expr {-1000 * $high}] $load $pcascode [expr {$vocm + $high}]]
     }
 
     # Hold each op-amp's own current to the supply row
@@ -982,13 +1179,19 @@ proc kearc::opamp::headroom_lines {plan points cases} {
             }
             lappend lines $line
         }
-        foreach {label key} {{leg, each side} leg {output DC, each side} out_dc} {
+        foreach {label key} {{leg, each side} leg {output DC, each side} out_dc {peak, each side} peak} {
             set line [format "  %-28s" $label]
             foreach case $cases {
                 append line [format " %24.1f" [expr {[dict get $instance corners $case $key] * 1e6}]]
             }
             lappend lines $line
         }
+        set line [format "  %-28s" "nfet cascode - peak"]
+        foreach case $cases {
+            set room [expr {abs([dict get $points $name $case xncp_id]) - [dict get $instance corners $case peak]}]
+            append line [format " %24.1f" [expr {$room * 1e6}]]
+        }
+        lappend lines $line
         foreach {label node} {{output (V)} node_outp {folding node (V)} node_foldp {tail node (V)} node_tail} {
             set line [format "  %-28s" $label]
             foreach case $cases {
@@ -1026,17 +1229,20 @@ proc kearc::opamp::headroom_lines {plan points cases} {
 # Plan of a specification whose op-amp another specification sized
 # The drawn op-amp keeps the owner's sizes, and the instances and their
 # bias currents come from the checked specification.
-proc kearc::opamp::check_plan {path owner_path} {
-    set owner [plan $owner_path]
+proc kearc::opamp::check_plan {path owner_path {source measured}} {
+    variable spec_roles
+    set owner [plan $owner_path $source]
     set setting [setting $path]
     set spec [dict get $setting spec]
-    set drawn [dict get $owner setting spec input_length]
-    if {[dict get $spec input_length] != $drawn} {
-        kearc::fail "kearc opamp: $path asks input_length [dict get $spec input_length] um, but the drawn op-amp of $owner_path has $drawn um"
+    foreach key [concat input_length [dict values $spec_roles]] {
+        set drawn [dict get $owner setting spec $key]
+        if {[dict get $spec $key] != $drawn} {
+            kearc::fail "kearc opamp: $path asks $key [dict get $spec $key], but the drawn op-amp of $owner_path has $drawn"
+        }
     }
     set tables [tables $spec]
-    set instances [instances $setting $tables]
-    return [dict create setting $setting tables $tables instances $instances sized [dict get $owner sized] owner $owner_path]
+    set instances [instances $setting $tables [peaks $setting $source]]
+    return [dict create setting $setting tables $tables instances $instances sized [dict get $owner sized] owner $owner_path peaks $source]
 }
 
 # Size the op-amp, or check the drawn one, and report
@@ -1045,6 +1251,7 @@ proc kearc::cli::command_opamp {words} {
     lassign [split_words opamp $words] path given
     set params [kearc::params::check opamp $given {
         {workers int 1 256 {}}
+        {peaks choice {measured estimate} {} measured}
     }]
     if {$path eq ""} {
         kearc::fail "kearc opamp: a specification file is required"
@@ -1063,14 +1270,14 @@ proc kearc::cli::command_opamp {words} {
     set owner [expr {[dict exists $spec opamp_owner] ? [dict get $spec opamp_owner] : $name}]
     if {$owner eq $name} {
         kearc::say "opamp $name: sizing from the gm/ID tables"
-        set plan [kearc::opamp::plan $path]
+        set plan [kearc::opamp::plan $path [dict get $params peaks]]
     } else {
         set owner_path [file join [file dirname $path] $owner.tcl]
         if {![file readable $owner_path]} {
             kearc::fail "kearc opamp: $path takes its op-amp from $owner, but $owner_path cannot be read"
         }
         kearc::say "opamp $name: checking the op-amp drawn for $owner against $name's requirements"
-        set plan [kearc::opamp::check_plan $path $owner_path]
+        set plan [kearc::opamp::check_plan $path $owner_path [dict get $params peaks]]
     }
     set room [kearc::opamp::serve $plan]
 
@@ -1097,12 +1304,13 @@ proc kearc::cli::command_opamp {words} {
     lappend report "" "Requirements of each integrator at tt and what the op-amp reaches"
     lappend report {*}[kearc::opamp::requirement_lines $plan $points]
     lappend report "" {*}[kearc::opamp::section_lines $plan $points]
-    lappend report "" "Bias currents at tt (uA)"
+    lappend report "" "Bias currents at tt (uA), with the peaks the branches are sized to ([dict get $plan peaks])"
     dict for {instance entry} [dict get $plan instances] {
         set bias [kearc::opamp::bias $sized $entry tt/sim]
-        lappend report [format "  %-6s IBTAIL %6.2f  IBFOLD %6.2f  IBCM %6.2f  IBCAS %6.2f  tail %7.1f  gm %.2f mS" $instance \
+        lappend report [format "  %-6s IBTAIL %6.2f  IBFOLD %6.2f  IBCM %6.2f  IBCAS %6.2f  tail %7.1f  gm %.2f mS  peak %6.1f  folding source sized at %s" $instance \
             [expr {[dict get $bias ibtail] * 1e6}] [expr {[dict get $bias ibfold] * 1e6}] [expr {[dict get $bias ibcm] * 1e6}] \
-            [expr {[dict get $bias ibcas] * 1e6}] [expr {[dict get $entry tail] * 1e6}] [expr {[dict get $entry gm] * 1e3}]]
+            [expr {[dict get $bias ibcas] * 1e6}] [expr {[dict get $entry tail] * 1e6}] [expr {[dict get $entry gm] * 1e3}] \
+            [expr {[dict get $entry peak] * 1e6}] [dict get $entry fold_binds]]
     }
     lassign [kearc::opamp::headroom_lines $plan $points [lrange $cases 1 end]] lines worst where
     lappend report "" "Headroom at the extremes" {*}$lines

@@ -65,12 +65,30 @@ proc kearc::opamp_page::headroom_rows {plan points cases} {
             lappend rows [list $name $case [format %.1f [expr {abs([dict get $figures xtail_id]) * 1e6}]] \
                 [format %.1f [expr {[dict get $instance corners $case leg] * 1e6}]] \
                 [format %.1f [expr {abs([dict get $figures xncp_id]) * 1e6}]] \
+                [format %.1f [expr {[dict get $instance corners $case peak] * 1e6}]] \
                 [format %.3f [dict get $figures node_outp]] \
                 [format %+.0f [expr {1000 * ([dict get $figures node_foldp] - $reserve)}]] \
                 "[format %+.0f [expr {1000 * $margin}]] $device" [format %.3f [expr {[dict get $figures supply] * 1e3}]]]
         }
     }
     return $rows
+}
+
+# Least stack margins under and over the output, as text
+proc kearc::opamp_page::stacks {plan} {
+    set lows {}
+    set highs {}
+    dict for {name instance} [dict get $plan instances] {
+        foreach case [dict keys [dict get $instance corners]] {
+            set margins [kearc::opamp::stack_margins $plan $name $case]
+            lappend lows [list "$name at $case" [dict get $margins low]]
+            lappend highs [list "$name at $case" [dict get $margins high]]
+        }
+    }
+    lassign [kearc::opamp::least $lows "stack margin"] low_where low
+    lassign [kearc::opamp::least $highs "stack margin"] high_where high
+    return [format "Under the output at the bottom of the swing, the leg's Vds, the leg cascode's 0.1 V and the nfet cascode's saturation voltage leave at least %+.0f mV (%s). Over the output at the top of the swing, the load's and the pfet cascode's saturation voltages leave at least %+.0f mV (%s)." \
+        [expr {1000 * $low}] $low_where [expr {1000 * $high}] $high_where]
 }
 
 # Supply of the op-amps at each case, with legs and shift current
@@ -242,7 +260,11 @@ proc kearc::opamp_page::page {params plan points cases results section check che
 
     lappend out "## Design" ""
     lappend out "A pfet_01v8 input pair of L [dict get $spec input_length] um sits in its own well on the tail, and each input device drains through a pfet cascode, whose gate is on VSS, into the folding node under the opposite output. nfet_01v8 folding sources and cascodes carry the current down, and pfet loads and cascodes carry it up, so that (OUTP - OUTN) = +A (INP - INN). The injection legs join the folding nodes, FOLDP under OUTP and FOLDN under OUTN, so the folding sources carry only what the legs don't. The input cascodes keep the short input devices' output conductance from taking a share of the legs' current." ""
-    lappend out "The common-mode loop senses the outputs through [dict get $sized sense_units] unit resistors a side, at least 20 times the smallest resistor that an output drives, each bridged by a MiM capacitor of [dict get $sized sense_side] um square for a zero near the loop's crossing. An nfet error pair compares the sense node with VOCM and steers both pfet loads through a diode that they mirror [dict get $kearc::opamp::roles load length] um for um at [expr {$kearc::opamp::mirror_ratio}] times its width. The loads' current therefore follows whatever the legs, the folding sources and the outputs' DC current need at each corner." ""
+    lappend out [format "Every output branch is class A, so its nfet cascode carries more DC current than the peak it swings. The peak of each op-amp comes from a two-tone run of its section (%s, see below), and each cascode keeps %.0f%% more than that peak at every corner and mode. At each folding node the legs and the folding source carry the pfet load's DC plus half the tail. The folding source follows the replica current, 1/R, and is sized at the case that leaves its cascode least. The folding sources and the loads are long (L %.1f and %.1f um) and run at low gm/ID (%.0f and %.0f), since they carry current beside the input pair and their noise, much of it flicker noise in a band that starts at 1 kHz, reaches the input through the pair's gm." \
+        [expr {[dict get $plan peaks] eq "measured" ? "specs/[dict get $spec name].peaks" : "the resistor-current estimate"}] \
+        [expr {100 * $kearc::opamp::peak_margin}] [dict get $plan setting roles fold length] [dict get $plan setting roles load length] \
+        [dict get $plan setting roles fold gm_id] [dict get $plan setting roles load gm_id]] ""
+    lappend out "The common-mode loop senses the outputs through [dict get $sized sense_units] unit resistors a side, at least 20 times the smallest resistor that an output drives, each bridged by a MiM capacitor of [dict get $sized sense_side] um square for a zero near the loop's crossing. An nfet error pair compares the sense node with VOCM and steers both pfet loads through a diode that they mirror [dict get $plan setting roles load length] um for um at [expr {$kearc::opamp::mirror_ratio}] times its width. The loads' current therefore follows whatever the legs, the folding sources and the outputs' DC current need at each corner." ""
     lappend out "The cascode gates are replicas of their cascodes at the same current density, raised by IBCAS through unit resistors, [dict get $sized fold_units] for the folding node and [dict get $sized load_units] for the loads. IBCAS is a current of a fixed voltage over unit resistors, so that these drops hold over the corners." ""
     lappend out {*}[table {Port Direction Use} [list \
         {{INP, INN} input {summing nodes of the integrator}} \
@@ -250,11 +272,11 @@ proc kearc::opamp_page::page {params plan points cases results section check che
         {{FOLDP, FOLDN} {current sinks} {folding nodes under OUTP and OUTN, where the legs join}} \
         {VOCM input {output common-mode reference}} \
         [list IBTAIL {current out} "tail reference, the tail carries $kearc::opamp::tail_ratio times it"] \
-        {IBFOLD {current in} {folding source reference, each source carries its finger count times it}} \
+        {IBFOLD {current in} {folding source reference, each source carries its finger count times it, follows 1/R}} \
         [list IBCM {current in} "error amplifier reference, its tail carries $kearc::opamp::error_ratio times it"] \
         {IBCAS {current in} {cascode bias, a fixed voltage over unit resistors}} \
         {{VDD, VSS} supply {1.8 V and ground}}]] ""
-    lappend out "The bias currents are ideal sources in every bench until the bias block exists. IBTAIL, IBFOLD and IBCM follow the constant-gm bias, whose gm holds 1/R, and IBCAS follows 1/R."
+    lappend out "The bias currents are ideal sources in every bench until the bias block exists. IBTAIL and IBCM follow the constant-gm bias, whose gm holds 1/R, IBFOLD follows the triode replica's current, which follows 1/R, and IBCAS follows 1/R."
 
     lappend out "" "## Sizes" ""
     lappend out "Each device is sized from the gm/ID tables at the corner that binds it. The input pair and the tail are sized at tt for the largest tail, the folding sources, cascodes and loads at their largest current over the nine corners with and without the temperature factor. The table gives each device at tt in the op-amp where it carries the most current." ""
@@ -263,11 +285,13 @@ proc kearc::opamp_page::page {params plan points cases results section check che
     dict for {name instance} [dict get $plan instances] {
         set bias [kearc::opamp::bias $sized $instance tt/sim]
         lappend bias_rows [list $name [format %.2f [expr {[dict get $instance gm] * 1e3}]] [format %.1f [expr {[dict get $instance tail] * 1e6}]] \
+            [format %.1f [expr {[dict get $instance peak] * 1e6}]] \
             [format %.2f [expr {[dict get $bias ibtail] * 1e6}]] [format %.2f [expr {[dict get $bias ibfold] * 1e6}]] \
-            [format %.2f [expr {[dict get $bias ibcm] * 1e6}]] [format %.2f [expr {[dict get $bias ibcas] * 1e6}]]]
+            [format %.2f [expr {[dict get $bias ibcm] * 1e6}]] [format %.2f [expr {[dict get $bias ibcas] * 1e6}]] [dict get $instance fold_binds]]
     }
-    lappend out "Each op-amp gets its own bias currents. Its input gm is the specification's input_gm, raised where the legs carry the larger tail at every corner beside the cascodes' signal current, since that tail then costs no supply current." ""
-    lappend out {*}[table {Op-amp {gm at tt (mS)} {Tail (uA)} {IBTAIL (uA)} {IBFOLD (uA)} {IBCM (uA)} {IBCAS (uA)}} $bias_rows] ""
+    lappend out [format "Each op-amp gets its own bias currents. Its input gm is the specification's input_gm for it, at gm/ID %.1f at tt over a tail at %.1f, and its tail pays for that gm whatever the legs carry. The peak is the cascode's measured peak at tt, and the folding source is sized at the case named." \
+        [dict get $plan setting roles input gm_id] [dict get $plan setting roles tail gm_id]] ""
+    lappend out {*}[table {Op-amp {gm at tt (mS)} {Tail (uA)} {Peak (uA)} {IBTAIL (uA)} {IBFOLD (uA)} {IBCM (uA)} {IBCAS (uA)} {Folding source sized at}} $bias_rows] ""
 
     lappend out "## Requirements" ""
     lappend out "The table gives what each integrator asks at tt beside what the op-amp reaches there. The load is the integrating capacitor at tt and at the bank's top code, and the smallest resistor that the outputs drive. The leg drains count the leg stacks whose cascode drains sit on each folding node. The output current is what the op-amp supplies itself at 0.4 V peak, with the legs at 8% tracking error and without legs. The gain, unity-gain frequency and white noise density are hand predictions from the operating point, which the benches below measure." ""
@@ -276,7 +300,8 @@ proc kearc::opamp_page::page {params plan points cases results section check che
 
     lappend out "## Headroom" ""
     lappend out [format "The tail keeps %+.0f mV beyond its 150 mV reserve above saturation at ss, -40 C, from the tables. The operating point of each op-amp at the two extremes, with its legs, output DC current and bias currents of that corner, gives the following. Each case also runs with the resistors' physical temperature factor, which ngspice does not apply. The folding node is given against the legs' reserve of their Vds and 0.1 V for their cascode. `bin/kearc opamp` prints every branch current and every device." [expr {1000 * $room}]] ""
-    lappend out {*}[table {Op-amp Case {Tail (uA)} {Leg (uA)} {nfet cascode (uA)} {Output (V)} {Folding node over reserve (mV)} {Least Vds - Vdsat (mV)} {Supply (mA)}} [headroom_rows $plan $points [lrange $cases 1 end]]] ""
+    lappend out "`bin/kearc opamp` refuses a point whose legs leave triode at the bottom of the swing at any corner, by the model's own vdsat, and a point whose stacks under or over the output do not fit at any corner and mode, from the tables at each device's DC current. [stacks $plan]" ""
+    lappend out {*}[table {Op-amp Case {Tail (uA)} {Leg (uA)} {nfet cascode (uA)} {Peak (uA)} {Output (V)} {Folding node over reserve (mV)} {Least Vds - Vdsat (mV)} {Supply (mA)}} [headroom_rows $plan $points [lrange $cases 1 end]]] ""
     lappend out "All five op-amps with their legs and the shift resistors' DC current draw the following. The supply row's limit is 3.0 mA for the whole filter, bias included." ""
     lappend out {*}[table {Case {Legs (mA)} {Output DC (mA)} {Op-amps in all (mA)}} [supply_rows $plan $points [lrange $cases 1 end]]] ""
 

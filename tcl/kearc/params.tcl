@@ -31,6 +31,7 @@ proc kearc::params::allowed {kind lo hi} {
         choice { return "one of: [join $lo {, }]" }
         path   { return "a file path" }
         multiples { return "whole numbers from $lo to $hi separated by commas" }
+        reals  { return "numbers from $lo to $hi separated by commas" }
     }
     error "unknown parameter kind $kind"
 }
@@ -75,6 +76,17 @@ proc kearc::params::value {command key kind lo hi value} {
                 if {$number < $lo || $number > $hi} { kearc::fail $bad }
             }
             return $value
+        }
+        reals {
+            set numbers {}
+            foreach number [split $value ,] {
+                if {![string is double -strict $number] || [string match -nocase *nan* $number]
+                    || [string match -nocase *inf* $number] || $number < $lo || $number > $hi} {
+                    kearc::fail $bad
+                }
+                lappend numbers [expr {double($number)}]
+            }
+            return [join $numbers ,]
         }
     }
 }

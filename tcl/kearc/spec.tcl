@@ -22,7 +22,10 @@ namespace eval kearc::spec {
         {leg_length   real   0.15  5.0    required}
         {leg_vds      real   0.05  0.5    required}
         {input_length real   0.15  2.0    required}
-        {input_gm     real   1e-4  2e-2   required}
+        {input_gm     reals  1e-4  2e-2   required}
+        {input_gm_id  real   5.0   25.0   15.0}
+        {tail_gm_id   real   5.0   25.0   16.0}
+        {load_gm_id   real   5.0   12.0   10.0}
         {opamp_owner  name   {}    {}     {}}
     }
 }
