@@ -1,4 +1,6 @@
 * Input-referred noise of one op-amp in its integrator
+* The op-amp's netlist carries a noise current across each of its unit
+* chains, since the kit's resistor has no thermal noise in ngspice.
 
 .include kit.spice
 .include opamp.spice
@@ -39,9 +41,17 @@ Xop inp inn outp outn foldp foldn vocm ibtail ibfold ibcm ibcas vdd 0 kearc_opam
 set num_threads=1
 set rndseed=1
 op
+@GM@
 noise v(outp,outn) vprobep dec @NOISE_PER_DECADE@ @NOISE_START@ @NOISE_STOP@
+
+* Integrate the input-referred density over the band
+* ngspice's inoise_total reads some 3 % above the integral of its own
+* inoise_spectrum where the gain varies across the band, as it does in the
+* integrator, so the deck integrates the spectrum itself.
+setplot previous
 unlet noise_total_v
-let noise_total_v = inoise_total
+let noise_power = integ(inoise_spectrum * inoise_spectrum)
+let noise_total_v = sqrt(noise_power[@TOP_INDEX@])
 if abs(noise_total_v) >= 0
   print noise_total_v
 else
@@ -50,7 +60,6 @@ else
 end
 
 * Read the density from the spectrum plot, at a point of the sweep
-setplot previous
 let noise_density_hz = frequency[@DENSITY_INDEX@]
 print noise_density_hz
 let noise_density_v = inoise_spectrum[@DENSITY_INDEX@]
@@ -59,6 +68,9 @@ let noise_top_hz = frequency[@TOP_INDEX@]
 print noise_top_hz
 let noise_top_v = inoise_spectrum[@TOP_INDEX@]
 print noise_top_v
+
+* Write the whole input-referred spectrum
+wrdata @SPECTRUM@ inoise_spectrum
 
 echo "opamp_noise_done"
 quit 0

@@ -32,6 +32,7 @@ namespace eval kearc::opbench {
     variable noise_stop 1e7
     variable noise_per_decade 20
     variable density_frequency 1e6
+    variable spectrum_file noise_spectrum.dat
 
     # Output-stack devices with their roles
     variable stack {
@@ -249,6 +250,189 @@ proc kearc::opbench::cut_netlist {sized cut_node} {
     return [join $lines \n]
 }
 
+# Series chains of unit resistors in the op-amp's netlist
+# A chain runs through nodes that join exactly two units and touch nothing
+# else, and it ends at any other node. Returns a list with a dict of
+# members, units, from and to for each chain, in netlist order, with nodes
+# in lower case.
+proc kearc::opbench::chains {text} {
+    set cell $kearc::opamp::cell
+    set model kearc_res_unit
+    set units {}
+    set ends [dict create]
+    set touches [dict create]
+    set inside 0
+    set seen 0
+
+    # Read the cell's lines, counting every node that a unit's ends do not use
+    foreach line [kearc::measure::logical_lines $text] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        set first [lindex $words 0]
+        if {$first eq ".subckt"} {
+            if {$inside} {
+                kearc::fail "kearc opbench: the netlist of $cell opens '$line' inside it"
+            }
+            if {[lindex $words 1] eq [string tolower $cell]} {
+                set inside 1
+                incr seen
+                foreach port [lrange $words 2 end] {
+                    dict incr touches $port
+                }
+            }
+            continue
+        }
+        if {!$inside || $first eq "" || [string index $first 0] eq "*"} {
+            continue
+        }
+        if {$first eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {[string index $first 0] eq "."} {
+            continue
+        }
+        if {$model in $words} {
+            if {[llength $words] != 5 || [lindex $words end] ne $model} {
+                kearc::fail "kearc opbench: cannot read the unit resistor line '$line' of $cell"
+            }
+            lassign $words name a b body
+            if {$a eq $b} {
+                kearc::fail "kearc opbench: the unit resistor line '$line' of $cell joins $a to itself"
+            }
+            dict lappend ends $a [llength $units]
+            dict lappend ends $b [llength $units]
+            lappend units [list [lindex [regexp -all -inline {\S+} $line] 0] $a $b]
+            dict incr touches $body
+            continue
+        }
+        foreach word [lrange $words 1 end] {
+            if {[string first = $word] < 0} {
+                dict incr touches $word
+            }
+        }
+    }
+    if {$seen != 1 || $inside} {
+        kearc::fail "kearc opbench: the netlist holds $seen definitions of $cell[expr {$inside ? ", the last without .ends" : ""}], not one whole"
+    }
+    if {![llength $units]} {
+        kearc::fail "kearc opbench: the netlist of $cell holds no $model"
+    }
+
+    # Follow each unit through the inner nodes on both sides
+    set inner [dict create]
+    dict for {node list} $ends {
+        dict set inner $node [expr {[llength $list] == 2 && ![dict exists $touches $node]}]
+    }
+    set chains {}
+    set used [dict create]
+    for {set index 0} {$index < [llength $units]} {incr index} {
+        if {[dict exists $used $index]} {
+            continue
+        }
+        dict set used $index 1
+        set members [list $index]
+        lassign [lindex $units $index] name a b
+        foreach {side node} [list to $b from $a] {
+            set current $index
+            while {[dict get $inner $node]} {
+                set next [lindex [lsearch -all -inline -not -exact [dict get $ends $node] $current] 0]
+                if {[dict exists $used $next]} {
+                    kearc::fail "kearc opbench: the units of $cell from [lindex $units $index 0] close a loop\
+                        through $node with no end"
+                }
+                dict set used $next 1
+                set members [expr {$side eq "to" ? [concat $members $next] : [concat $next $members]}]
+                lassign [lindex $units $next] unused na nb
+                set node [expr {$na eq $node ? $nb : $na}]
+                set current $next
+            }
+            set $side $node
+        }
+        set names [lmap member $members {lindex $units $member 0}]
+        if {$from eq $to} {
+            kearc::fail "kearc opbench: the chain of $cell from [lindex $names 0] to [lindex $names end] begins and ends on $from"
+        }
+        lappend chains [dict create members $names units [llength $names] from $from to $to]
+    }
+    return $chains
+}
+
+# Noise source lines of the unit chains at a unit resistance
+# ngspice gives res_xhigh_po no thermal noise, so each chain gets 4kT/R
+# across its ends. An ideal resistor puts its noise current through the 0 V
+# source that shorts it, and a CCCS copies that current across the chain, so
+# the operating point and the AC solution stay as they were.
+proc kearc::opbench::chain_noise {chains unit_ohm} {
+    set lines {}
+    set index 0
+    foreach chain $chains {
+        incr index
+        set members [dict get $chain members]
+        set ohms [format %.8g [expr {[dict get $chain units] * $unit_ohm}]]
+        lappend lines "* thermal noise of [lindex $members 0] to [lindex $members end], [dict get $chain units] units, $ohms Ohm" \
+            "Vchain$index chain$index 0 dc 0" \
+            "Rchain$index chain$index 0 $ohms" \
+            "Fchain$index [dict get $chain from] [dict get $chain to] Vchain$index 1"
+    }
+    return $lines
+}
+
+# Op-amp netlist with the thermal noise of its unit chains
+# unit_ohm is the unit's resistance at the corner as ngspice gives it.
+proc kearc::opbench::noisy_netlist {text unit_ohm} {
+    set cell $kearc::opamp::cell
+    set added [chain_noise [chains $text] $unit_ohm]
+    set lines {}
+    set placed 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[lindex $words 0] eq ".ends" && [lindex $words 1] eq [string tolower $cell]} {
+            lappend lines "* unit chains' thermal noise" {*}$added
+            incr placed
+        }
+        lappend lines $line
+    }
+    if {$placed != 1} {
+        kearc::fail "kearc opbench: the netlist of $cell ends $placed times by name, not once"
+    }
+    return [join $lines \n]
+}
+
+# Unit resistance at a case as ngspice gives it, in Ohm
+# The kit's resistors inside the op-amp keep their simulated value in the
+# physical mode too.
+proc kearc::opbench::unit_ohm {plan name case} {
+    lassign [split $case /] corner
+    set r [dict get $plan instances $name corners $corner/sim r]
+    return [expr {[dict get $plan setting range unit_ohm] * $r}]
+}
+
+# Read a written input-referred spectrum as a list of {frequency density}
+proc kearc::opbench::spectrum {path} {
+    set text [string trim [kearc::slurp $path]]
+    set points {}
+    set previous ""
+    if {$text ne ""} {
+        foreach line [split $text \n] {
+            set words [regexp -all -inline {\S+} $line]
+            if {[llength $words] != 2 || ![kearc::measure::number [lindex $words 0]]
+                || ![kearc::measure::number [lindex $words 1]] || [lindex $words 1] <= 0} {
+                kearc::fail "kearc opbench: cannot read line '$line' of $path as a frequency and a density"
+            }
+            lassign $words frequency density
+            if {$previous ne "" && $frequency <= $previous} {
+                kearc::fail "kearc opbench: the frequencies of $path do not rise at $frequency"
+            }
+            lappend points [list [expr {double($frequency)}] [expr {double($density)}]]
+            set previous $frequency
+        }
+    }
+    if {[llength $points] < 2} {
+        kearc::fail "kearc opbench: $path holds [llength $points] points, fewer than two"
+    }
+    return $points
+}
+
 # Print lines for the headroom of the output stack
 proc kearc::opbench::headroom_prints {} {
     variable stack
@@ -260,6 +444,12 @@ proc kearc::opbench::headroom_prints {} {
         lappend lines "let $name = abs($inner\[vds\]) - abs($inner\[vdsat\])" "print $name"
     }
     return $lines
+}
+
+# Print lines for the input pair's gm
+proc kearc::opbench::input_gm_print {} {
+    set model [kearc::opamp::role_device input]
+    return "let noise_gm_s = @m.xop.xinp.m$kearc::opamp::prefix$model\[gm\]\nprint noise_gm_s"
 }
 
 # Index of the density frequency in the noise sweep
@@ -290,6 +480,7 @@ proc kearc::opbench::prepare {folder plan bench name case} {
     variable density_frequency
     variable peak
     variable cut_node
+    variable spectrum_file
     if {$bench ni $benches} {
         kearc::fail "kearc opbench: bench '$bench' is not one of [join $benches {, }]"
     }
@@ -310,6 +501,9 @@ proc kearc::opbench::prepare {folder plan bench name case} {
     kearc::measure::prepare_kit $folder [dict get $setting corners $corner]
     if {$bench eq "cmloop"} {
         kearc::run::write [file join $folder opamp.spice] [cut_netlist $sized $cut_node]\n
+    } elseif {$bench eq "noise"} {
+        set text [noisy_netlist [kearc::opamp::netlist $sized] [unit_ohm $plan $name $case]]
+        kearc::run::write [file join $folder opamp.spice] $text\n
     } else {
         kearc::run::write [file join $folder opamp.spice] [kearc::opamp::netlist $sized]\n
     }
@@ -328,7 +522,8 @@ proc kearc::opbench::prepare {folder plan bench name case} {
         @DROP@ $swing_drop @HEADROOM@ [join [headroom_prints] \n] \
         @HIGH@ [expr {[dict get $spec vocm] + $peak}] @LOW@ [expr {[dict get $spec vocm] - $peak}] \
         @NOISE_START@ $noise_start @NOISE_STOP@ $noise_stop @NOISE_PER_DECADE@ $noise_per_decade \
-        @DENSITY_INDEX@ [density_index $density_frequency] @TOP_INDEX@ [density_index $noise_stop] @CUT@ $cut_node]
+        @DENSITY_INDEX@ [density_index $density_frequency] @TOP_INDEX@ [density_index $noise_stop] @CUT@ $cut_node \
+        @GM@ [input_gm_print] @SPECTRUM@ $spectrum_file]
     if {$bench eq "swing"} {
         lappend map @LEGS@ [join [legs $plan $name $case] \n]
     }
@@ -350,7 +545,7 @@ proc kearc::opbench::needed {bench} {
             }
             return $names
         }
-        noise {return {noise_total_v noise_density_hz noise_density_v noise_top_hz noise_top_v}}
+        noise {return {noise_total_v noise_density_hz noise_density_v noise_top_hz noise_top_v noise_gm_s}}
     }
     kearc::fail "kearc opbench: bench '$bench' is not one of [join $kearc::opbench::benches {, }]"
 }
@@ -450,6 +645,10 @@ proc kearc::opbench::read {bench output code vocm} {
             dict set result noise_uv [expr {1e6 * [dict get $values noise_total_v]}]
             dict set result density_nv [expr {1e9 * [dict get $values noise_density_v]}]
             dict set result top_nv [expr {1e9 * [dict get $values noise_top_v]}]
+            if {[dict get $values noise_gm_s] <= 0} {
+                kearc::fail "kearc opbench: noise: the input pair's gm reads [dict get $values noise_gm_s] S"
+            }
+            dict set result gm_s [dict get $values noise_gm_s]
         }
     }
     return $result
@@ -645,6 +844,29 @@ proc kearc::opbench::finished {labels index result} {
         [lindex $labels $index] [dict get $result seconds] [dict get $result code]]
 }
 
+# Read one finished deck of run_all, with the noise bench's spectrum
+proc kearc::opbench::read_run {key outcome folder vocm} {
+    variable spectrum_file
+    set figures [read [lindex $key 0] [dict get $outcome output] [dict get $outcome code] $vocm]
+    if {[lindex $key 0] eq "noise"} {
+        dict set figures spectrum [band_spectrum [file join $folder $spectrum_file]]
+    }
+    return $figures
+}
+
+# Read the noise bench's spectrum and check that it spans the noise band
+proc kearc::opbench::band_spectrum {path} {
+    variable noise_start
+    variable noise_stop
+    set points [spectrum $path]
+    set low [lindex $points 0 0]
+    set high [lindex $points end 0]
+    if {abs($low / $noise_start - 1) > 1e-6 || abs($high / $noise_stop - 1) > 1e-6} {
+        kearc::fail "kearc opbench: noise: the spectrum in $path runs from $low Hz to $high Hz, not $noise_start Hz to $noise_stop Hz"
+    }
+    return $points
+}
+
 # Run every bench on every instance at every case
 # Returns a dict of bench, instance, case and figures. A deck that fails
 # gives the figures {failed REASON}, which fails every figure judged on it.
@@ -682,8 +904,8 @@ proc kearc::opbench::run_all {plan workers {benches ""} {names ""} {cases ""}} {
         set outcomes [kearc::run::decks $jobs $workers [list kearc::opbench::finished $labels]]
         set results [dict create]
         set failed_count 0
-        foreach key $keys outcome $outcomes label $labels {
-            if {[catch {read [lindex $key 0] [dict get $outcome output] [dict get $outcome code] $vocm} figures]} {
+        foreach key $keys outcome $outcomes label $labels job $jobs {
+            if {[catch {read_run $key $outcome [lindex $job 0] $vocm} figures]} {
                 say "$label failed: $figures"
                 set figures [dict create failed $figures]
                 incr failed_count
