@@ -175,6 +175,126 @@ test opamp-noise-missing-gain {an op-amp without its noise gain} -body {
     kearc::study::opamp_noise [two_opamps {a b}] {a 1e8} 1.2 85 3.0 {a 2e-3 b 4e-3}
 } -returnCodes error -result {kearc study: no noise gain or gm for op-amp b}
 
+# Measured noise from spectra and noise gains
+puts "study: weighted, leg_power and measured_parts"
+set flat_spectrum {{1e3 1e-8} {1e7 1e-8}}
+set flat_gain {{1e3 4} {1e5 4} {1e7 4}}
+
+# Build a gain of value on 100 points a decade from 1 kHz to 10 MHz
+proc fine_gain {value} {
+    set points {}
+    for {set index 0} {$index <= 400} {incr index} {
+        lappend points [list [expr {1e3 * 10 ** ($index / 100.0)}] $value]
+    }
+    return $points
+}
+
+test weighted-flat {10 nV/rtHz through a gain of 4, 1e-16 x 4 x (1e7 - 1e3) = 3.9996e-9 V^2} -body {
+    near [kearc::study::weighted $flat_spectrum $flat_gain] 3.9996e-9
+} -result ok
+
+test weighted-loglog {100 nV/rtHz at 1 kHz falling as 1/sqrt(f), 1e-11 ln(1e4) = 9.21034e-11 V^2 with unit gain} -body {
+    near [kearc::study::weighted {{1e3 1e-7} {1e7 1e-9}} [fine_gain 1.0]] 9.210340e-11 1e-4
+} -result ok
+
+test weighted-middle {a spectrum of 100 and 10 nV/rtHz at 1 kHz and 100 kHz reads 31.62 nV/rtHz at 10 kHz} -body {
+    set spectrum {{1e3 1e-7} {1e5 1e-8} {1e7 1e-8}}
+    set power [kearc::study::weighted $spectrum {{1e4 1} {1.0001e4 1}}]
+    near [expr {sqrt($power / 1.0)}] [expr {sqrt(1e-15 * 1.0)}] 1e-3
+} -result ok
+
+foreach {label gain} {
+    low-past   {{999.999998 1} {1e7 1}}
+    high-past  {{1e3 1} {1.00000002e7 1}}
+} {
+    test weighted-range-$label "a gain from [lindex $gain 0 0] Hz to [lindex $gain end 0] Hz lies outside the spectrum" -body {
+        kearc::study::weighted $flat_spectrum $gain
+    } -returnCodes error -match glob -result {kearc study: the noise gain runs from * Hz to * Hz, beyond the spectrum's 1e3 Hz to 1e7 Hz}
+}
+
+test weighted-range-edges {a gain 0.5 ppb beyond either end of the spectrum is read at that end} -body {
+    near [kearc::study::weighted $flat_spectrum {{999.9999995 4} {1.0000000005e7 4}}] \
+        [expr {1e-16 * 4 * (1.0000000005e7 - 999.9999995)}]
+} -result ok
+
+test weighted-zero-density {a spectrum with a density of zero} -body {
+    kearc::study::weighted {{1e3 1e-8} {1e5 0} {1e7 1e-8}} $flat_gain
+} -returnCodes error -result {kearc study: the spectrum's point '1e5 0' is not a positive frequency and density}
+
+test weighted-spectrum-falling {a spectrum whose frequencies fall} -body {
+    kearc::study::weighted {{1e3 1e-8} {1e6 1e-8} {1e5 1e-8} {1e7 1e-8}} $flat_gain
+} -returnCodes error -result {kearc study: the spectrum's frequencies do not rise at 1e5}
+
+test weighted-gain-falling {a gain whose frequencies fall} -body {
+    kearc::study::weighted $flat_spectrum {{1e3 4} {1e6 4} {1e5 4}}
+} -returnCodes error -result {kearc study: the frequencies to integrate do not rise at 1e5}
+
+test weighted-too-few {a spectrum of one point} -body {
+    kearc::study::weighted {{1e3 1e-8}} $flat_gain
+} -returnCodes error -result {kearc study: a spectrum of 1 points and a gain of 3 points, too few to weigh}
+
+test trapezoid-falling {points whose frequencies fall} -body {
+    kearc::study::trapezoid {{1e3 1} {1e5 1} {1e4 1}}
+} -returnCodes error -result {kearc study: the frequencies to integrate do not rise at 1e4}
+
+# 4kT at 85 C is 1.97791776e-20 J, so 2 x 4kT x 3 x 4e-4 / 4e-6 x 1e8 = 1.18675e-9 V^2
+test leg-power-hand {legs of 0.4 mS a half at gm 2 mS, factor 3, 85 C, 100 MHz of noise gain} -body {
+    near [kearc::study::leg_power 85 3.0 4e-4 2e-3 1e8] 1.1867507e-9 1e-6
+} -result ok
+
+# Two op-amps and 300 uVrms of resistors at 85 C, factor 3
+# a: 10 nV/rtHz through 4, gm 2 mS, legs 0.4 mS: own 3.9996e-9 V^2, legs
+# 2 x 4kT x 3 x 100 x 4 x 9999000 = 4.74653e-10 V^2, 63.2424 and 21.7865 uVrms.
+# b: 20 nV/rtHz through 1, gm 1 mS, legs 0.1 mS: own 3.9996e-9 V^2, legs
+# 1.18663e-10 V^2, 10.8933 uVrms. op-amps 89.4382, legs 24.3581 and total
+# 313.9945 uVrms.
+proc two_measured {order} {
+    set entries [dict create \
+        a [dict create spectrum {{1e3 1e-8} {1e7 1e-8}} gain {{1e3 4} {1e7 4}} gm 2e-3 g_legs 4e-4] \
+        b [dict create spectrum {{1e3 2e-8} {1e7 2e-8}} gain {{1e3 1} {1e5 1} {1e7 1}} gm 1e-3 g_legs 1e-4]]
+    return [dict create {*}[concat {*}[lmap name $order {list $name [dict get $entries $name]}]]]
+}
+
+foreach order {{a b} {b a}} {
+    test measured-parts-[join $order ""] "two op-amps in the order $order against a hand sum" -body {
+        set parts [kearc::study::measured_parts 300e-6 [two_measured $order] 85 3.0]
+        list [near [dict get $parts total] 3.139944522e-4 1e-6] [near [dict get $parts opamps] 8.943824685e-5 1e-6] \
+            [near [dict get $parts legs] 2.435807853e-5 1e-6] [near [dict get $parts resistors] 300e-6] \
+            [near [dict get $parts parts a opamp] 6.324239085e-5 1e-6] [near [dict get $parts parts a legs] 2.178652776e-5 1e-6] \
+            [near [dict get $parts parts b legs] 1.089326388e-5 1e-6] [dict get $parts parts b gm]
+    } -result {ok ok ok ok ok ok ok 1e-3}
+}
+
+test measured-parts-missing {an op-amp without its gm} -body {
+    set entries [two_measured {a b}]
+    dict set entries b [dict remove [dict get $entries b] gm]
+    kearc::study::measured_parts 300e-6 $entries 85 3.0
+} -returnCodes error -result {kearc study: op-amp b has no gm}
+
+test measured-parts-zero-gm {an op-amp whose gm is zero} -body {
+    set entries [two_measured {a b}]
+    dict set entries a gm 0
+    kearc::study::measured_parts 300e-6 $entries 85 3.0
+} -returnCodes error -result {kearc study: op-amp a has gm '0' and leg conductance '4e-4'}
+
+test measured-parts-factor {a legs' factor of zero} -body {
+    kearc::study::measured_parts 300e-6 [two_measured {a b}] 85 0
+} -returnCodes error -result {kearc study: the legs' noise factor must be a positive number, got '0'}
+
+test measured-parts-resistors {a resistor noise that is no number} -body {
+    kearc::study::measured_parts nan [two_measured {a b}] 85 3.0
+} -returnCodes error -result {kearc study: the resistor noise 'nan' is not a number of 0 or more}
+
+test measured-parts-none {no op-amp} -body {
+    kearc::study::measured_parts 300e-6 {} 85 3.0
+} -returnCodes error -result {kearc study: no op-amp to add}
+
+test measured-parts-range {an op-amp whose gain runs past its spectrum} -body {
+    set entries [two_measured {a b}]
+    dict set entries b gain {{1e3 1} {2e7 1}}
+    kearc::study::measured_parts 300e-6 $entries 85 3.0
+} -returnCodes error -result {kearc study: the noise gain runs from 1e3 Hz to 2e7 Hz, beyond the spectrum's 1e3 Hz to 1e7 Hz}
+
 # Choose, score and feasible
 puts "study: choose, score and feasible"
 set below {name below noise 3.996e-4 supply 2.0e-3}

@@ -172,8 +172,9 @@ proc kearc::study::noise_deck {folder design rscale cscale temp} {
     return $opamps
 }
 
-# Integrate a two-column wrdata file over frequency by the trapezoid rule
-proc kearc::study::integrate {path} {
+# Read a two-column wrdata file as {frequency value} points
+# Every line must hold two numbers, and the frequencies must rise.
+proc kearc::study::samples {path} {
     set text [kearc::slurp $path]
     set points {}
     foreach line [split [string trim $text] \n] {
@@ -187,18 +188,38 @@ proc kearc::study::integrate {path} {
     if {[llength $points] < 2} {
         kearc::fail "kearc study: $path holds fewer than two points"
     }
+    set previous [lindex $points 0 0]
+    foreach point [lrange $points 1 end] {
+        if {[lindex $point 0] <= $previous} {
+            kearc::fail "kearc study: the frequencies of $path do not rise at [lindex $point 0]"
+        }
+        set previous [lindex $point 0]
+    }
+    return $points
+}
+
+# Integrate {frequency value} points over frequency by the trapezoid rule
+proc kearc::study::trapezoid {points} {
+    if {[llength $points] < 2} {
+        kearc::fail "kearc study: [llength $points] points are too few to integrate"
+    }
     set sum 0.0
     lassign [lindex $points 0] f0 y0
     foreach point [lrange $points 1 end] {
         lassign $point f1 y1
         if {$f1 <= $f0} {
-            kearc::fail "kearc study: the frequencies of $path do not rise at $f1"
+            kearc::fail "kearc study: the frequencies to integrate do not rise at $f1"
         }
         set sum [expr {$sum + 0.5 * ($y0 + $y1) * ($f1 - $f0)}]
         set f0 $f1
         set y0 $y1
     }
     return $sum
+}
+
+# Integrate a two-column wrdata file over frequency by the trapezoid rule
+proc kearc::study::integrate {path} {
+    return [trapezoid [samples $path]]
 }
 
 # Read the resistor noise and the op-amp noise gains of a finished deck
@@ -894,6 +915,301 @@ proc kearc::study::noise_point {spec text base vicm mode} {
     }
     file delete -force $folder
     return 0
+}
+
+# Density of a spectrum at a frequency, interpolated log-log
+# spectrum is a list of {frequency density} with rising frequencies, and
+# hint the index to start the search from. Returns {density index}.
+proc kearc::study::loglog {spectrum frequency hint} {
+    set index $hint
+    set last [expr {[llength $spectrum] - 2}]
+    while {$index < $last && [lindex $spectrum $index+1 0] < $frequency} {
+        incr index
+    }
+    lassign [lindex $spectrum $index] f0 d0
+    lassign [lindex $spectrum $index+1] f1 d1
+    set t [expr {log($frequency / $f0) / log($f1 / $f0)}]
+    return [list [expr {exp(log($d0) + $t * (log($d1) - log($d0)))}] $index]
+}
+
+# Power of an input-referred spectrum at the filter output, in V^2
+# spectrum is a list of {frequency density} in V/rtHz and gain one of
+# {frequency |H|^2}. The density is interpolated log-log onto the gain's
+# frequencies, and its square times the gain is integrated by the trapezoid
+# rule.
+proc kearc::study::weighted {spectrum gain} {
+    if {[llength $spectrum] < 2 || [llength $gain] < 2} {
+        kearc::fail "kearc study: a spectrum of [llength $spectrum] points and a gain of [llength $gain] points, too few to weigh"
+    }
+    set previous 0.0
+    foreach point $spectrum {
+        lassign $point frequency density
+        if {![kearc::measure::number $frequency] || ![kearc::measure::number $density] || $frequency <= 0 || $density <= 0} {
+            kearc::fail "kearc study: the spectrum's point '$point' is not a positive frequency and density"
+        }
+        if {$frequency <= $previous} {
+            kearc::fail "kearc study: the spectrum's frequencies do not rise at $frequency"
+        }
+        set previous $frequency
+    }
+    set low [lindex $spectrum 0 0]
+    set high [lindex $spectrum end 0]
+    set first [lindex $gain 0 0]
+    set last [lindex $gain end 0]
+    if {$first < $low * (1 - 1e-9) || $last > $high * (1 + 1e-9)} {
+        kearc::fail "kearc study: the noise gain runs from $first Hz to $last Hz, beyond the spectrum's $low Hz to $high Hz"
+    }
+
+    # Weigh each point of the gain
+    # A gain frequency within the tolerance outside the spectrum is read at
+    # the spectrum's end.
+    set products {}
+    set index 0
+    foreach point $gain {
+        lassign $point frequency value
+        set at [expr {min(max($frequency, $low), $high)}]
+        lassign [loglog $spectrum $at $index] density index
+        lappend products [list $frequency [expr {$density * $density * $value}]]
+    }
+    return [trapezoid $products]
+}
+
+# Legs' channel noise of an op-amp at the filter output, in V^2
+# Each half's legs give factor times 4kT G_legs at its folding node, which
+# the input pair's gm refers to the input, and the two halves add. gain is
+# the integrated noise gain in Hz.
+proc kearc::study::leg_power {temp factor g_legs gm gain} {
+    variable boltzmann
+    set four_kt [expr {4 * $boltzmann * ($temp + 273.15)}]
+    return [expr {2 * $four_kt * $factor * $g_legs / ($gm * $gm) * $gain}]
+}
+
+# Parts of the measured noise, in V rms
+# resistors is the filter's resistor noise in V rms. opamps holds for each
+# op-amp its input-referred spectrum, its noise gain as {frequency |H|^2}
+# points, and its input gm and leg conductance per half at the corner.
+proc kearc::study::measured_parts {resistors opamps temp factor} {
+    if {![kearc::measure::number $resistors] || $resistors < 0} {
+        kearc::fail "kearc study: the resistor noise '$resistors' is not a number of 0 or more"
+    }
+    if {![kearc::measure::number $factor] || $factor <= 0} {
+        kearc::fail "kearc study: the legs' noise factor must be a positive number, got '$factor'"
+    }
+    if {![dict size $opamps]} {
+        kearc::fail "kearc study: no op-amp to add"
+    }
+    set parts [dict create]
+    set own_sum 0.0
+    set leg_sum 0.0
+    dict for {name entry} $opamps {
+        foreach key {spectrum gain gm g_legs} {
+            if {![dict exists $entry $key]} {
+                kearc::fail "kearc study: op-amp $name has no $key"
+            }
+        }
+        set gm [dict get $entry gm]
+        set g_legs [dict get $entry g_legs]
+        if {![kearc::measure::number $gm] || $gm <= 0 || ![kearc::measure::number $g_legs] || $g_legs < 0} {
+            kearc::fail "kearc study: op-amp $name has gm '$gm' and leg conductance '$g_legs'"
+        }
+        set gain [dict get $entry gain]
+        set own [weighted [dict get $entry spectrum] $gain]
+        set legs [leg_power $temp $factor $g_legs $gm [trapezoid $gain]]
+        dict set parts $name [dict merge [dict remove $entry spectrum gain] \
+            [dict create opamp [expr {sqrt($own)}] legs [expr {sqrt($legs)}]]]
+        set own_sum [expr {$own_sum + $own}]
+        set leg_sum [expr {$leg_sum + $legs}]
+    }
+    return [dict create total [expr {sqrt($resistors * $resistors + $own_sum + $leg_sum)}] resistors $resistors \
+        opamps [expr {sqrt($own_sum)}] legs [expr {sqrt($leg_sum)}] parts $parts]
+}
+
+# Check a corner of a sized plan, and return its temperature and resistance factor
+proc kearc::study::plan_corner {plan corner} {
+    set setting [dict get $plan setting]
+    set corners [dict get $setting corners]
+    if {![dict exists $corners $corner]} {
+        kearc::fail "kearc study: corner '$corner' is not one of [join [dict keys $corners] {, }]"
+    }
+    set r [resistor_factor [dict get $setting kit] $corners $corner sim]
+    return [list [dict get $corners $corner temp] $r]
+}
+
+# Measured output noise of a sized design at a corner, in V rms
+# The resistors come from the filter's noise deck with ideal op-amps. Each
+# op-amp adds its noise bench's spectrum through its noise gain, and its legs
+# their channel noise, factor times 4kT G_legs per half, referred through
+# the input pair's gm at the bench's operating point. The factor defaults to
+# that of the spec's leg bias. Returns total, resistors, opamps, legs and the
+# parts of each op-amp.
+proc kearc::study::measured_noise {plan corner workers {factor ""}} {
+    set setting [dict get $plan setting]
+    set design [dict get $setting design]
+    set spec [dict get $setting spec]
+    set names [dict keys [dict get $plan instances]]
+    set case $corner/sim
+    lassign [plan_corner $plan $corner] temp r
+
+    # Take the legs' noise factor at the leg bias unless one is given
+    if {$factor eq ""} {
+        set id_gm [dict get $plan instances [lindex $names 0] corners $case id_gm]
+        set factor [leg_gamma $id_gm [dict get $spec leg_vds]]
+    } elseif {![kearc::measure::number $factor] || $factor <= 0} {
+        kearc::fail "kearc study: the legs' noise factor must be a positive number, got '$factor'"
+    }
+
+    # Run the filter's noise deck, capacitors tuned to 1/r
+    set folder [kearc::run::folder measured-noise]
+    try {
+        set opamps [noise_deck $folder $design $r [expr {1.0 / $r}] $temp]
+        if {[lsort $opamps] ne [lsort $names]} {
+            kearc::fail "kearc study: the values view holds the op-amps [join $opamps {, }], the plan [join $names {, }]"
+        }
+        say "running the filter's noise deck at $corner"
+        set run [lindex [kearc::run::decks [list [list $folder study_noise.spice]] 1] 0]
+        set result [noise_result $folder $run $opamps]
+        set gains [dict create]
+        foreach name $opamps {
+            dict set gains $name [samples [file join $folder gain_$name]]
+        }
+    } finally {
+        file delete -force $folder
+    }
+
+    # Run each op-amp's noise bench at the corner
+    say "running the op-amps' noise benches at $corner"
+    set benches [dict get [kearc::opbench::run_all $plan $workers noise $names $case] noise]
+    set conductances [leg_conductance $design]
+    set entries [dict create]
+    foreach name $names {
+        set figures [dict get $benches $name $case]
+        if {[dict exists $figures failed]} {
+            kearc::fail "kearc study: the noise bench of $name at $corner failed: [dict get $figures failed]"
+        }
+        dict set entries $name [dict create spectrum [dict get $figures spectrum] gain [dict get $gains $name] \
+            gm [dict get $figures gm_s] g_legs [expr {[dict get $conductances $name] / $r}] \
+            bench [expr {1e-6 * [dict get $figures noise_uv]}]]
+    }
+    set parts [measured_parts [dict get $result resistors] $entries $temp $factor]
+    return [dict merge $parts [dict create corner $corner temp $temp r $r factor $factor]]
+}
+
+# Lines that report the measured noise
+proc kearc::study::measured_lines {result} {
+    set lines {}
+    lappend lines [format "corner %s, %g C, resistance factor %.4f, legs' noise factor %.3f" \
+        [dict get $result corner] [dict get $result temp] [dict get $result r] [dict get $result factor]]
+    foreach {key text} {total "total" resistors "resistors and shift resistors" opamps "op-amps" legs "legs"} {
+        lappend lines [format "%-30s %7.1f uVrms" $text [expr {1e6 * [dict get $result $key]}]]
+    }
+    lappend lines [format "%-6s %13s %13s %15s %18s %20s" op-amp "own (uVrms)" "legs (uVrms)" "input gm (mS)" \
+        "legs a half (uS)" "bench input (uVrms)"]
+    dict for {name part} [dict get $result parts] {
+        lappend lines [format "%-6s %13.1f %13.1f %15.3f %18.1f %20.2f" $name \
+            [expr {1e6 * [dict get $part opamp]}] [expr {1e6 * [dict get $part legs]}] [expr {1e3 * [dict get $part gm]}] \
+            [expr {1e6 * [dict get $part g_legs]}] [expr {1e6 * [dict get $part bench]}]]
+    }
+    return $lines
+}
+
+# Output noise of one transistor-level op-amp in the whole filter, in V rms
+# The filter's noise deck gets the op-amp in place of the ideal one, with its
+# bias currents and its legs' DC sinks as its noise bench has them and the
+# noise of its unit chains. Every resistor is noiseless and the other
+# op-amps are ideal, so only that op-amp is heard. With legs injection, each
+# leg also draws gm/r times its gate net's swing from its folding node, as
+# the legs of the filter do. Returns noise, the input pair's gm and the
+# noise gain from the op-amp's input as {frequency |H|^2} points.
+proc kearc::study::whole_opamp_noise {plan corner name {legs sinks}} {
+    variable fstart
+    variable fstop
+    variable per_decade
+    set setting [dict get $plan setting]
+    set design [dict get $setting design]
+    set spec [dict get $setting spec]
+    set sized [dict get $plan sized]
+    set case $corner/sim
+    if {![dict exists $plan instances $name]} {
+        kearc::fail "kearc study: op-amp '$name' is not one of [join [dict keys [dict get $plan instances]] {, }]"
+    }
+    if {$legs ni {sinks injection}} {
+        kearc::fail "kearc study: legs must be sinks or injection, got '$legs'"
+    }
+    lassign [plan_corner $plan $corner] temp r
+    set instance [dict get $plan instances $name]
+
+    # Gate each leg of the op-amp by its net against vocm
+    set injected {}
+    if {$legs eq "injection"} {
+        set index 0
+        foreach leg [dict get $design legs] {
+            if {[dict get $leg opamp] ne $name} {
+                continue
+            }
+            incr index
+            set node fold[kearc::opamp::leg_side $design $leg]
+            lappend injected "Gleg$index $node 0 [dict get $leg gate] vocm [format %.8g [expr {[dict get $leg gm] / $r}]]"
+        }
+    }
+
+    # Put the transistor-level op-amp in place and silence the resistors
+    lassign [network [kearc::values::spice $design]] body opamps
+    set lines {}
+    set placed 0
+    foreach line [split $body \n] {
+        if {[regexp "^X$name\\s+(\\S+)\\s+(\\S+)\\s+(\\S+)\\s+(\\S+)\\s+opamp\$" $line -> xp xn op on]} {
+            set line "X$name $xp $xn $op $on foldp foldn vocm ibtail ibfold ibcm ibcas vdd 0 $kearc::opamp::cell"
+            set nodes [list $xp $xn $op $on]
+            incr placed
+        } elseif {[string index $line 0] eq "R"} {
+            append line " noisy=0"
+        }
+        lappend lines $line
+    }
+    if {$placed != 1} {
+        kearc::fail "kearc study: the values view holds op-amp $name $placed times, not once"
+    }
+    lassign $nodes xp xn op on
+
+    # Fill the run folder
+    set folder [kearc::run::folder whole-opamp-noise]
+    try {
+        file copy -force [file join $kearc::root benches spiceinit] [file join $folder .spiceinit]
+        kearc::measure::prepare_kit $folder [dict get $setting corners $corner]
+        set text [kearc::opbench::noisy_netlist [kearc::opamp::netlist $sized] [kearc::opbench::unit_ohm $plan $name $case]]
+        kearc::run::write [file join $folder opamp.spice] $text\n
+        file copy -force [file join $kearc::root cells kearc_res_unit.spice] [file join $folder res_unit.spice]
+        set bias [kearc::opamp::bias $sized $instance $case]
+        set vocm [dict get $spec vocm]
+        set vicm [dict get $spec vicm]
+        set model [kearc::opamp::role_device input]
+        kearc::measure::deck $folder study_opamp_noise.spice [list \
+            @NAME@ $name @RSCALE@ $r @CSCALE@ [expr {1.0 / $r}] @VDD@ [dict get $spec vdd] @VOCM@ $vocm \
+            @IBTAIL@ [dict get $bias ibtail] @IBFOLD@ [dict get $bias ibfold] @IBCM@ [dict get $bias ibcm] \
+            @IBCAS@ [dict get $bias ibcas] @LEG@ [dict get $instance corners $case leg] \
+            @NETWORK@ [join [concat $lines $injected] \n] \
+            @NODESETS@ ".nodeset v($op)=$vocm v($on)=$vocm v($xp)=$vicm v($xn)=$vicm v(x$name.cms)=$vocm\
+                v(foldp)=[format %.3f [dict get $sized fold_level]] v(foldn)=[format %.3f [dict get $sized fold_level]]" \
+            @GM@ "@m.x$name.xinp.m$kearc::opamp::prefix$model\[gm\]" \
+            @GAIN_SOURCE@ "@vnoise_$name\[acmag\]" @PER_DECADE@ $per_decade @FSTART@ $fstart @FSTOP@ $fstop]
+
+        # Run it and read the noise, gm and noise gain
+        set run [lindex [kearc::run::decks [list [list $folder study_opamp_noise.spice]] 1] 0]
+        set figures [kearc::measure::parse [dict get $run output] study_opamp_noise_done]
+        set problems [kearc::measure::carried $figures]
+        if {[dict get $run code] ne "0"} {
+            lappend problems "ngspice exited with [dict get $run code]"
+        }
+        set noise [kearc::measure::figure $figures whole_noise_v problems]
+        set gm [kearc::measure::figure $figures whole_gm_s problems]
+        if {[llength $problems]} {
+            kearc::fail "kearc study: the whole-filter noise deck of $name at $corner: [join $problems {; }]"
+        }
+        set gain [samples [file join $folder whole_gain]]
+    } finally {
+        file delete -force $folder
+    }
+    return [dict create noise $noise gm $gm gain $gain]
 }
 
 # Run the study
