@@ -166,4 +166,17 @@ test spec-workers-no-spec {a key first in place of the specification} -body {
     kearc::params::spec_workers bench {workers=2}
 } -returnCodes error -result {usage: tclsh benches/bench.tcl SPEC [workers=N]}
 
+test spec-workers-extra {a further key follows workers, with its default} -body {
+    list [kearc::params::spec_workers bench {specs/lpf5.tcl} {{corner name {} {} tt}}] \
+        [kearc::params::spec_workers bench {specs/lpf5.tcl corner=ss_rc_high_hot workers=3} {{corner name {} {} tt}}]
+} -result {{specs/lpf5.tcl 2 tt} {specs/lpf5.tcl 3 ss_rc_high_hot}}
+
+test spec-workers-extra-usage {the usage names a further key} -body {
+    kearc::params::spec_workers bench {corner=tt} {{corner name {} {} tt}}
+} -returnCodes error -result {usage: tclsh benches/bench.tcl SPEC [workers=N] [corner=CORNER]}
+
+test spec-workers-extra-bad {a further key of the wrong kind is refused} -body {
+    kearc::params::spec_workers bench {specs/lpf5.tcl corner=tt/sim} {{corner name {} {} tt}}
+} -returnCodes error -result {kearc bench: corner must be a cell name of letters, digits and underscores, got 'tt/sim'}
+
 cleanupTests

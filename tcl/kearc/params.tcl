@@ -108,13 +108,15 @@ proc kearc::params::check {command given schema} {
 }
 
 # Read a bench script's SPEC and workers=N, as {path workers}
-proc kearc::params::spec_workers {script argv} {
+# extra holds further schema entries, whose values follow in that order.
+proc kearc::params::spec_workers {script argv {extra {}}} {
     set path [lindex $argv 0]
     if {$path eq "" || [string first = $path] >= 0} {
-        kearc::fail "usage: tclsh benches/$script.tcl SPEC \[workers=N\]"
+        set words [concat {workers=N} [lmap entry $extra {string cat [lindex $entry 0] = [string toupper [lindex $entry 0]]}]]
+        kearc::fail "usage: tclsh benches/$script.tcl SPEC [join [lmap word $words {string cat \[ $word \]}]]"
     }
-    set params [check $script [parse $script [lrange $argv 1 end]] {
+    set params [check $script [parse $script [lrange $argv 1 end]] [concat {
         {workers  int    1 8 2}
-    }]
-    return [list $path [dict get $params workers]]
+    } $extra]]
+    return [concat [list $path [dict get $params workers]] [lmap entry $extra {dict get $params [lindex $entry 0]}]]
 }

@@ -124,6 +124,36 @@ cannot be centred, so specs/lpf5.tcl and specs/lpf3.tcl put legs at both ends
 of every resistor between op-amps. The study gives that point 385 uVrms and
 6.80 mA with the temperature factor.
 
+## Measured noise
+
+`tclsh benches/noise.tcl specs/lpf5.tcl` measures the filter's output noise
+at one corner, ss_rc_high_hot unless you give `corner=`. It adds three parts
+in root-sum-square. The resistors come from the study's noise deck of the
+whole filter with ideal op-amps. Each op-amp adds its own input-referred
+spectrum from its noise bench through its noise gain. Each op-amp's legs add
+their channel noise, the legs' noise factor times 4kT G_legs a half,
+referred through the input pair's gm at the bench's operating point.
+
+ngspice gives the kit's resistor no thermal noise, so the op-amp's noise
+bench puts a noise current of 4kT/R across each of the op-amp's own unit
+chains. It finds the chains in the netlist that `kearc opamp` writes.
+
+For lpf5 as it stands the script gives these figures.
+
+| Part at ss_rc_high_hot | uVrms |
+|---|---|
+| total | 501 |
+| resistors and shift resistors | 357 |
+| op-amps | 320 |
+| legs, noise factor 3.21 | 146 |
+
+The method weighs each op-amp's spectrum with the noise gain of ideal
+op-amps. A whole-filter run with bq1a's op-amp at transistor level, its legs
+as DC sinks, reads 126 uVrms where the method gives 190, so the check
+against it is a listed miss. The transistor-level op-amp flattens bq1's peak
+in that run, and the bench's spectrum through that run's own noise gain gives
+the same 126 uVrms.
+
 ## The op-amp
 
 `bin/kearc opamp specs/lpf5.tcl` sizes the fully differential folded-cascode
