@@ -80,15 +80,16 @@ test noise-measured-legs-hand {each op-amp's legs part is 2 x 4kT x factor x G_l
     set temp [dict get $result temp]
     set id_gm [dict get $plan instances fos corners $::corner/sim id_gm]
     set factor [kearc::study::leg_gamma $id_gm [dict get $plan setting spec leg_vds]]
+    set numeric [kearc::study::measured_noise $plan $::corner 2 $factor]
     set folder [kearc::run::folder noise-test]
     set opamps [kearc::study::noise_deck $folder $design $r [expr {1.0 / $r}] $temp]
     set run [lindex [kearc::run::decks [list [list $folder study_noise.spice]] 1] 0]
     set gains [dict get [kearc::study::noise_result $folder $run $opamps] gains]
     file delete -force $folder
     set four_kt [expr {4 * 1.380649e-23 * (85 + 273.15)}]
-    set checks [list [near [dict get $result factor] $factor 1e-12]]
+    set checks [list [near [dict get $numeric factor] $factor 1e-12]]
     dict for {name conductance} [kearc::study::leg_conductance $design] {
-        set part [dict get $result parts $name]
+        set part [dict get $numeric parts $name]
         set gm [dict get $part gm]
         set hand [expr {sqrt(2 * $four_kt * $factor * $conductance / $r / ($gm * $gm) * [dict get $gains $name])}]
         puts [format "noise: %s legs %.3f uVrms by hand, %.3f measured" $name [expr {1e6 * $hand}] [expr {1e6 * [dict get $part legs]}]]
@@ -97,14 +98,34 @@ test noise-measured-legs-hand {each op-amp's legs part is 2 x 4kT x factor x G_l
     lsort -unique $checks
 } -result ok
 
-test noise-measured-factor {a legs' factor twice the default doubles the legs' power and leaves the rest} -body {
-    set result [measured]
+test noise-measured-factor {a legs' factor twice another doubles the legs' power and leaves the rest} -body {
+    set result [kearc::study::measured_noise [plan] $::corner 2 3.0]
     set twice [kearc::study::measured_noise [plan] $::corner 2 [expr {2 * [dict get $result factor]}]]
     puts [format "noise: legs %.2f uVrms at factor %.3f, %.2f at %.3f" [expr {1e6 * [dict get $result legs]}] \
         [dict get $result factor] [expr {1e6 * [dict get $twice legs]}] [dict get $twice factor]]
     list [near [dict get $twice legs] [expr {sqrt(2) * [dict get $result legs]}] 1e-6] \
         [near [dict get $twice opamps] [dict get $result opamps] 1e-9] [near [dict get $twice resistors] [dict get $result resistors] 1e-9]
 } -result {ok ok ok}
+
+test noise-measured-kit-spectrum {by default the legs take the kit's spectrum, flicker noise and all, above its white floor} -body {
+    set result [measured]
+    set white [kearc::study::measured_noise [plan] $::corner 2 [dict get $result factor]]
+    puts [format "noise: legs %.2f uVrms with the kit's spectrum, %.2f at its white factor %.3f" \
+        [expr {1e6 * [dict get $result legs]}] [expr {1e6 * [dict get $white legs]}] [dict get $result factor]]
+    list [dict get $result flicker] [expr {[dict get $result legs] > [dict get $white legs]}]
+} -result {1 1}
+
+test noise-parts-flat-spectrum {a flat legs' spectrum gives the legs' power of its one factor} -body {
+    set entry [dict create spectrum {{1e3 1e-8} {1e7 1e-8}} gain {{1e3 2.0} {1e6 2.0} {1e7 2.0}} gm 2e-3 g_legs 4e-4]
+    set flat [kearc::study::measured_parts 1e-4 [dict create a $entry] 85 {{1e3 4.0} {1e5 4.0} {1e7 4.0}}]
+    set number [kearc::study::measured_parts 1e-4 [dict create a $entry] 85 4.0]
+    near [dict get $flat legs] [dict get $number legs] 1e-9
+} -result ok
+
+test noise-parts-garbled-spectrum {a legs' spectrum with a garbled point fails} -body {
+    set entry [dict create spectrum {{1e3 1e-8} {1e7 1e-8}} gain {{1e3 2.0} {1e7 2.0}} gm 2e-3 g_legs 4e-4]
+    kearc::study::measured_parts 1e-4 [dict create a $entry] 85 {{1e3 4.0} {1e7 x}}
+} -returnCodes error -result {kearc study: the legs' noise spectrum holds '1e7 x', not a frequency and a positive factor}
 
 test noise-measured-bad-corner {an unknown corner fails naming the corners} -body {
     kearc::study::measured_noise [plan] nokit_hot 2

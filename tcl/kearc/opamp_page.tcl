@@ -213,6 +213,8 @@ proc kearc::opamp_page::main {argv} {
     say "$kearc::opbench::deck_count op-amp bench decks done"
     set section [kearc::bq2bench::run_all $plan $workers]
     say "[dict get $section decks] section bench decks done"
+    set noise [kearc::study::measured_noise $plan $kearc::study::noise_corner $workers]
+    say [format "measured noise %.1f uVrms at %s" [expr {1e6 * [dict get $noise total]}] $kearc::study::noise_corner]
 
     # Check the drawn op-amp against the second specification
     set check_spec [kearc::spec::read [dict get $params check]]
@@ -237,7 +239,7 @@ proc kearc::opamp_page::main {argv} {
     # Write the page and install it
     set folder [kearc::run::folder opamp-page]
     try {
-        set text [page $params $plan $points $cases $results $section $check $check_points $room $seconds $workers]
+        set text [page $params $plan $points $cases $results $section $noise $check $check_points $room $seconds $workers]
         kearc::run::write [file join $folder [file tail [dict get $params page]]] $text
         kearc::run::install $folder [list [file tail [dict get $params page]]] [file dirname [file normalize [dict get $params page]]]
     } finally {
@@ -249,7 +251,7 @@ proc kearc::opamp_page::main {argv} {
 }
 
 # Text of the page
-proc kearc::opamp_page::page {params plan points cases results section check check_points room seconds workers} {
+proc kearc::opamp_page::page {params plan points cases results section noise check check_points room seconds workers} {
     variable first_line
     set spec [dict get $plan setting spec]
     set sized [dict get $plan sized]
@@ -327,6 +329,20 @@ proc kearc::opamp_page::page {params plan points cases results section check che
     set slope [expr {([dict get $figures both/+8 tt q_shift] - [dict get $figures both/-8 tt q_shift]) / 16.0}]
     lappend out [format "With legs on the input resistors only, Q falls by %.0f%%, because the op-amps still drive the resistors into the other summing node and the shift resistors, whose current, amplified at the summing node by its conductance over the input gm, damps the loop. That cannot be centred, so the design puts legs at both ends. Then the spread of Q over the corners is %.2f%% without tracking error and %.2f%% with it, against the ripple budget's 1%%. At tt, Q moves by %.2f%% per %% of tracking error, so the legs would have to track within %.2f%% for the tracking alone to keep Q within 1%%, and the corner spread already exceeds the budget. doc/design_review.rst, row P16, gives what was tried." \
         [expr {-[lindex $inputs 0]}] [dict get $section summary setting both/+0 q_shift spread spread] $both $slope [expr {1.0 / abs($slope)}]] ""
+
+    lappend out "## Noise contribution" ""
+    lappend out [format "The filter's output noise at %s comes from the measured method. The resistors and shift resistors are the filter's own .noise with ideal op-amps. Each op-amp adds its noise bench's input-referred spectrum, with the thermal noise of its own unit chains, through its noise gain in the filter, and its legs add the kit's drain-current noise spectrum at their bias (white factor %.2f times 4kT gm, with flicker noise in band) per half, referred through the input pair's gm. The total is %.1f uVrms against the noise row's 400 uVrms." \
+        [dict get $noise corner] [dict get $noise factor] [expr {1e6 * [dict get $noise total]}]] ""
+    set noise_rows [list [list "resistors and shift resistors" [format %.1f [expr {1e6 * [dict get $noise resistors]}]] {} {} {}]]
+    dict for {name part} [dict get $noise parts] {
+        lappend noise_rows [list $name [format %.1f [expr {1e6 * [kearc::study::rss [dict get $part opamp] [dict get $part legs]]}]] \
+            [format %.1f [expr {1e6 * [dict get $part opamp]}]] [format %.1f [expr {1e6 * [dict get $part legs]}]] \
+            [format %.2f [expr {1e3 * [dict get $part gm]}]]]
+    }
+    lappend noise_rows [list "op-amps and legs" [format %.1f [expr {1e6 * [kearc::study::rss [dict get $noise opamps] [dict get $noise legs]]}]] \
+        [format %.1f [expr {1e6 * [dict get $noise opamps]}]] [format %.1f [expr {1e6 * [dict get $noise legs]}]] {}]
+    lappend noise_rows [list total [format %.1f [expr {1e6 * [dict get $noise total]}]] {} {} {}]
+    lappend out {*}[table {Part {Output noise (uVrms)} {Op-amp (uVrms)} {Legs (uVrms)} {Input gm (mS)}} $noise_rows] ""
 
     lappend out "## Another specification" ""
     set check_spec [dict get $check setting spec]

@@ -987,12 +987,22 @@ proc kearc::study::leg_power {temp factor g_legs gm gain} {
 # Parts of the measured noise, in V rms
 # resistors is the filter's resistor noise in V rms. opamps holds for each
 # op-amp its input-referred spectrum, its noise gain as {frequency |H|^2}
-# points, and its input gm and leg conductance per half at the corner.
+# points, and its input gm and leg conductance per half at the corner. factor
+# is the legs' noise over 4kT gm, one number or a spectrum of {frequency
+# factor} points.
 proc kearc::study::measured_parts {resistors opamps temp factor} {
     if {![kearc::measure::number $resistors] || $resistors < 0} {
         kearc::fail "kearc study: the resistor noise '$resistors' is not a number of 0 or more"
     }
-    if {![kearc::measure::number $factor] || $factor <= 0} {
+    set spectral [expr {[llength $factor] > 1}]
+    if {$spectral} {
+        set root [lmap point $factor {
+            if {[llength $point] != 2 || ![kearc::measure::number [lindex $point 1]] || [lindex $point 1] <= 0} {
+                kearc::fail "kearc study: the legs' noise spectrum holds '$point', not a frequency and a positive factor"
+            }
+            list [lindex $point 0] [expr {sqrt([lindex $point 1])}]
+        }]
+    } elseif {![kearc::measure::number $factor] || $factor <= 0} {
         kearc::fail "kearc study: the legs' noise factor must be a positive number, got '$factor'"
     }
     if {![dict size $opamps]} {
@@ -1014,7 +1024,11 @@ proc kearc::study::measured_parts {resistors opamps temp factor} {
         }
         set gain [dict get $entry gain]
         set own [weighted [dict get $entry spectrum] $gain]
-        set legs [leg_power $temp $factor $g_legs $gm [trapezoid $gain]]
+        if {$spectral} {
+            set legs [leg_power $temp 1.0 $g_legs $gm [weighted $root $gain]]
+        } else {
+            set legs [leg_power $temp $factor $g_legs $gm [trapezoid $gain]]
+        }
         dict set parts $name [dict merge [dict remove $entry spectrum gain] \
             [dict create opamp [expr {sqrt($own)}] legs [expr {sqrt($legs)}]]]
         set own_sum [expr {$own_sum + $own}]
@@ -1050,12 +1064,19 @@ proc kearc::study::measured_noise {plan corner workers {factor ""}} {
     set case $corner/sim
     lassign [plan_corner $plan $corner] temp r
 
-    # Take the legs' noise factor at the leg bias unless one is given
+    # Take the legs' noise spectrum from the kit's .noise unless a factor is given
+    # The legs' flicker corner lies at 0.1 to 0.8 MHz, inside the band, so
+    # the whole spectrum counts, not its white floor.
+    set white ""
     if {$factor eq ""} {
-        set id_gm [dict get $plan instances [lindex $names 0] corners $case id_gm]
-        set factor [leg_gamma $id_gm [dict get $spec leg_vds]]
+        say "running the legs' noise bench at $corner"
+        set leg [dict get [kearc::leg::noise $setting [list $corner] 1] $corner]
+        set factor [dict get $leg spectrum]
+        set white [dict get $leg white]
     } elseif {![kearc::measure::number $factor] || $factor <= 0} {
         kearc::fail "kearc study: the legs' noise factor must be a positive number, got '$factor'"
+    } else {
+        set white $factor
     }
 
     # Run the filter's noise deck, capacitors tuned to 1/r
@@ -1091,14 +1112,16 @@ proc kearc::study::measured_noise {plan corner workers {factor ""}} {
             bench [expr {1e-6 * [dict get $figures noise_uv]}]]
     }
     set parts [measured_parts [dict get $result resistors] $entries $temp $factor]
-    return [dict merge $parts [dict create corner $corner temp $temp r $r factor $factor]]
+    return [dict merge $parts [dict create corner $corner temp $temp r $r factor $white \
+        flicker [expr {[llength $factor] > 1}]]]
 }
 
 # Lines that report the measured noise
 proc kearc::study::measured_lines {result} {
     set lines {}
-    lappend lines [format "corner %s, %g C, resistance factor %.4f, legs' noise factor %.3f" \
-        [dict get $result corner] [dict get $result temp] [dict get $result r] [dict get $result factor]]
+    lappend lines [format "corner %s, %g C, resistance factor %.4f, legs' noise factor %.3f%s" \
+        [dict get $result corner] [dict get $result temp] [dict get $result r] [dict get $result factor] \
+        [expr {[dict exists $result flicker] && [dict get $result flicker] ? " white, with the kit's flicker noise" : ""}]]
     foreach {key text} {total "total" resistors "resistors and shift resistors" opamps "op-amps" legs "legs"} {
         lappend lines [format "%-30s %7.1f uVrms" $text [expr {1e6 * [dict get $result $key]}]]
     }
