@@ -162,6 +162,18 @@ test spec-workers-past {nine workers are refused} -body {
     kearc::params::spec_workers bench {specs/lpf5.tcl workers=9}
 } -returnCodes error -result {kearc bench: workers must be a whole number from 1 to 8, got '9'}
 
+test spec-workers-spec-key {the specification may come as spec=SPEC} -body {
+    kearc::params::spec_workers bench {spec=specs/lpf5.tcl workers=3}
+} -result {specs/lpf5.tcl 3}
+
+test spec-workers-empty-spec {an empty spec= is refused} -body {
+    kearc::params::spec_workers bench {spec= workers=3}
+} -returnCodes error -result {usage: tclsh benches/bench.tcl SPEC [workers=N]}
+
+test spec-workers-spec-twice {a second spec= is an unknown parameter} -body {
+    kearc::params::spec_workers bench {spec=specs/lpf5.tcl spec=specs/lpf3.tcl}
+} -returnCodes error -result {kearc bench: unknown parameter 'spec' (known: workers)}
+
 test spec-workers-no-spec {a key first in place of the specification} -body {
     kearc::params::spec_workers bench {workers=2}
 } -returnCodes error -result {usage: tclsh benches/bench.tcl SPEC [workers=N]}

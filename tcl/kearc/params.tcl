@@ -108,8 +108,10 @@ proc kearc::params::check {command given schema} {
 }
 
 # Read a bench script's SPEC and workers=N, as {path workers}
+# The specification may also come first as spec=SPEC.
 proc kearc::params::spec_workers {script argv} {
     set path [lindex $argv 0]
+    regexp {^spec=(.*)$} $path -> path
     if {$path eq "" || [string first = $path] >= 0} {
         kearc::fail "usage: tclsh benches/$script.tcl SPEC \[workers=N\]"
     }
