@@ -4,7 +4,7 @@ SPEC ?= specs/lpf5.tcl
 KEARC := bin/kearc
 CONFIG := signoff/lpf5.toml
 
-.PHONY: all cells bank string signoff extract measure budget gmid study opamp opamp-page test clean
+.PHONY: all cells bank string signoff extract measure budget gmid study opamp opamp-page peaks test clean
 
 all: signoff
 
@@ -44,6 +44,11 @@ opamp: gmid
 # Run the op-amp's benches at nine corners and rewrite its page
 opamp-page: gmid
 	tclsh benches/opamp.tcl spec=$(SPEC) page=doc/opamp.md
+
+# Measure each op-amp's peak cascode swing in two-tone runs of its section
+peaks: gmid
+	tclsh benches/peaks.tcl spec=specs/lpf5.tcl workers=6
+	tclsh benches/peaks.tcl spec=specs/lpf3.tcl workers=6
 
 # Measure the CI budget on a proxy of the whole filter and rewrite its page
 budget: bank

@@ -54,6 +54,7 @@ foreach {script words} [list \
     opamp.tcl         [list spec=$missing] \
     opamp_benches.tcl [list $missing] \
     bq2_bench.tcl     [list $missing] \
+    peaks.tcl         [list spec=$missing] \
     bank_measure.tcl  [list [file join $::repository tests cases bank_kit.spice] spec=$missing] \
 ] {
     test missing-spec-$script "$script refuses a missing specification with status 1" -body {
@@ -71,6 +72,9 @@ foreach {script words pattern} [list \
     opamp_benches.tcl {}                             {usage: tclsh benches/opamp_benches.tcl SPEC} \
     bq2_bench.tcl     {specs/lpf5.tcl workers=x}     {workers must be a whole number from 1 to 8, got 'x'} \
     bq2_bench.tcl     {}                             {usage: tclsh benches/bq2_bench.tcl SPEC} \
+    peaks.tcl         {spec=specs/lpf5.tcl workers=9} {workers must be a whole number from 1 to 8, got '9'} \
+    peaks.tcl         {spec=specs/lpf5.tcl colour=red} {unknown parameter 'colour'} \
+    peaks.tcl         {}                             {usage: tclsh benches/peaks.tcl SPEC} \
     bank_measure.tcl  {}                             {usage: tclsh benches/bank_measure.tcl NETLIST} \
     ci_budget.tcl     {colour=red}                   {unknown parameter 'colour'} \
 ] {
@@ -87,6 +91,7 @@ foreach {script proc words} {
     opamp.tcl         kearc::opamp_page::main  {spec=specs/lpf5.tcl}
     opamp_benches.tcl kearc::opamp::plan       {specs/lpf5.tcl}
     bq2_bench.tcl     kearc::opamp::plan       {specs/lpf5.tcl}
+    peaks.tcl         kearc::tones::plan       {spec=specs/lpf5.tcl}
     bank_measure.tcl  kearc::measure::bank     {build/nothing.spice}
     ci_budget.tcl     kearc::budget::main      {}
 } {
@@ -98,6 +103,6 @@ foreach {script proc words} {
 # Every script covered
 test every-script {every bench script under benches/ has its cases here} -body {
     lsort [lmap path [glob -directory [file join $::repository benches] *.tcl] {file tail $path}]
-} -result {bank_measure.tcl bq2_bench.tcl ci_budget.tcl opamp.tcl opamp_benches.tcl study.tcl}
+} -result {bank_measure.tcl bq2_bench.tcl ci_budget.tcl opamp.tcl opamp_benches.tcl peaks.tcl study.tcl}
 
 cleanupTests

@@ -6,7 +6,7 @@ namespace eval kearc {
 }
 
 # Load the steps
-foreach part {params run cli spec tracks kit range bank string layout_bank layout_string measure budget cheby values gmid study opamp opbench bq2bench opamp_page} {
+foreach part {params run cli spec tracks kit range bank string layout_bank layout_string measure budget cheby values gmid study opamp opbench bq2bench tones opamp_page} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 unset part

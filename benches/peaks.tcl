@@ -1,0 +1,50 @@
+# Peak cascode swing of every op-amp from two-tone runs of its section
+
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
+package require kearc
+
+proc peaks {argv} {
+    lassign [kearc::params::spec_workers peaks $argv] path workers
+    set start [clock milliseconds]
+
+    # Size the op-amp, or take its owner's
+    kearc::tones::say "sizing the op-amp for $path"
+    set plan [kearc::tones::plan $path]
+    set design [dict get $plan setting design]
+
+    # Run every section at every corner
+    set run [kearc::tones::run $plan $kearc::tones::corners $workers]
+    puts ""
+    puts "Cascode currents against kearc's estimate, the resistor currents at [format %.1f $kearc::opamp::swing] V"
+    puts [join [kearc::tones::cascode_lines $run $plan] \n]
+    puts ""
+    puts "Sections with the [dict get $run drive] drive, against the ideal filter with [format %.0f [expr {1e3 * $kearc::tones::level}]] mV tones at its input"
+    puts [join [kearc::tones::section_lines $run $plan] \n]
+    puts ""
+    kearc::tones::say [format "%d decks in %.1f s on %d workers" [dict get $run decks] [dict get $run seconds] $workers]
+    foreach line [kearc::tones::doubts $run] {
+        kearc::tones::say "doubt: $line"
+    }
+
+    # Write the peaks at tt
+    set peaks [dict create]
+    foreach name [dict get $design names] {
+        foreach section [dict keys [dict get $run readings]] {
+            if {[dict exists $run readings $section tt opamps $name]} {
+                dict set peaks $name [dict get $run readings $section tt opamps $name peak]
+            }
+        }
+    }
+    set target [kearc::tones::peaks_path $path]
+    kearc::run::write $target.part [kearc::tones::peaks_text "tclsh benches/peaks.tcl spec=$path" $design $peaks [dict get $run drive]]
+    file rename -force $target.part $target
+    kearc::tones::read_peaks $target $design
+    kearc::tones::say "$target written"
+    kearc::tones::say [format "finished in %.1f s" [expr {([clock milliseconds] - $start) / 1000.0}]]
+    return 0
+}
+
+proc run {argv} {
+    return [kearc::guard peaks [list peaks $argv]]
+}
+exit [run $argv]

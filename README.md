@@ -144,6 +144,34 @@ specs/lpf5.tcl` and `tclsh benches/bq2_bench.tcl specs/lpf5.tcl` run the
 benches alone and print every reading, and the second also scales the last
 biquad's tails.
 
+Each op-amp's output branches are class A, so each nfet cascode must carry
+more DC current than the peak signal current it swings. `make peaks`
+measures that peak. It runs every section of lpf5 and lpf3 alone with its
+transistor-level op-amps and ideal legs, at tt and ff_rc_low_hot, driven by
+two tones at 4.5 and 4.6 MHz. An AC run of the same section sets each tone
+to 400 mV differential at the section's output. A transient of 13 us with a
+4.88 ns largest step keeps 3 us of settling and reads the next 10 us, and
+the run prints for every op-amp the DC, least and greatest current of XNCP
+and XNCN, the peak swing against kearc's estimate, and each section's IMD3
+from a rectangular DFT of 1024 points. It then writes specs/lpf5.peaks and
+specs/lpf3.peaks with each op-amp's peak at tt and the network it was
+measured on. A line that starts with `tones: doubt:` marks a reading taken
+while a cascode cut off or the section's IMD3 was past the imd3 row, whose
+peak therefore reads low.
+
+| Reading | Where it comes from |
+|---|---|
+| DC current | operating point of XNCP and XNCN |
+| least, greatest | lowest and highest current over the 10 us window |
+| peak swing | the larger of DC less least and greatest less DC, over both sides |
+| estimate | the resistor currents at 0.4 V, kearc's `signal` of the instance |
+| IMD3 | the larger product at 4.4 or 4.7 MHz against the mean of the tones |
+
+kearc::tones::read_peaks refuses a peaks file that is missing, garbled,
+lacks an op-amp of the design, or was measured on a network whose
+capacitance or conductances differ by more than 1e-6, and tells you to run
+`make peaks`.
+
 ## Cells
 
 The leaf cells are drawn in Magic with devices from Magic's sky130
