@@ -55,6 +55,7 @@ foreach {script words} [list \
     opamp_benches.tcl [list $missing] \
     bq2_bench.tcl     [list $missing] \
     noise.tcl         [list $missing] \
+    peaks.tcl         [list spec=$missing] \
     bank_measure.tcl  [list [file join $::repository tests cases bank_kit.spice] spec=$missing] \
 ] {
     test missing-spec-$script "$script refuses a missing specification with status 1" -body {
@@ -75,6 +76,9 @@ foreach {script words pattern} [list \
     noise.tcl         {specs/lpf5.tcl colour=red}    {unknown parameter 'colour'} \
     noise.tcl         {specs/lpf5.tcl workers=9 corner=tt} {workers must be a whole number from 1 to 8, got '9'} \
     noise.tcl         {}                             {usage: tclsh benches/noise.tcl SPEC} \
+    peaks.tcl         {spec=specs/lpf5.tcl workers=9} {workers must be a whole number from 1 to 8, got '9'} \
+    peaks.tcl         {spec=specs/lpf5.tcl colour=red} {unknown parameter 'colour'} \
+    peaks.tcl         {}                             {usage: tclsh benches/peaks.tcl SPEC} \
     bank_measure.tcl  {}                             {usage: tclsh benches/bank_measure.tcl NETLIST} \
     ci_budget.tcl     {colour=red}                   {unknown parameter 'colour'} \
 ] {
@@ -92,6 +96,7 @@ foreach {script proc words} {
     opamp_benches.tcl kearc::opamp::plan       {specs/lpf5.tcl}
     bq2_bench.tcl     kearc::opamp::plan       {specs/lpf5.tcl}
     noise.tcl         kearc::opamp::plan       {specs/lpf5.tcl}
+    peaks.tcl         kearc::tones::plan       {spec=specs/lpf5.tcl}
     bank_measure.tcl  kearc::measure::bank     {build/nothing.spice}
     ci_budget.tcl     kearc::budget::main      {}
 } {
@@ -111,6 +116,6 @@ test noise-corner-unknown {noise.tcl refuses a corner that the limits file lacks
 # Every script covered
 test every-script {every bench script under benches/ has its cases here} -body {
     lsort [lmap path [glob -directory [file join $::repository benches] *.tcl] {file tail $path}]
-} -result {bank_measure.tcl bq2_bench.tcl ci_budget.tcl noise.tcl opamp.tcl opamp_benches.tcl study.tcl}
+} -result {bank_measure.tcl bq2_bench.tcl ci_budget.tcl noise.tcl opamp.tcl opamp_benches.tcl peaks.tcl study.tcl}
 
 cleanupTests

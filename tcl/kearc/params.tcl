@@ -120,9 +120,11 @@ proc kearc::params::check {command given schema} {
 }
 
 # Read a bench script's SPEC and workers=N, as {path workers}
-# extra holds further schema entries, whose values follow in that order.
+# The specification may also come first as spec=SPEC, and extra holds further
+# schema entries, whose values follow in that order.
 proc kearc::params::spec_workers {script argv {extra {}}} {
     set path [lindex $argv 0]
+    regexp {^spec=(.*)$} $path -> path
     if {$path eq "" || [string first = $path] >= 0} {
         set words [concat {workers=N} [lmap entry $extra {string cat [lindex $entry 0] = [string toupper [lindex $entry 0]]}]]
         kearc::fail "usage: tclsh benches/$script.tcl SPEC [join [lmap word $words {string cat \[ $word \]}]]"
