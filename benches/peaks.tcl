@@ -12,31 +12,53 @@ proc peaks {argv} {
     set plan [kearc::tones::plan $path]
     set design [dict get $plan setting design]
 
-    # Run every section at every corner
-    set run [kearc::tones::run $plan $kearc::tones::corners $workers]
-    puts ""
-    puts "Cascode currents against kearc's estimate, the resistor currents at [format %.1f $kearc::opamp::swing] V"
-    puts [join [kearc::tones::cascode_lines $run $plan] \n]
-    puts ""
-    puts "Sections with the [dict get $run drive] drive, against the ideal filter with [format %.0f [expr {1e3 * $kearc::tones::level}]] mV tones at its input"
-    puts [join [kearc::tones::section_lines $run $plan] \n]
-    puts ""
-    kearc::tones::say [format "%d decks in %.1f s on %d workers" [dict get $run decks] [dict get $run seconds] $workers]
-    foreach line [kearc::tones::doubts $run] {
-        kearc::tones::say "doubt: $line"
-    }
-
-    # Write the peaks at tt
+    # Run every section at every corner, a tone pair at a time
     set peaks [dict create]
-    foreach name [dict get $design names] {
-        foreach section [dict keys [dict get $run readings]] {
-            if {[dict exists $run readings $section tt opamps $name]} {
-                dict set peaks $name [dict get $run readings $section tt opamps $name peak]
+    set sources [dict create]
+    set lowest Inf
+    set highest 0
+    foreach set $kearc::tones::tone_sets {
+        lassign $set first second low high
+        set kearc::tones::tones [list $first $second]
+        set kearc::tones::products [list $low $high]
+        set lowest [expr {min($lowest, $first)}]
+        set highest [expr {max($highest, $second)}]
+        set label [format "%.1f and %.1f MHz" [expr {$first / 1e6}] [expr {$second / 1e6}]]
+        kearc::tones::say "tones at $label"
+        set run [kearc::tones::run $plan $kearc::tones::corners $workers]
+        puts ""
+        puts "Cascode currents with tones at $label, against kearc's estimate, the resistor currents at [format %.1f $kearc::opamp::swing] V"
+        puts [join [kearc::tones::cascode_lines $run $plan] \n]
+        puts ""
+        puts "Sections with the [dict get $run drive] drive, against the ideal filter with [format %.0f [expr {1e3 * $kearc::tones::level}]] mV tones at its input"
+        puts [join [kearc::tones::section_lines $run $plan] \n]
+        puts ""
+        kearc::tones::say [format "%d decks in %.1f s on %d workers" [dict get $run decks] [dict get $run seconds] $workers]
+        foreach line [kearc::tones::doubts $run] {
+            kearc::tones::say "doubt: $line"
+        }
+
+        # Keep the greatest peak at tt
+        foreach name [dict get $design names] {
+            foreach section [dict keys [dict get $run readings]] {
+                if {[dict exists $run readings $section tt opamps $name]} {
+                    set peak [dict get $run readings $section tt opamps $name peak]
+                    if {![dict exists $peaks $name] || $peak > [dict get $peaks $name]} {
+                        dict set peaks $name $peak
+                        dict set sources $name $label
+                    }
+                }
             }
         }
     }
+    dict for {name peak} $peaks {
+        kearc::tones::say [format "%s peaks at %.1f uA with tones at %s" $name [expr {1e6 * $peak}] [dict get $sources $name]]
+    }
+
+    # Write the greatest peaks
+    set command [format "tclsh benches/peaks.tcl spec=%s over tone pairs from %.1f to %.1f MHz" $path [expr {$lowest / 1e6}] [expr {$highest / 1e6}]]
     set target [kearc::tones::peaks_path $path]
-    kearc::run::write $target.part [kearc::tones::peaks_text "tclsh benches/peaks.tcl spec=$path" $design $peaks [dict get $run drive]]
+    kearc::run::write $target.part [kearc::tones::peaks_text $command $design $peaks [dict get $run drive]]
     file rename -force $target.part $target
     kearc::tones::read_peaks $target $design
     kearc::tones::say "$target written"

@@ -155,6 +155,16 @@ test noise-whole-opamp {the noisiest op-amp's part from the method is within 10 
     expr {abs($run / $method - 1) < 0.1}
 } -result 1
 
+test noise-whole-opamp-injection {with its legs injecting, the noisiest op-amp's part from the method is within 10 % of the whole-filter run} -body {
+    set parts [dict get [measured] parts]
+    set name [noisiest $parts]
+    set method [dict get $parts $name opamp]
+    set run [dict get [whole injection] noise]
+    puts [format "noise: %s at %s with its legs injecting, %.2f uVrms by the method, %.2f uVrms in the whole filter, ratio %.3f" \
+        $name $::corner [expr {1e6 * $method}] [expr {1e6 * $run}] [expr {$run / $method}]]
+    expr {abs($run / $method - 1) < 0.1}
+} -result 1
+
 test noise-whole-opamp-own-gain {the whole-filter run is the bench's spectrum through that deck's own noise gain, within 2 %, at the bench's gm} -body {
     set parts [dict get [measured] parts]
     set name [noisiest $parts]

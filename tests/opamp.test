@@ -49,8 +49,10 @@ test opamp-tail-margin-physical-refused {a vicm that only the physical mode leav
     set tables [dict get $lpf5_plan tables]
     set sim [kearc::opamp::tail_margin $setting $tables ss_rc_low_hot/sim]
     set physical [kearc::opamp::tail_margin $setting $tables ss_rc_low_hot/physical]
-    set vicm [format %.4f [expr {[dict get $setting spec vicm] + ($sim + $physical) / 2}]]
-    set plan [kearc::opamp::plan [edited_spec opamp_physical vicm $vicm] estimate]
+    set vicm [expr {[dict get $setting spec vicm] + ($sim + $physical) / 2}]
+
+    # Move vicm on the plan alone, since the values can't shift the inputs that high
+    set plan [dict replace $lpf5_plan setting [dict replace $setting spec [dict replace [dict get $setting spec] vicm $vicm]]]
     list [catch {kearc::opamp::serve $plan} message] $message
 } -cleanup {
     set kearc::opamp::headroom_corners $saved_corners
@@ -96,9 +98,20 @@ test stack-over {a load whose saturation voltage leaves no room at the top is re
 } -result refused
 
 # Legs in triode
-test legs-triode {legs that leave triode at the bottom of the swing are refused, naming the corner} -body {
-    refused {the legs leave triode at the bottom of the swing at ss_rc_(low|high)_cold: at a 0\.500 V gate the model's vdsat is 0\.290 V, 10 mV below their 0\.300 V Vds} \
-        opamp [edited_spec opamp_triode leg_vds 0.30]
+# Drop the leg cascode from the stack for this case, since at lpf5's common
+# mode a Vds that leaves triode also leaves the stack short.
+test legs-triode {legs that leave triode at the bottom of the swing are refused, naming the corner} -setup {
+    set saved_cascode $kearc::opamp::leg_cascode_vdsat
+    set kearc::opamp::leg_cascode_vdsat 0.0
+} -body {
+    set plan [kearc::opamp::plan [edited_spec opamp_triode leg_vds 0.30]]
+    list [catch {kearc::opamp::serve $plan} message] $message
+} -cleanup {
+    set kearc::opamp::leg_cascode_vdsat $saved_cascode
+} -match regexp -result {1 \{kearc opamp: the legs leave triode at the bottom of the swing at ss_rc_(low|high)_cold: at a 0\.500 V gate the model's vdsat is 0\.290 V, 10 mV below their 0\.300 V Vds\}}
+
+test legs-stack-first {at lpf5's common mode legs at Vds 0.30 V are refused by the stack under the output} -body {
+    refused {the stack under the output does not fit} opamp [edited_spec opamp_triode_stack leg_vds 0.30]
 } -result refused
 
 # Tables served on their strong side
@@ -148,7 +161,7 @@ test input-gms-count {a count of input gms that matches no op-amp count is refus
 } -returnCodes error -result {kearc opamp: input_gm gives 3 values, but x has 2 op-amps (a, b), so it takes one value or one for each}
 
 test input-gms-garbled {an input gm list with a word in it is refused} -body {
-    refused {input_gm must be numbers from 0.0001 to 0.02 separated by commas, got '1e-3,x'} opamp [edited_spec opamp_gms input_gm 1e-3,x]
+    refused {input_gm must be numbers from 1e-4 to 2e-2 separated by commas, got '1e-3,x'} opamp [edited_spec opamp_gms input_gm 1e-3,x]
 } -result refused
 
 test peaks-source {peaks come from measured or estimate only} -body {
@@ -168,7 +181,7 @@ test peaks-estimate-above {the resistor-current estimate lies above every measur
 } -result {}
 
 test opamp-input-length {an input length that was not swept names input_length and the swept lengths} -body {
-    refused {input_length 0.2 um was not swept for pfet_01v8, which has L 0.15, 0.25, 0.35, 0.5, 1.0 um} \
+    refused {input_length 0.2 um was not swept for pfet_01v8, which has L 0.15, 0.25, 0.35, 0.5, 1.0, 2.0 um} \
         opamp [edited_spec opamp_length input_length 0.2]
 } -result refused
 
@@ -183,12 +196,12 @@ test opamp-supply {an input gm whose tail passes the supply row names the op-amp
 } -result refused
 
 test opamp-supply-edge {an input gm whose op-amp draws just under the supply row is served} -body {
-    kearc::opamp::serve [kearc::opamp::plan [edited_spec opamp_supply_edge input_gm 16.3e-3]]
+    kearc::opamp::serve [kearc::opamp::plan [edited_spec opamp_supply_edge input_gm 15.25e-3]]
 } -match glob -result *
 
 test opamp-supply-past {an input gm whose op-amp draws just over the supply row is refused} -body {
-    refused {the op-amp bq2a draws 3\.01 mA at tt \(input gm 16\.40 mS\), past the supply row's 3\.00 mA} \
-        opamp [edited_spec opamp_supply_past input_gm 16.4e-3]
+    refused {the op-amp bq1b draws 3\.01 mA at tt \(input gm 15\.35 mS\), past the supply row's 3\.00 mA} \
+        opamp [edited_spec opamp_supply_past input_gm 15.35e-3]
 } -result refused
 
 test opamp-owner-missing {an owner specification that cannot be read is named} -body {
@@ -367,21 +380,32 @@ test fold-follows-r {the folding source follows 1/R over the cases} -body {
 } -result {}
 
 test fold-binds {where a folding source binds, its cascode carries exactly the peak with its margin} -body {
-    set checked 0
+    set inputs [kearc::opamp::plan [edited_spec opamp_inputs legs inputs]]
+    set checked {}
     set bad {}
-    dict for {name instance} [dict get $plan instances] {
+    dict for {name instance} [dict get $inputs instances] {
         set case [dict get $instance fold_binds]
         if {$case eq "the floor"} {
             continue
         }
-        incr checked
+        lappend checked $name
         set entry [dict get $instance corners $case]
         if {abs([dict get $entry cascode] / ((1 + $kearc::opamp::peak_margin) * [dict get $entry peak]) - 1) > 1e-9} {
             lappend bad $name
         }
+        dict for {other entry} [dict get $instance corners] {
+            if {[dict get $entry cascode] < (1 + $kearc::opamp::peak_margin) * [dict get $entry peak] * (1 - 1e-9)} {
+                lappend bad "$name at $other"
+            }
+        }
     }
-    list [expr {$checked > 0}] $bad
+    puts "opamp: with legs on the inputs only the folding sources of [join $checked {, }] bind"
+    list [expr {[llength $checked] > 0}] $bad
 } -result {1 {}}
+
+test fold-floor-lpf5 {with legs at both ends lpf5's legs carry every branch, so its folding sources sit at the floor} -body {
+    lsort -unique [lmap name [dict keys [dict get $plan instances]] {dict get $plan instances $name fold_binds}]
+} -result {{the floor}}
 
 test sense-units {each sense resistor is at least 20 times the smallest load resistor} -body {
     set sized [dict get $plan sized]

@@ -84,7 +84,7 @@ proc read_canned {output {code 0} {record ""}} {
 set setting [kearc::opamp::setting [file join $::repository specs lpf5.tcl]]
 set design [dict get $setting design]
 set measured {fos 1.1e-4 bq1a 2.1e-4 bq1b 1.4e-4 bq2a 9.6e-5 bq2b 9.4e-5}
-set good [kearc::tones::peaks_text "tclsh benches/peaks.tcl spec=specs/lpf5.tcl" $design $measured output]
+set good [kearc::tones::peaks_text "tclsh benches/peaks.tcl spec=specs/lpf5.tcl" $design $measured filter]
 
 # Read a peaks text from a file of its own
 proc read_text {text} {
@@ -120,7 +120,7 @@ test peaks-round-trip {a written file reads back every op-amp's peak in the desi
 
 test peaks-first-line {the first line names the command and the drive} -body {
     lindex [split $good \n] 0
-} -match glob -result {# Written by tclsh benches/peaks.tcl spec=specs/lpf5.tcl with the output drive: *}
+} -match glob -result {# Written by tclsh benches/peaks.tcl spec=specs/lpf5.tcl with the filter drive: *}
 
 test peaks-missing-file {a missing file fails, naming it and make peaks} -body {
     kearc::tones::read_peaks [file join $::repository specs nothing.peaks] $design
@@ -154,9 +154,9 @@ test peaks-no-header {a file without its first line fails} -body {
     read_text [join [lrange [split $good \n] 1 end] \n]
 } -returnCodes error -match glob -result {kearc tones: */lpf5.peaks does not begin with the line that names its generator and drive*}
 
-test peaks-other-drive {a file measured with the filter drive fails while the output drive is set} -body {
-    read_text [string map {"with the output drive" "with the filter drive"} $good]
-} -returnCodes error -match glob -result {kearc tones: */lpf5.peaks was measured with the filter drive, not the output drive*}
+test peaks-other-drive {a file measured with the output drive fails while the filter drive is set} -body {
+    read_text [string map {"with the filter drive" "with the output drive"} $good]
+} -returnCodes error -match glob -result {kearc tones: */lpf5.peaks was measured with the output drive, not the filter drive*}
 
 test peaks-stale-past {a conductance 1.5e-6 off the design's fails, naming the key and the op-amp} -body {
     read_text [edited_peaks bq2a driven [expr {1 + 1.5e-6}]]
@@ -178,7 +178,7 @@ test peaks-fingerprint-hand {bq2b drives rloop and takes rint, by hand from thei
 } -result {ok ok ok}
 
 test peaks-text-missing {a peak left out of the text fails} -body {
-    kearc::tones::peaks_text cmd $design {fos 1e-4} output
+    kearc::tones::peaks_text cmd $design {fos 1e-4} filter
 } -returnCodes error -result {kearc tones: no peak was measured for bq1a}
 
 # Peak swing and least current
@@ -467,11 +467,11 @@ test prepare-corner {an unknown corner fails} -body {
 
 # One real run
 puts "tones: the first section at tt"
-test run-fos {the first section at tt reads 400 mV tones, a cascode that stays on and a peak near kearc's estimate} -body {
-    set run [kearc::tones::run $plan {tt} 1 {fos}]
+test run-fos {the first section at tt with the output drive reads 400 mV tones, a cascode that stays on and a peak near kearc's estimate} -body {
+    set run [kearc::tones::run $plan {tt} 1 {fos} output]
     set values [dict get $run readings fos tt]
     set reading [dict get $values opamps fos]
-    set estimate [dict get $plan instances fos corners tt/sim signal]
+    set estimate [dict get [kearc::opamp::estimate [dict get $plan setting design]] fos]
     list [lmap tone [dict get $values tones] {near $tone 0.4 0.03}] [expr {[dict get $values imd3] < -50}] \
         [expr {[dict get $reading least] > 0}] [expr {[dict get $reading peak] > 0.5 * $estimate && [dict get $reading peak] < 2 * $estimate}]
 } -result {{ok ok} 1 1 1}

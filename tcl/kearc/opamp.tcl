@@ -917,9 +917,9 @@ proc kearc::opamp::stack_margins {plan name case} {
 }
 
 # Check the design point against what the tables can serve
-# The legs stay in triode at the bottom of the swing at every corner, the
-# tail keeps its reserve at the headroom corners, the stacks under and over
-# the output fit at every case, and no op-amp draws more at tt than the
+# The tail keeps its reserve at the headroom corners, the stacks under and
+# over the output fit at every case, the legs stay in triode at the bottom
+# of the swing at every corner, and no op-amp draws more at tt than the
 # whole supply row allows. Returns the least tail margin.
 proc kearc::opamp::serve {plan} {
     variable headroom_corners
@@ -931,9 +931,6 @@ proc kearc::opamp::serve {plan} {
     set spec [dict get $setting spec]
     set vicm [dict get $spec vicm]
     set vocm [dict get $spec vocm]
-
-    # Hold the legs in triode
-    kearc::leg::triode [dict get $tables leg] [dict keys [dict get $setting corners]] $vocm $swing [dict get $spec leg_vds]
 
     # Find the least tail margin over the headroom corners
     set pairs {}
@@ -971,6 +968,9 @@ proc kearc::opamp::serve {plan} {
         kearc::fail [format "kearc opamp: the stack over the output does not fit in %s: at the top of the swing the output sits at %.3f V, %.0f mV too high for the load's %.3f V and the pfet cascode's %.3f V saturation voltages, so vocm must be at most %.3f V or the loads must run at a higher gm/ID" \
             $where [expr {$vocm + $swing}] [expr {-1000 * $high}] $load $pcascode [expr {$vocm + $high}]]
     }
+
+    # Hold the legs in triode
+    kearc::leg::triode [dict get $tables leg] [dict keys [dict get $setting corners]] $vocm $swing [dict get $spec leg_vds]
 
     # Hold each op-amp's own current to the supply row
     set limit [kearc::study::limit [kearc::slurp [file join $kearc::root $limits]] supply max]

@@ -1301,6 +1301,35 @@ proc kearc::study::main {argv} {
     }
     plot $shown $per_base $noise_limit $supply_limit $folder
 
+    # Add the measured noise and the supply floor of the specification's op-amp
+    say "sizing the op-amp of [dict get $params spec]"
+    set plan [kearc::opamp::plan [dict get $params spec]]
+    set cases {tt/sim ff_rc_low_hot/sim ff_rc_low_hot/physical}
+    set points [kearc::opamp::operating_points [dict get $plan setting] [dict get $plan sized] \
+        [dict get $plan instances] $cases [dict get $params workers]]
+    lassign [floor_lines $plan $points $cases] lines worst
+    set verdict [expr {abs($worst) <= 0.05 ? "PASS" : "FAIL"}]
+    puts [format "%s study-floor-check: %+.2f %%, at most 5 %% between the floor and kearc opamp's supply (tt and ff_rc_low_hot)" \
+        $verdict [expr {100 * $worst}]]
+    set noise_lines [list "## Measured noise of the specification's point" ""]
+    lappend noise_lines "The figures above rank candidates with a quick model. The noise of a sized point comes from the measured method: the resistors' .noise of the whole filter with ideal op-amps, each op-amp's own noise-bench spectrum (with its unit chains' thermal noise) through its noise gain, and its legs' drain-current noise spectrum from the kit's .noise at their bias, referred through the input pair's gm. For the specification's point, with its op-amps sized by `bin/kearc opamp`, it gives the following." ""
+    lappend noise_lines "| Corner | Total (uVrms) | Resistors (uVrms) | Op-amps (uVrms) | Legs (uVrms) |" "|---|---|---|---|---|"
+    foreach corner {ss_rc_high_hot ff_rc_high_hot} {
+        set noise [measured_noise $plan $corner [dict get $params workers]]
+        lappend noise_lines [format "| %s | %.1f | %.1f | %.1f | %.1f |" $corner [expr {1e6 * [dict get $noise total]}] \
+            [expr {1e6 * [dict get $noise resistors]}] [expr {1e6 * [dict get $noise opamps]}] [expr {1e6 * [dict get $noise legs]}]]
+        say [format "measured noise at %s: %.1f uVrms" $corner [expr {1e6 * [dict get $noise total]}]]
+    }
+    lappend noise_lines ""
+    set page_text [kearc::slurp [file join $folder study.md]]
+    set marker "## Method"
+    set at [string first $marker $page_text]
+    if {$at < 0} {
+        kearc::fail "kearc study: the page has no Method section to put the floor before"
+    }
+    kearc::run::write [file join $folder study.md] \
+        "[string range $page_text 0 [expr {$at - 1}]][join $noise_lines \n]\n[join $lines \n]\n[string range $page_text $at end]"
+
     # Name the generator in the plot's first line
     set svg [file join $folder study.svg]
     set lines [split [kearc::slurp $svg] \n]
@@ -1316,4 +1345,92 @@ proc kearc::study::main {argv} {
     file delete -force $folder
     say "finished, $path and study.svg written"
     return 0
+}
+
+# Supply floor of a sized op-amp plan at a case, in A
+# Every output branch is class A, so its nfet cascode keeps its margin over
+# the peak it swings, and at each folding node the legs and the folding
+# source carry the load's DC plus half the tail. Each side of an op-amp
+# therefore sinks the larger of its legs' current beside the folding
+# source's floor and its peak with margin plus half its tail, and the
+# op-amp draws twice that and its outputs' DC current, plus its bias
+# branches: IBTAIL, IBFOLD, IBCM and the error tail, and four copies of
+# IBCAS.
+proc kearc::study::floor {plan case} {
+    set sized [dict get $plan sized]
+    set margin [expr {1 + $kearc::opamp::peak_margin}]
+    set sums [dict create legs 0.0 class_a 0.0 tails 0.0 shift 0.0 bias 0.0 total 0.0]
+    set parts [dict create]
+    dict for {name instance} [dict get $plan instances] {
+        if {![dict exists $instance corners $case]} {
+            kearc::fail "kearc study: $name has no case $case"
+        }
+        set entry [dict get $instance corners $case]
+        set r [dict get $entry r]
+        set tail [expr {[dict get $entry tail] * [dict get $instance tail]}]
+        set legs [expr {[dict get $entry leg] + $kearc::opamp::fold_floor / $r}]
+        set class_a [expr {$margin * [dict get $entry peak] + $tail / 2}]
+        set branch [expr {max($legs, $class_a)}]
+        set bias [kearc::opamp::bias $sized $instance $case]
+        set branches [expr {[dict get $bias ibtail] + [dict get $bias ibfold] \
+            + (1 + $kearc::opamp::error_ratio) * [dict get $bias ibcm] + 4 * [dict get $bias ibcas]}]
+        set draws [expr {2 * $branch + 2 * [dict get $entry out_dc] + $branches}]
+        dict set parts $name [dict create legs $legs class_a $class_a tail $tail branch $branch \
+            binds [expr {$legs >= $class_a ? "legs" : "class A"}] shift [expr {2 * [dict get $entry out_dc]}] bias $branches total $draws]
+        foreach {key value} [list legs [expr {2 * $legs}] class_a [expr {2 * $margin * [dict get $entry peak]}] tails $tail \
+                shift [expr {2 * [dict get $entry out_dc]}] bias $branches total $draws] {
+            dict set sums $key [expr {[dict get $sums $key] + $value}]
+        }
+    }
+    return [dict merge $sums [dict create parts $parts]]
+}
+
+# Page section of the supply floor, with its check against the operating points
+# points holds the operating points of the plan's op-amps at each case.
+# Returns the lines and the worst relative difference.
+proc kearc::study::floor_lines {plan points cases} {
+    set spec [dict get $plan setting spec]
+    set base [dict get $plan setting range base_pf]
+    set estimate 0.0
+    dict for {name value} [kearc::opamp::estimate [dict get $plan setting design]] {
+        set estimate [expr {$estimate + $value}]
+    }
+    set measured 0.0
+    dict for {name instance} [dict get $plan instances] {
+        set measured [expr {$measured + [dict get $instance peak]}]
+    }
+    set tt [floor $plan tt/sim]
+    set g_legs 0.0
+    dict for {name conductance} [leg_conductance [dict get $plan setting design]] {
+        set g_legs [expr {$g_legs + 2 * $conductance}]
+    }
+    set id_gm [dict get $plan instances [lindex [dict keys [dict get $plan instances]] 0] corners tt/sim id_gm]
+    set out [list "## The supply floor" ""]
+    lappend out [format "Every output branch of an op-amp is class A, so the DC current of its nfet cascode must exceed the peak current the cascode swings. The peaks come from two-tone runs of each section with the filter's own levels at tone pairs from 0.5 to 4.6 MHz (specs/%s.peaks, written by `make peaks`). At tt they sum to %.0f uA a side over the five op-amps, %.2f of the %.0f uA that the resistor currents at 0.4 V read. At %.3f pF the class-A part alone is twice that with the %.0f %% margin that kearc opamp keeps, %.2f mA at tt." \
+        [dict get $spec name] [expr {1e6 * $measured}] [expr {$measured / $estimate}] [expr {1e6 * $estimate}] $base \
+        [expr {100 * $kearc::opamp::peak_margin}] [expr {1e3 * [dict get $tt class_a]}]] ""
+    lappend out [format "At each folding node the legs and the folding source carry the pfet load's DC current plus half the tail, and the load's DC current is what the cascode carries plus the output's DC current. Each side therefore sinks the larger of its legs' current and its peak with margin plus half the tail, and an op-amp draws twice that, twice its output DC current and its bias branches. With its tail paid whatever the legs carry, an op-amp draws at least twice its peak plus its tail, plus its shift current and its share of the bias." ] ""
+    lappend out [format "A leg that stays in triode at the bottom of a 0.4 V swing has Id/gm of at least 0.4 V plus Vds/2 plus the corner spread of its threshold. At the specification's point, %s of L %.1f um at a %.2f V gate and Vds %.2f V, Id/gm is %.3f V at tt, and the legs' %.0f uS at tt over both halves draw %.2f mA. The legs, not the class-A floor, then set every branch, and the folding sources sit at their floor." \
+        [dict get $spec leg_device] [dict get $spec leg_length] [dict get $spec vocm] [dict get $spec leg_vds] $id_gm [expr {1e6 * $g_legs}] \
+        [expr {1e3 * [dict get $tt legs]}]] ""
+    lappend out "| Case | Legs (mA) | Class A (mA) | Tails (mA) | Shift (mA) | Bias branches (mA) | Floor (mA) | kearc opamp (mA) | Difference |"
+    lappend out "|---|---|---|---|---|---|---|---|---|"
+    set worst 0.0
+    foreach case $cases {
+        set floor [floor $plan $case]
+        set sum 0.0
+        dict for {name instance} [dict get $plan instances] {
+            set sum [expr {$sum + [dict get $points $name $case supply]}]
+        }
+        set difference [expr {[dict get $floor total] / $sum - 1}]
+        if {abs($difference) > abs($worst)} {
+            set worst $difference
+        }
+        lappend out [format "| %s | %.3f | %.3f | %.3f | %.3f | %.3f | %.3f | %.3f | %+.1f %% |" $case [expr {1e3 * [dict get $floor legs]}] \
+            [expr {1e3 * [dict get $floor class_a]}] [expr {1e3 * [dict get $floor tails]}] [expr {1e3 * [dict get $floor shift]}] \
+            [expr {1e3 * [dict get $floor bias]}] [expr {1e3 * [dict get $floor total]}] [expr {1e3 * $sum}] [expr {100 * $difference}]]
+    }
+    lappend out ""
+    lappend out "The floor column adds each op-amp's twice larger branch, its output DC current and its bias branches, from kearc's own currents. The kearc opamp column is the supply current of the five op-amps' operating points with their legs' DC sinks and the shift resistors' DC current, as `bin/kearc opamp` prints it, without the 0.4 mA of the bias, replica and monitor. The two agree within 5 %, which checks the derivation against the simulated op-amps." ""
+    return [list $out $worst]
 }

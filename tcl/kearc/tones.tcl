@@ -5,13 +5,24 @@ namespace eval kearc::tones {
     variable tones {4.5e6 4.6e6}
     variable products {4.4e6 4.7e6}
 
+    # Tone pairs and products that a peaks file takes the greatest swing over
+    # The first section's and the first biquad's outputs carry more below
+    # the bandedge, where they have more gain in the filter, so the pairs
+    # span the band and not only the IMD row's tones.
+    variable tone_sets {
+        {4.5e6 4.6e6 4.4e6 4.7e6}
+        {2.0e6 2.1e6 1.9e6 2.2e6}
+        {1.0e6 1.1e6 0.9e6 1.2e6}
+        {0.5e6 0.6e6 0.4e6 0.7e6}
+    }
+
     # Differential amplitude of each tone in V
     # The output drive scales each tone to this level at the section's
     # output. The filter drive scales it to what the section's output carries
     # in the whole ideal filter with this level at the filter's input.
     variable level 0.4
     variable drives {output filter}
-    variable drive output
+    variable drive filter
 
     # Transient in s
     # The window of 10 us holds whole periods of 100 kHz, the tones' common
@@ -44,6 +55,9 @@ proc kearc::tones::say {message} {
 }
 
 # Plan of a specification, with its owner's op-amp where it names one
+# The op-amps are sized from the resistor-current estimate, which lies above
+# every peak the bench has measured, so that their branches stay class A
+# while the bench measures the peaks that size them.
 proc kearc::tones::plan {path} {
     set spec [kearc::spec::read $path]
     set name [dict get $spec name]
@@ -53,9 +67,9 @@ proc kearc::tones::plan {path} {
         if {![file readable $owner_path]} {
             kearc::fail "kearc tones: $path takes its op-amp from $owner, but $owner_path cannot be read"
         }
-        return [kearc::opamp::check_plan $path $owner_path]
+        return [kearc::opamp::check_plan $path $owner_path estimate]
     }
-    return [kearc::opamp::plan $path]
+    return [kearc::opamp::plan $path estimate]
 }
 
 # Sections of a design in the order of the cascade, each with its integrators
@@ -578,6 +592,7 @@ proc kearc::tones::ideal_gain {design section frequency} {
 # Lines of the cascode table of a run
 proc kearc::tones::cascode_lines {run plan} {
     set instances [dict get $plan instances]
+    set estimates [kearc::opamp::estimate [dict get $plan setting design]]
     set format "%-7s %-6s %-14s %8s %8s %8s %8s %8s %-5s %9s %6s %7s"
     set lines [list [format $format section op-amp corner "DC p" "DC n" least greatest peak at estimate ratio output]]
     lappend lines [format $format "" "" "" (uA) (uA) (uA) (uA) (uA) "" (uA) "" (V)]
@@ -587,7 +602,7 @@ proc kearc::tones::cascode_lines {run plan} {
             foreach name [dict get $run benches $section names] {
                 set reading [dict get $values opamps $name]
                 lassign [dict get $reading sides] p n
-                set estimate [dict get $instances $name corners $corner/sim signal]
+                set estimate [expr {[dict get $estimates $name] / [dict get $instances $name corners $corner/sim r]}]
                 lappend lines [format $format $section $name $corner [expr {1e6 * [lindex $p 1]}] [expr {1e6 * [lindex $n 1]}] \
                     [expr {1e6 * [dict get $reading least]}] [expr {1e6 * max([lindex $p 3], [lindex $n 3])}] \
                     [expr {1e6 * [dict get $reading peak]}] [dict get $reading peak_at] [expr {1e6 * $estimate}] \
