@@ -134,14 +134,14 @@ test load-gm-id-past-peak {a load gm/ID just past what its table serves is refus
     lassign [kearc::opamp::strong_side [dict get $tables load] ss_rc_high_cold] lowest least peak
     list [catch {kearc::opamp::density $tables load ss_rc_high_cold [expr {$peak + 0.01}]} message] $message \
         [expr {[kearc::opamp::density $tables load ss_rc_high_cold [expr {$peak - 0.01}]] > 0}]
-} -match glob -result {1 {kearc opamp: the load's gm/ID * lies outside what pfet_01v8_l2000 serves at ss_rc_high_cold, * to * on its strong side} 1}
+} -match glob -result {1 {kearc opamp: the load's gm/ID * lies outside what pfet_01v8_l1000 serves at ss_rc_high_cold, * to * on its strong side} 1}
 
 test load-gm-id-below-table {a load gm/ID just below what its table serves is refused, naming the load} -body {
     set tables [dict get $lpf5_plan tables]
     lassign [kearc::opamp::strong_side [dict get $tables load] tt] lowest least peak
     list [catch {kearc::opamp::density $tables load tt [expr {$least - 0.01}]} message] $message \
         [expr {[kearc::opamp::density $tables load tt [expr {$least + 0.01}]] > 0}]
-} -match glob -result {1 {kearc opamp: the load's gm/ID * lies outside what pfet_01v8_l2000 serves at tt,*} 1}
+} -match glob -result {1 {kearc opamp: the load's gm/ID * lies outside what pfet_01v8_l1000 serves at tt,*} 1}
 
 test load-gm-id-schema {a load_gm_id past the 5 to 12 the loads may take is refused} -body {
     refused {load_gm_id must be a number from 5.0 to 12.0, got '4.9'} opamp [edited_spec opamp_load load_gm_id 4.9]

@@ -131,28 +131,33 @@ at one corner, ss_rc_high_hot unless you give `corner=`. It adds three parts
 in root-sum-square. The resistors come from the study's noise deck of the
 whole filter with ideal op-amps. Each op-amp adds its own input-referred
 spectrum from its noise bench through its noise gain. Each op-amp's legs add
-their channel noise, the legs' noise factor times 4kT G_legs a half,
-referred through the input pair's gm at the bench's operating point.
+their drain-current noise, whose spectrum over 4kT gm comes from the kit's
+.noise of one leg device at its bias (kearc::leg::noise), times 4kT G_legs a
+half, referred through the input pair's gm at the bench's operating point.
+The legs' flicker corner lies at 0.1 to 0.8 MHz, inside the band, so the
+whole spectrum counts.
 
 ngspice gives the kit's resistor no thermal noise, so the op-amp's noise
 bench puts a noise current of 4kT/R across each of the op-amp's own unit
 chains. It finds the chains in the netlist that `kearc opamp` writes.
 
-For lpf5 as it stands the script gives these figures.
+For lpf5 as it stands the script gives these figures (the run of
+`make study` that doc/study.md names gives the same).
 
 | Part at ss_rc_high_hot | uVrms |
 |---|---|
-| total | 501 |
+| total | 473 |
 | resistors and shift resistors | 357 |
-| op-amps | 320 |
-| legs, noise factor 3.21 | 146 |
+| op-amps | 264 |
+| legs, white factor 3.96 with flicker noise | 164 |
 
 The method weighs each op-amp's spectrum with the noise gain of ideal
-op-amps. A whole-filter run with bq1a's op-amp at transistor level, its legs
-as DC sinks, reads 126 uVrms where the method gives 190, so the check
-against it is a listed miss. The transistor-level op-amp flattens bq1's peak
-in that run, and the bench's spectrum through that run's own noise gain gives
-the same 126 uVrms.
+op-amps. A whole-filter run with bq2a's op-amp at transistor level reads
+110 uVrms with its legs injecting and 93 uVrms with its legs as DC sinks,
+where the method gives 135, so both checks against it are listed misses.
+The bench's spectrum through each run's own noise gain gives the run's
+figure, so the gap is the noise gain of the uncentred filter with one
+transistor-level op-amp.
 
 ## The op-amp
 
@@ -167,6 +172,19 @@ temperature factor. lpf3 names lpf5 as the owner of its op-amp, so
 `bin/kearc opamp specs/lpf3.tcl` checks lpf5's op-amp against lpf3's
 requirements and writes nothing.
 
+The sizing takes each op-amp's input gm from input_gm, one value or one for
+each op-amp, and the gm/ID of the input pair, the tail and the loads from
+input_gm_id, tail_gm_id and load_gm_id. It serves a gm/ID on the strong
+side of its table, so a pfet of L 0.15 um, whose gm/ID peaks in moderate
+inversion, takes gm/ID 15. Each cascode keeps 20 % over its measured peak
+(`peaks=estimate` takes the resistor-current estimate instead), and the
+folding sources follow the replica current, 1/R. kearc opamp refuses a
+point whose tail falls short of its 150 mV reserve at ss, -40 C, whose stack
+under the output (the leg's Vds, its cascode and the nfet cascode) or over
+it (the load and the pfet cascode) does not fit at the ends of the 0.4 V
+swing at any corner, or whose legs leave triode at the bottom of the swing
+by the model's own vdsat, and names what does not fit.
+
 `make opamp-page` runs the op-amp's benches at the nine corners and the last
 biquad with transistor-level op-amps, and rewrites doc/opamp.md, which gives
 every figure with the run that made it. `tclsh benches/opamp_benches.tcl
@@ -178,24 +196,27 @@ Each op-amp's output branches are class A, so each nfet cascode must carry
 more DC current than the peak signal current it swings. `make peaks`
 measures that peak. It runs every section of lpf5 and lpf3 alone with its
 transistor-level op-amps and ideal legs, at tt and ff_rc_low_hot, driven by
-two tones at 4.5 and 4.6 MHz. An AC run of the same section sets each tone
-to 400 mV differential at the section's output. A transient of 13 us with a
-4.88 ns largest step keeps 3 us of settling and reads the next 10 us, and
-the run prints for every op-amp the DC, least and greatest current of XNCP
-and XNCN, the peak swing against kearc's estimate, and each section's IMD3
+two tones at the level that the section's output carries in the whole
+ideal filter with 400 mV differential tones at its input. It does so for
+tone pairs at 0.5, 1.0, 2.0 and 4.5 MHz, since the first sections carry
+more below the bandedge. A transient of 13 us with a 4.88 ns largest step
+keeps 3 us of settling and reads the next 10 us, and the run prints for
+every op-amp the DC, least and greatest current of XNCP and XNCN, the peak
+swing against kearc's resistor-current estimate, and each section's IMD3
 from a rectangular DFT of 1024 points. It then writes specs/lpf5.peaks and
-specs/lpf3.peaks with each op-amp's peak at tt and the network it was
-measured on. A line that starts with `tones: doubt:` marks a reading taken
-while a cascode cut off or the section's IMD3 was past the imd3 row, whose
-peak therefore reads low.
+specs/lpf3.peaks with each op-amp's greatest peak at tt and the network it
+was measured on. The op-amps of that run are sized from the estimate, which
+lies above every measured peak. A line that starts with `tones: doubt:`
+marks a reading taken while a cascode cut off or the section's IMD3 was past
+the imd3 row, whose peak therefore reads low.
 
 | Reading | Where it comes from |
 |---|---|
 | DC current | operating point of XNCP and XNCN |
 | least, greatest | lowest and highest current over the 10 us window |
 | peak swing | the larger of DC less least and greatest less DC, over both sides |
-| estimate | the resistor currents at 0.4 V, kearc's `signal` of the instance |
-| IMD3 | the larger product at 4.4 or 4.7 MHz against the mean of the tones |
+| estimate | the resistor currents at 0.4 V, kearc::opamp::estimate |
+| IMD3 | the larger product at the two third-order frequencies against the mean of the tones |
 
 kearc::tones::read_peaks refuses a peaks file that is missing, garbled,
 lacks an op-amp of the design, or was measured on a network whose

@@ -6,15 +6,17 @@ Every integrator of the filter uses one fully differential folded-cascode op-amp
 
     tclsh benches/opamp.tcl spec=specs/lpf5.tcl check=specs/lpf3.tcl page=doc/opamp.md
 
-on 8 workers, which took 41 s.
+on 6 workers, which took 40 s.
 
 ## Design
 
 A pfet_01v8 input pair of L 0.15 um sits in its own well on the tail, and each input device drains through a pfet cascode, whose gate is on VSS, into the folding node under the opposite output. nfet_01v8 folding sources and cascodes carry the current down, and pfet loads and cascodes carry it up, so that (OUTP - OUTN) = +A (INP - INN). The injection legs join the folding nodes, FOLDP under OUTP and FOLDN under OUTN, so the folding sources carry only what the legs don't. The input cascodes keep the short input devices' output conductance from taking a share of the legs' current.
 
-The common-mode loop senses the outputs through 14 unit resistors a side, at least 20 times the smallest resistor that an output drives, each bridged by a MiM capacitor of 5.2 um square for a zero near the loop's crossing. An nfet error pair compares the sense node with VOCM and steers both pfet loads through a diode that they mirror 0.5 um for um at 16 times its width. The loads' current therefore follows whatever the legs, the folding sources and the outputs' DC current need at each corner.
+Every output branch is class A, so its nfet cascode carries more DC current than the peak it swings. The peak of each op-amp comes from a two-tone run of its section (specs/lpf5.peaks, see below), and each cascode keeps 20% more than that peak at every corner and mode. At each folding node the legs and the folding source carry the pfet load's DC plus half the tail. The folding source follows the replica current, 1/R, and is sized at the case that leaves its cascode least. The folding sources and the loads are long (L 2.0 and 2.0 um) and run at low gm/ID (8 and 5), since they carry current beside the input pair and their noise, much of it flicker noise in a band that starts at 1 kHz, reaches the input through the pair's gm.
 
-The cascode gates are replicas of their cascodes at the same current density, raised by IBCAS through unit resistors, 10 for the folding node and 6 for the loads. IBCAS is a current of a fixed voltage over unit resistors, so that these drops hold over the corners.
+The common-mode loop senses the outputs through 14 unit resistors a side, at least 20 times the smallest resistor that an output drives, each bridged by a MiM capacitor of 5.2 um square for a zero near the loop's crossing. An nfet error pair compares the sense node with VOCM and steers both pfet loads through a diode that they mirror 2.0 um for um at 16 times its width. The loads' current therefore follows whatever the legs, the folding sources and the outputs' DC current need at each corner.
+
+The cascode gates are replicas of their cascodes at the same current density, raised by IBCAS through unit resistors, 10 for the folding node and 9 for the loads. IBCAS is a current of a fixed voltage over unit resistors, so that these drops hold over the corners.
 
 | Port | Direction | Use |
 |---|---|---|
@@ -23,12 +25,12 @@ The cascode gates are replicas of their cascodes at the same current density, ra
 | FOLDP, FOLDN | current sinks | folding nodes under OUTP and OUTN, where the legs join |
 | VOCM | input | output common-mode reference |
 | IBTAIL | current out | tail reference, the tail carries 24 times it |
-| IBFOLD | current in | folding source reference, each source carries its finger count times it |
+| IBFOLD | current in | folding source reference, each source carries its finger count times it, follows 1/R |
 | IBCM | current in | error amplifier reference, its tail carries 2 times it |
 | IBCAS | current in | cascode bias, a fixed voltage over unit resistors |
 | VDD, VSS | supply | 1.8 V and ground |
 
-The bias currents are ideal sources in every bench until the bias block exists. IBTAIL, IBFOLD and IBCM follow the constant-gm bias, whose gm holds 1/R, and IBCAS follows 1/R.
+The bias currents are ideal sources in every bench until the bias block exists. IBTAIL and IBCM follow the constant-gm bias, whose gm holds 1/R, IBFOLD follows the triode replica's current, which follows 1/R, and IBCAS follows 1/R.
 
 ## Sizes
 
@@ -36,44 +38,44 @@ Each device is sized from the gm/ID tables at the corner that binds it. The inpu
 
 | Device | Role | Type | W (um) | L (um) | Fingers | Id (uA) | gm/ID | Vds (V) | Vdsat (V) | In |
 |---|---|---|---|---|---|---|---|---|---|---|
-| XREF | reference | pfet_01v8 | 11.75 | 0.50 | 1 | 15.2 | 12.2 | 1.091 | 0.138 | bq2a |
-| XCMR | cm reference | nfet_01v8 | 3.50 | 0.50 | 1 | 21.1 | 11.7 | 0.770 | 0.139 | bq2a |
-| XFR | fold reference | nfet_01v8 | 5.00 | 0.90 | 1 | 5.0 | 17.2 | 0.654 | 0.088 | fos |
-| XCR | cascode reference | nfet_01v8 | 1.00 | 0.90 | 1 | 5.1 | 9.5 | 0.788 | 0.181 | fos |
-| XPBS | pbias sink | nfet_01v8 | 1.00 | 0.90 | 1 | 5.0 | 9.5 | 0.692 | 0.181 | fos |
-| XPBM | pbias mirror | pfet_01v8 | 2.50 | 0.50 | 1 | 5.0 | 10.3 | 1.106 | 0.169 | fos |
-| XNCS | ncascode source | pfet_01v8 | 2.50 | 0.50 | 1 | 4.8 | 10.4 | 0.649 | 0.168 | fos |
-| XNCD | ncascode diode | nfet_01v8 | 2.83 | 0.50 | 1 | 4.8 | 17.4 | 0.764 | 0.090 | fos |
-| XPBD | pcascode diode | pfet_01v8 | 7.81 | 0.50 | 1 | 4.9 | 14.8 | 1.093 | 0.105 | fos |
-| XPBC | pbias sink | nfet_01v8 | 1.00 | 0.90 | 1 | 4.9 | 9.5 | 0.471 | 0.181 | fos |
-| XTAIL | tail | pfet_01v8 | 282.00 | 0.50 | 24 | 342.4 | 12.3 | 0.473 | 0.136 | bq2a |
-| XINP | input | pfet_01v8 | 160.00 | 0.15 | 32 | 171.2 | 14.3 | 0.347 | 0.091 | bq2a |
-| XINN | input | pfet_01v8 | 160.00 | 0.15 | 32 | 171.2 | 14.3 | 0.347 | 0.091 | bq2a |
-| XICP | input cascode | pfet_01v8 | 100.00 | 0.25 | 20 | 171.2 | 12.9 | 0.590 | 0.123 | bq2a |
-| XICN | input cascode | pfet_01v8 | 100.00 | 0.25 | 20 | 171.2 | 12.9 | 0.590 | 0.123 | bq2a |
-| XFP | fold | nfet_01v8 | 5.00 | 0.90 | 1 | 4.9 | 17.3 | 0.418 | 0.088 | fos |
-| XFN | fold | nfet_01v8 | 5.00 | 0.90 | 1 | 4.9 | 17.3 | 0.418 | 0.088 | fos |
-| XNCP | ncascode | nfet_01v8 | 150.00 | 0.50 | 30 | 280.7 | 17.1 | 0.483 | 0.091 | bq2a |
-| XNCN | ncascode | nfet_01v8 | 150.00 | 0.50 | 30 | 280.7 | 17.1 | 0.483 | 0.091 | bq2a |
-| XPCP | pcascode | pfet_01v8 | 520.00 | 0.50 | 104 | 348.8 | 14.5 | 0.693 | 0.110 | bq2a |
-| XPCN | pcascode | pfet_01v8 | 520.00 | 0.50 | 104 | 348.8 | 14.5 | 0.693 | 0.110 | bq2a |
-| XLP | load | pfet_01v8 | 272.00 | 0.50 | 16 | 348.8 | 11.8 | 0.234 | 0.141 | bq2a |
-| XLN | load | pfet_01v8 | 272.00 | 0.50 | 16 | 348.8 | 11.8 | 0.234 | 0.141 | bq2a |
-| XET | error tail | nfet_01v8 | 7.00 | 0.50 | 2 | 38.1 | 11.5 | 0.216 | 0.138 | bq2a |
-| XES | error pair | nfet_01v8 | 30.00 | 0.50 | 6 | 13.9 | 21.2 | 0.525 | 0.060 | bq1b |
-| XER | error pair | nfet_01v8 | 30.00 | 0.50 | 6 | 24.3 | 19.8 | 0.482 | 0.070 | bq2a |
-| XDS | error load | pfet_01v8 | 17.00 | 0.50 | 1 | 13.8 | 13.8 | 1.058 | 0.115 | bq1b |
-| XDR | error load | pfet_01v8 | 17.00 | 0.50 | 1 | 24.3 | 11.8 | 1.101 | 0.143 | bq2a |
+| XREF | reference | pfet_01v8 | 48.50 | 0.50 | 1 | 16.7 | 16.0 | 1.003 | 0.084 | bq2a |
+| XCMR | cm reference | nfet_01v8 | 4.00 | 0.50 | 1 | 26.3 | 11.3 | 0.775 | 0.143 | bq1b |
+| XFR | fold reference | nfet_01v8 | 5.00 | 2.00 | 1 | 5.0 | 14.5 | 0.676 | 0.124 | fos |
+| XCR | cascode reference | nfet_01v8 | 1.50 | 2.00 | 1 | 4.8 | 8.2 | 0.793 | 0.205 | fos |
+| XPBS | pbias sink | nfet_01v8 | 1.50 | 2.00 | 1 | 4.6 | 8.3 | 0.438 | 0.205 | fos |
+| XPBM | pbias mirror | pfet_01v8 | 2.00 | 2.00 | 1 | 4.6 | 5.2 | 1.360 | 0.327 | fos |
+| XNCS | ncascode source | pfet_01v8 | 2.00 | 2.00 | 1 | 4.6 | 5.2 | 0.669 | 0.327 | fos |
+| XNCD | ncascode diode | nfet_01v8 | 2.72 | 0.50 | 1 | 4.6 | 17.4 | 0.761 | 0.090 | fos |
+| XPBD | pcascode diode | pfet_01v8 | 7.68 | 0.50 | 1 | 4.6 | 15.0 | 1.111 | 0.104 | fos |
+| XPBC | pbias sink | nfet_01v8 | 1.50 | 2.00 | 1 | 4.6 | 8.2 | 0.356 | 0.205 | fos |
+| XTAIL | tail | pfet_01v8 | 1164.00 | 0.50 | 24 | 377.3 | 16.1 | 0.508 | 0.084 | bq2a |
+| XINP | input | pfet_01v8 | 320.00 | 0.15 | 64 | 188.7 | 15.1 | 0.305 | 0.075 | bq2a |
+| XINN | input | pfet_01v8 | 320.00 | 0.15 | 64 | 188.7 | 15.1 | 0.305 | 0.075 | bq2a |
+| XICP | input cascode | pfet_01v8 | 100.00 | 0.25 | 20 | 188.7 | 12.6 | 0.608 | 0.128 | bq2a |
+| XICN | input cascode | pfet_01v8 | 100.00 | 0.25 | 20 | 188.7 | 12.6 | 0.608 | 0.128 | bq2a |
+| XFP | fold | nfet_01v8 | 5.00 | 2.00 | 1 | 4.9 | 14.6 | 0.405 | 0.124 | fos |
+| XFN | fold | nfet_01v8 | 5.00 | 2.00 | 1 | 4.9 | 14.6 | 0.405 | 0.124 | fos |
+| XNCP | ncascode | nfet_01v8 | 170.00 | 0.50 | 34 | 302.6 | 17.3 | 0.509 | 0.090 | bq1b |
+| XNCN | ncascode | nfet_01v8 | 170.00 | 0.50 | 34 | 302.6 | 17.3 | 0.509 | 0.090 | bq1b |
+| XPCP | pcascode | pfet_01v8 | 680.00 | 0.50 | 136 | 426.2 | 14.8 | 0.584 | 0.108 | bq1b |
+| XPCN | pcascode | pfet_01v8 | 680.00 | 0.50 | 136 | 426.2 | 14.8 | 0.584 | 0.108 | bq1b |
+| XLP | load | pfet_01v8 | 292.00 | 2.00 | 16 | 426.2 | 6.4 | 0.331 | 0.260 | bq1b |
+| XLN | load | pfet_01v8 | 292.00 | 2.00 | 16 | 426.2 | 6.4 | 0.331 | 0.260 | bq1b |
+| XET | error tail | nfet_01v8 | 8.00 | 0.50 | 2 | 47.4 | 11.1 | 0.215 | 0.142 | bq1b |
+| XES | error pair | nfet_01v8 | 35.00 | 0.50 | 7 | 20.0 | 20.7 | 0.305 | 0.064 | bq1b |
+| XER | error pair | nfet_01v8 | 35.00 | 0.50 | 7 | 27.4 | 19.8 | 0.261 | 0.070 | bq1b |
+| XDS | error load | pfet_01v8 | 18.25 | 2.00 | 1 | 20.0 | 7.6 | 1.278 | 0.225 | bq1b |
+| XDR | error load | pfet_01v8 | 18.25 | 2.00 | 1 | 27.4 | 6.5 | 1.322 | 0.260 | bq1b |
 
-Each op-amp gets its own bias currents. Its input gm is the specification's input_gm, raised where the legs carry the larger tail at every corner beside the cascodes' signal current, since that tail then costs no supply current.
+Each op-amp gets its own bias currents. Its input gm is the specification's input_gm for it, at gm/ID 15.0 at tt over a tail at 16.0, and its tail pays for that gm whatever the legs carry. The peak is the cascode's measured peak at tt, and the folding source is sized at the case named.
 
-| Op-amp | gm at tt (mS) | Tail (uA) | IBTAIL (uA) | IBFOLD (uA) | IBCM (uA) | IBCAS (uA) |
-|---|---|---|---|---|---|---|
-| fos | 1.00 | 142.9 | 5.95 | 5.00 | 14.17 | 5.07 |
-| bq1a | 1.87 | 266.8 | 11.12 | 5.00 | 19.71 | 5.07 |
-| bq1b | 2.35 | 335.2 | 13.97 | 5.00 | 21.08 | 5.07 |
-| bq2a | 2.56 | 365.3 | 15.22 | 5.00 | 21.09 | 5.07 |
-| bq2b | 1.85 | 263.6 | 10.98 | 5.00 | 14.08 | 5.07 |
+| Op-amp | gm at tt (mS) | Tail (uA) | Peak (uA) | IBTAIL (uA) | IBFOLD (uA) | IBCM (uA) | IBCAS (uA) | Folding source sized at |
+|---|---|---|---|---|---|---|---|---|
+| fos | 1.10 | 146.7 | 88.0 | 6.11 | 5.00 | 14.63 | 4.76 | the floor |
+| bq1a | 2.60 | 346.7 | 53.6 | 14.44 | 5.00 | 18.30 | 4.76 | the floor |
+| bq1b | 1.50 | 200.0 | 132.5 | 8.33 | 5.00 | 26.34 | 4.76 | the floor |
+| bq2a | 3.00 | 400.0 | 93.0 | 16.67 | 5.00 | 21.23 | 4.76 | the floor |
+| bq2b | 1.60 | 213.3 | 90.9 | 8.89 | 5.00 | 16.46 | 4.76 | the floor |
 
 ## Requirements
 
@@ -81,74 +83,76 @@ The table gives what each integrator asks at tt beside what the op-amp reaches t
 
 | Op-amp | C (pF) | Top code (pF) | Smallest R (kOhm) | Legs (uS) | Leg drains | With legs (uA) | Without (uA) | gm (mS) | A0 (dB) | fu (MHz) | Noise (nV/rtHz) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| fos | 5.227 | 8.499 | 5.35 | 232.8 | 5 | 82.2 | 167.9 | 1.04 | 12.9 | 368.0 | 9.32 |
-| bq1a | 5.227 | 8.499 | 16.05 | 435.8 | 11 | 38.7 | 199.1 | 1.86 | 22.5 | 645.5 | 6.13 |
-| bq1b | 5.227 | 8.499 | 5.35 | 415.0 | 12 | 154.5 | 307.2 | 2.28 | 16.2 | 783.6 | 5.26 |
-| bq2a | 5.227 | 8.499 | 6.02 | 492.5 | 11 | 82.2 | 263.5 | 2.45 | 22.0 | 841.5 | 4.95 |
-| bq2b | 5.227 | 8.499 | 8.02 | 326.4 | 7 | 74.5 | 194.6 | 1.84 | 21.2 | 638.7 | 5.74 |
+| fos | 5.227 | 8.499 | 5.35 | 232.8 | 5 | 82.2 | 167.9 | 1.07 | 13.2 | 276.5 | 7.81 |
+| bq1a | 5.227 | 8.499 | 16.05 | 435.8 | 11 | 38.7 | 199.1 | 2.49 | 25.1 | 615.3 | 4.17 |
+| bq1b | 5.227 | 8.499 | 5.35 | 415.0 | 12 | 154.5 | 307.2 | 1.46 | 12.3 | 371.5 | 6.64 |
+| bq2a | 5.227 | 8.499 | 6.02 | 492.5 | 11 | 82.2 | 263.5 | 2.85 | 23.3 | 698.2 | 3.84 |
+| bq2b | 5.227 | 8.499 | 8.02 | 326.4 | 7 | 74.5 | 194.6 | 1.56 | 19.8 | 394.6 | 5.88 |
 
 The last biquad sets the op-amp's speed. A biquad's Q moves by about 2 Q f0 / fu times the share of its output current that the op-amp supplies itself, and its loss moves Q by about 2 Q times that share over the DC gain. These first-order estimates give the following, and the section bench below replaces them.
 
     bq2: f0 4.971 MHz, Q 5.556, Q spread budget 1.0 %
-      unity-gain frequency needed with legs at +-8 % tracking     883.8 MHz, reached 638.7 MHz
+      unity-gain frequency needed with legs at +-8 % tracking     883.8 MHz, reached 394.6 MHz
       unity-gain frequency needed without injection (gm +-15 %)      1657.2 MHz
-      DC gain needed with 33 % of the output current its own, gm R +-15 %   40.8 dB, reached 21.2 dB
-      tracking the reached unity-gain frequency allows            +-5.78 %
+      DC gain needed with 33 % of the output current its own, gm R +-15 %   40.8 dB, reached 19.8 dB
+      tracking the reached unity-gain frequency allows            +-3.57 %
 
 ## Headroom
 
-The tail keeps +7 mV beyond its 150 mV reserve above saturation at ss, -40 C, from the tables. The operating point of each op-amp at the two extremes, with its legs, output DC current and bias currents of that corner, gives the following. Each case also runs with the resistors' physical temperature factor, which ngspice does not apply. The folding node is given against the legs' reserve of their Vds and 0.1 V for their cascode. `bin/kearc opamp` prints every branch current and every device.
+The tail keeps +118 mV beyond its 150 mV reserve above saturation at ss, -40 C, from the tables. The operating point of each op-amp at the two extremes, with its legs, output DC current and bias currents of that corner, gives the following. Each case also runs with the resistors' physical temperature factor, which ngspice does not apply. The folding node is given against the legs' reserve of their Vds and 0.1 V for their cascode. `bin/kearc opamp` prints every branch current and every device.
 
-| Op-amp | Case | Tail (uA) | Leg (uA) | nfet cascode (uA) | Output (V) | Folding node over reserve (mV) | Least Vds - Vdsat (mV) | Supply (mA) |
-|---|---|---|---|---|---|---|---|---|
-| fos | ss_rc_high_cold/sim | 85.2 | 154.2 | 114.7 | 0.852 | +7 | +104 XET | 0.508 |
-| fos | ss_rc_high_cold/physical | 71.6 | 131.8 | 98.7 | 0.850 | +12 | +114 XET | 0.436 |
-| fos | ff_rc_low_hot/sim | 209.7 | 287.4 | 190.0 | 0.899 | +26 | +109 XET | 0.883 |
-| fos | ff_rc_low_hot/physical | 246.3 | 326.7 | 212.2 | 0.903 | +20 | +93 XET | 1.004 |
-| bq1a | ss_rc_high_cold/sim | 158.5 | 288.6 | 212.5 | 0.852 | -17 | +82 XET | 0.732 |
-| bq1a | ss_rc_high_cold/physical | 133.2 | 246.8 | 182.9 | 0.849 | -11 | +93 XET | 0.628 |
-| bq1a | ff_rc_low_hot/sim | 388.4 | 538.0 | 351.2 | 0.893 | -7 | +69 XET | 1.336 |
-| bq1a | ff_rc_low_hot/physical | 456.1 | 611.6 | 392.6 | 0.898 | -14 | +50 XET | 1.520 |
-| bq1b | ss_rc_high_cold/sim | 198.9 | 274.9 | 178.6 | 0.841 | -10 | +75 XET | 0.839 |
-| bq1b | ss_rc_high_cold/physical | 167.1 | 235.1 | 154.2 | 0.839 | -5 | +87 XET | 0.719 |
-| bq1b | ff_rc_low_hot/sim | 486.5 | 512.4 | 276.5 | 0.897 | +6 | +62 XET | 1.472 |
-| bq1b | ff_rc_low_hot/physical | 571.2 | 582.4 | 307.0 | 0.901 | +1 | +43 XET | 1.674 |
-| bq2a | ss_rc_high_cold/sim | 216.6 | 326.2 | 221.1 | 0.845 | -19 | +76 XET | 0.847 |
-| bq2a | ss_rc_high_cold/physical | 182.0 | 279.0 | 190.6 | 0.843 | -13 | +88 XET | 0.726 |
-| bq2a | ff_rc_low_hot/sim | 529.4 | 608.1 | 350.8 | 0.894 | -7 | +61 XET | 1.535 |
-| bq2a | ff_rc_low_hot/physical | 621.6 | 691.2 | 389.4 | 0.899 | -13 | +42 XET | 1.746 |
-| bq2b | ss_rc_high_cold/sim | 156.6 | 216.2 | 141.0 | 0.848 | -1 | +103 XET | 0.590 |
-| bq2b | ss_rc_high_cold/physical | 131.6 | 184.9 | 121.7 | 0.845 | +4 | +114 XET | 0.506 |
-| bq2b | ff_rc_low_hot/sim | 383.8 | 402.9 | 218.4 | 0.899 | +19 | +110 XET | 1.060 |
-| bq2b | ff_rc_low_hot/physical | 450.7 | 458.0 | 242.7 | 0.905 | +13 | +94 XET | 1.206 |
+`bin/kearc opamp` refuses a point whose legs leave triode at the bottom of the swing at any corner, by the model's own vdsat, and a point whose stacks under or over the output do not fit at any corner and mode, from the tables at each device's DC current. Under the output at the bottom of the swing, the leg's Vds, the leg cascode's 0.1 V and the nfet cascode's saturation voltage leave at least +33 mV (bq1b at ff_rc_low_hot/physical). Over the output at the top of the swing, the load's and the pfet cascode's saturation voltages leave at least +36 mV (bq1b at ff_rc_low_hot/physical).
+
+| Op-amp | Case | Tail (uA) | Leg (uA) | nfet cascode (uA) | Peak (uA) | Output (V) | Folding node over reserve (mV) | Least Vds - Vdsat (mV) | Supply (mA) |
+|---|---|---|---|---|---|---|---|---|---|
+| fos | ss_rc_high_cold/sim | 89.3 | 161.8 | 121.9 | 76.6 | 0.869 | +52 | +85 XPBC | 0.527 |
+| fos | ss_rc_high_cold/physical | 76.1 | 138.4 | 103.9 | 65.5 | 0.869 | +57 | +85 XPBC | 0.453 |
+| fos | ff_rc_low_hot/sim | 210.6 | 299.0 | 199.9 | 103.6 | 0.903 | +55 | +125 XET | 0.900 |
+| fos | ff_rc_low_hot/physical | 243.0 | 339.9 | 225.1 | 117.8 | 0.905 | +49 | +108 XLP | 1.021 |
+| bq1a | ss_rc_high_cold/sim | 209.2 | 303.0 | 202.6 | 46.6 | 0.865 | +33 | +85 XPBC | 0.764 |
+| bq1a | ss_rc_high_cold/physical | 178.2 | 259.1 | 173.6 | 39.9 | 0.866 | +39 | +85 XPBC | 0.655 |
+| bq1a | ff_rc_low_hot/sim | 491.1 | 559.8 | 320.1 | 63.1 | 0.900 | +30 | +86 XLP | 1.369 |
+| bq1a | ff_rc_low_hot/physical | 566.7 | 636.4 | 359.6 | 71.7 | 0.902 | +24 | +63 XLP | 1.555 |
+| bq1b | ss_rc_high_cold/sim | 121.4 | 288.5 | 232.1 | 115.3 | 0.867 | +27 | +74 XET | 0.876 |
+| bq1b | ss_rc_high_cold/physical | 103.4 | 246.8 | 198.6 | 98.6 | 0.868 | +33 | +85 XET | 0.751 |
+| bq1b | ff_rc_low_hot/sim | 285.8 | 533.1 | 396.1 | 156.0 | 0.896 | +19 | +11 XLP | 1.515 |
+| bq1b | ff_rc_low_hot/physical | 329.8 | 606.0 | 448.1 | 177.3 | 0.895 | +11 | -19 XLP | 1.721 |
+| bq2a | ss_rc_high_cold/sim | 241.0 | 342.4 | 226.1 | 81.0 | 0.864 | +28 | +85 XPBC | 0.884 |
+| bq2a | ss_rc_high_cold/physical | 205.3 | 292.8 | 193.8 | 69.2 | 0.864 | +34 | +85 XPBC | 0.758 |
+| bq2a | ff_rc_low_hot/sim | 565.4 | 632.7 | 355.8 | 109.5 | 0.899 | +25 | +58 XLP | 1.577 |
+| bq2a | ff_rc_low_hot/physical | 652.4 | 719.2 | 399.6 | 124.5 | 0.901 | +18 | +33 XLP | 1.791 |
+| bq2b | ss_rc_high_cold/sim | 129.4 | 226.9 | 166.5 | 79.1 | 0.869 | +40 | +85 XPBC | 0.617 |
+| bq2b | ss_rc_high_cold/physical | 110.2 | 194.1 | 142.7 | 67.6 | 0.870 | +46 | +85 XPBC | 0.530 |
+| bq2b | ff_rc_low_hot/sim | 304.5 | 419.3 | 274.6 | 107.0 | 0.901 | +39 | +106 XLP | 1.090 |
+| bq2b | ff_rc_low_hot/physical | 351.4 | 476.6 | 307.5 | 121.6 | 0.903 | +33 | +83 XLP | 1.238 |
 
 All five op-amps with their legs and the shift resistors' DC current draw the following. The supply row's limit is 3.0 mA for the whole filter, bias included.
 
 | Case | Legs (mA) | Output DC (mA) | Op-amps in all (mA) |
 |---|---|---|---|
-| ss_rc_high_cold/sim | 2.520 | 0.659 | 3.516 |
-| ss_rc_high_cold/physical | 2.155 | 0.564 | 3.015 |
-| ff_rc_low_hot/sim | 4.697 | 0.892 | 6.286 |
-| ff_rc_low_hot/physical | 5.340 | 1.014 | 7.151 |
+| ss_rc_high_cold/sim | 2.645 | 0.659 | 3.668 |
+| ss_rc_high_cold/physical | 2.262 | 0.564 | 3.147 |
+| ff_rc_low_hot/sim | 4.888 | 0.892 | 6.451 |
+| ff_rc_low_hot/physical | 5.556 | 1.014 | 7.325 |
 
 ## Benches at nine corners
 
-Each op-amp runs in its own integrator: its input resistors from sources at the driving nets' DC level, its local resistor, its integrating capacitor at C/r as the code search would tune it, the resistors it drives ended at vicm, its shift resistors, and its legs as the case's DC current at the folding nodes. Resistors are ideal at their tt value times r of the corner. The loop bench breaks the differential loop at the outputs by Middlebrook's double injection, balanced on both halves, and the common-mode loop at CMC. The swing bench ramps the differential input slowly and reads the gain as the slope of the output, and holds the outputs at vocm +- 0.4 V for the headroom. The noise bench refers the op-amp's noise to its input with the network's resistors noiseless. Each cell gives the worst reading over the nine corners, its corner and the reading at tt.
+Each op-amp runs in its own integrator: its input resistors from sources at the driving nets' DC level, its local resistor, its integrating capacitor at C/r as the code search would tune it, the resistors it drives ended at vicm, its shift resistors, and its legs as the case's DC current at the folding nodes. Resistors are ideal at their tt value times r of the corner. The loop bench breaks the differential loop at the outputs by Middlebrook's double injection, balanced on both halves, and the common-mode loop at CMC. The swing bench ramps the differential input slowly and reads the gain as the slope of the output, and holds the outputs at vocm +- 0.4 V for the headroom. The noise bench refers the op-amp's noise to its input with the network's resistors noiseless, and adds 4kT/R across each of the op-amp's own unit chains, since ngspice gives the kit's resistor no thermal noise. Each cell gives the worst reading over the nine corners, its corner and the reading at tt.
 
 | Figure | fos | bq1a | bq1b | bq2a | bq2b |
 |---|---|---|---|---|---|
-| open-loop differential gain into the integrator's load (dB) | 11.1 at ff_rc_high_cold (tt 12.1) | 20.5 at ff_rc_high_cold (tt 21.3) | 14.1 at ff_rc_high_cold (tt 14.8) | 19.7 at ff_rc_high_cold (tt 20.4) | 18.8 at ff_rc_high_cold (tt 19.6) |
-| unity-gain frequency of the differential loop gain (MHz) | 218 at ff_rc_high_cold (tt 279) | 358 at ff_rc_high_cold (tt 454) | 494 at ff_rc_high_cold (tt 604) | 509 at ff_rc_high_cold (tt 625) | 394 at ff_rc_high_cold (tt 487) |
-| phase margin of the differential loop (deg) | 73.3 at ss_rc_low_hot (tt 79.1) | 81.4 at ss_rc_low_hot (tt 87.6) | 57.4 at ss_rc_low_hot (tt 64) | 67.9 at ss_rc_low_hot (tt 74.1) | 61.3 at ss_rc_low_hot (tt 68.1) |
-| DC gain of the common-mode loop (dB) | 13.8 at ff_rc_high_cold (tt 18.4) | 19.5 at ff_rc_high_cold (tt 25) | 11.7 at ff_rc_high_cold (tt 17) | 15.9 at ff_rc_high_cold (tt 22) | 14.6 at ff_rc_high_cold (tt 21) |
-| unity-gain frequency of the common-mode loop (MHz) | 36.7 at ff_rc_high_cold (tt 60.2) | 24.4 at ff_rc_high_cold (tt 44) | 34.7 at ff_rc_high_cold (tt 64.9) | 22.2 at ff_rc_high_cold (tt 45.4) | 19.8 at ff_rc_high_cold (tt 43.3) |
-| phase margin of the common-mode loop (deg) | 61.1 at ss_rc_low_hot (tt 66.3) | 69.1 at ss_rc_low_hot (tt 73.1) | 72.6 at ss_rc_high_hot (tt 77.6) | 74.6 at ss_rc_low_hot (tt 79.1) | 71 at ss_rc_low_hot (tt 76.9) |
-| output common mode against vocm (mV) | -56.4 at ff_rc_high_cold (tt -19.8) | -68.4 at ff_rc_high_cold (tt -24.8) | -67 at ff_rc_high_cold (tt -24.3) | -73.9 at ff_rc_high_cold (tt -26.1) | -70.5 at ff_rc_high_cold (tt -22.4) |
-| differential output at 1 dB of gain loss (V) | 0.753 at ss_rc_high_cold (tt 0.933) | 0.78 at ss_rc_high_cold (tt 0.974) | 0.733 at ff_rc_low_hot (tt 0.81) | 0.947 at ff_rc_low_hot (tt 1.03) | 0.797 at ff_rc_low_hot (tt 0.886) |
-| least Vds - Vdsat of the output stack at vocm +- peak (V) | -0.0106 at ss_rc_low_hot XNCN (tt 0.0186) | -0.00615 at ss_rc_low_hot XNCN (tt 0.0237) | -0.00362 at ss_rc_low_hot XNCN (tt 0.027) | -0.00435 at ss_rc_low_hot XNCN (tt 0.0262) | -0.00995 at ss_rc_low_hot XNCN (tt 0.02) |
-| input-referred noise from 1 kHz to 10 MHz (uVrms) | 48.2 at ff_rc_high_hot (tt 41) | 33.3 at ff_rc_high_hot (tt 28) | 28.8 at ff_rc_high_hot (tt 24.3) | 27.4 at ff_rc_high_hot (tt 23) | 30.7 at ff_rc_high_hot (tt 26) |
-| input-referred density at 1 MHz (nV/rtHz) | 15 at ff_rc_high_hot (tt 12.8) | 10.3 at ff_rc_high_hot (tt 8.68) | 8.9 at ff_rc_high_hot (tt 7.53) | 8.43 at ff_rc_high_hot (tt 7.11) | 9.42 at ff_rc_high_hot (tt 8.01) |
-| input-referred density at 10 MHz (nV/rtHz) | 14.3 at ff_rc_high_hot (tt 12.1) | 9.59 at ff_rc_high_hot (tt 7.98) | 8.45 at ff_rc_high_hot (tt 7.02) | 7.84 at ff_rc_high_hot (tt 6.51) | 8.92 at ff_rc_high_hot (tt 7.47) |
+| open-loop differential gain into the integrator's load (dB) | 11.5 at ff_rc_high_cold (tt 12.4) | 23 at ff_rc_low_cold (tt 23.8) | 10.1 at ff_rc_high_cold (tt 11) | 20.8 at ff_rc_low_cold (tt 21.7) | 17.3 at ff_rc_high_cold (tt 18.2) |
+| unity-gain frequency of the differential loop gain (MHz) | 157 at ff_rc_high_cold (tt 201) | 348 at ff_rc_high_cold (tt 435) | 206 at ff_rc_high_cold (tt 263) | 405 at ff_rc_high_cold (tt 501) | 224 at ff_rc_high_cold (tt 284) |
+| phase margin of the differential loop (deg) | 76.6 at ss_rc_low_hot (tt 81.9) | 71.2 at ss_rc_low_hot (tt 77.5) | 81.5 at ss_rc_low_hot (tt 86.4) | 66.8 at ss_rc_low_hot (tt 73) | 75.1 at ss_rc_low_hot (tt 80.6) |
+| DC gain of the common-mode loop (dB) | 17.1 at ff_rc_high_cold (tt 19.7) | 22 at ff_rc_high_cold (tt 25.6) | 17.3 at ff_rc_low_cold (tt 19.5) | 19.8 at ff_rc_high_cold (tt 23.3) | 20.4 at ff_rc_high_cold (tt 23.3) |
+| unity-gain frequency of the common-mode loop (MHz) | 12.2 at ff_rc_high_cold (tt 15.6) | 11.6 at ff_rc_high_cold (tt 14.7) | 15.4 at ff_rc_high_cold (tt 18.4) | 11.7 at ff_rc_high_cold (tt 14.8) | 11.1 at ff_rc_high_cold (tt 14.1) |
+| phase margin of the common-mode loop (deg) | 62.6 at ss_rc_low_hot (tt 63.4) | 32.7 at ss_rc_high_hot (tt 34.3) | 67.9 at tt (tt 67.9) | 41.7 at ss_rc_high_hot (tt 43.3) | 53 at ss_rc_high_hot (tt 54.8) |
+| output common mode against vocm (mV) | -39.5 at ff_rc_high_cold (tt -10.8) | -52.3 at ff_rc_high_cold (tt -14.5) | -41.1 at ff_rc_high_cold (tt -14.5) | -52.8 at ff_rc_high_cold (tt -15.5) | -44.1 at ff_rc_high_cold (tt -12.4) |
+| differential output at 1 dB of gain loss (V) | 0.797 at ff_rc_high_cold (tt 0.905) | 0.911 at ff_rc_low_hot (tt 0.964) | 0.674 at ff_rc_low_hot (tt 0.773) | 0.849 at ff_rc_low_hot (tt 0.93) | 0.756 at ff_rc_low_hot (tt 0.84) |
+| least Vds - Vdsat of the output stack at vocm +- peak (V) | 0.00954 at ss_rc_low_hot XNCN (tt 0.0333) | 0.0122 at ss_rc_low_hot XNCN (tt 0.0368) | 0.0128 at ff_rc_low_hot XLP (tt 0.0447) | 0.0158 at ss_rc_low_hot XNCN (tt 0.0407) | 0.0126 at ss_rc_low_hot XNCN (tt 0.0367) |
+| input-referred noise from 1 kHz to 10 MHz (uVrms) | 39.4 at ff_rc_high_hot (tt 33) | 21 at ff_rc_high_hot (tt 17.5) | 34.3 at ff_rc_high_hot (tt 28.4) | 19.6 at ff_rc_high_hot (tt 16.2) | 29.6 at ff_rc_high_hot (tt 24.6) |
+| input-referred density at 1 MHz (nV/rtHz) | 12.1 at ff_rc_high_hot (tt 10.2) | 6.64 at ff_rc_high_hot (tt 5.53) | 10.5 at ff_rc_high_hot (tt 8.79) | 6.18 at ff_rc_high_hot (tt 5.14) | 9.22 at ff_rc_high_hot (tt 7.71) |
+| input-referred density at 10 MHz (nV/rtHz) | 12.5 at ff_rc_high_hot (tt 10.3) | 6.46 at ff_rc_high_hot (tt 5.31) | 10.8 at ff_rc_high_hot (tt 8.85) | 6.02 at ff_rc_high_hot (tt 4.94) | 9.32 at ff_rc_high_hot (tt 7.69) |
 
 The project holds both loops to 60 degrees of phase margin, the swing to 0.8 V differential and every output-stack device above saturation at 0.4 V peak. A figure that misses is listed in tests/misses, and doc/design_review.rst gives the reason.
 
@@ -160,54 +164,69 @@ Shift of Q against the ideal section, in %.
 
 | corner | none | inputs/-8 | inputs/+0 | inputs/+8 | both/-8 | both/+0 | both/+8 |
 |---|---|---|---|---|---|---|---|
-| tt | -61.35 | -65.60 | -66.04 | -66.48 | -12.31 | -4.30 | +4.79 |
-| ss_rc_low_cold | -61.33 | -65.59 | -66.02 | -66.47 | -12.84 | -4.96 | +3.95 |
-| ss_rc_low_hot | -60.48 | -64.86 | -65.30 | -65.74 | -12.64 | -4.97 | +3.68 |
-| ss_rc_high_cold | -61.09 | -65.41 | -65.85 | -66.30 | -10.97 | -2.70 | +6.69 |
-| ss_rc_high_hot | -60.07 | -64.54 | -64.99 | -65.44 | -10.71 | -2.69 | +6.41 |
-| ff_rc_low_cold | -63.16 | -67.08 | -67.50 | -67.92 | -14.12 | -5.98 | +3.25 |
-| ff_rc_low_hot | -62.10 | -66.17 | -66.60 | -67.03 | -13.95 | -6.09 | +2.80 |
-| ff_rc_high_cold | -63.02 | -66.97 | -67.39 | -67.83 | -12.31 | -3.74 | +6.03 |
-| ff_rc_high_hot | -61.76 | -65.91 | -66.34 | -66.78 | -12.05 | -3.83 | +5.52 |
+| tt | -59.99 | -65.18 | -65.68 | -66.18 | -10.39 | -2.49 | +6.39 |
+| ss_rc_low_cold | -60.26 | -65.39 | -65.89 | -66.39 | -11.27 | -3.50 | +5.21 |
+| ss_rc_low_hot | -59.02 | -64.33 | -64.84 | -65.34 | -10.94 | -3.43 | +4.95 |
+| ss_rc_high_cold | -59.77 | -65.07 | -65.58 | -66.09 | -8.85 | -0.64 | +8.60 |
+| ss_rc_high_hot | -58.40 | -63.91 | -64.43 | -64.95 | -8.47 | -0.57 | +8.30 |
+| ff_rc_low_cold | -62.32 | -67.02 | -67.50 | -67.98 | -12.57 | -4.47 | +4.63 |
+| ff_rc_low_hot | -60.96 | -65.87 | -66.35 | -66.84 | -12.31 | -4.56 | +4.13 |
+| ff_rc_high_cold | -61.88 | -66.73 | -67.22 | -67.71 | -10.19 | -1.64 | +8.03 |
+| ff_rc_high_hot | -60.32 | -65.44 | -65.94 | -66.44 | -9.83 | -1.67 | +7.51 |
 
 Shift of f0 against the ideal section, in %.
 
 | corner | none | inputs/-8 | inputs/+0 | inputs/+8 | both/-8 | both/+0 | both/+8 |
 |---|---|---|---|---|---|---|---|
-| tt | -25.78 | -8.64 | -7.09 | -5.53 | -3.65 | -1.59 | +0.50 |
-| ss_rc_low_cold | -25.51 | -8.40 | -6.86 | -5.30 | -3.45 | -1.39 | +0.69 |
-| ss_rc_low_hot | -24.71 | -8.17 | -6.68 | -5.18 | -3.37 | -1.39 | +0.61 |
-| ss_rc_high_cold | -25.95 | -8.87 | -7.33 | -5.77 | -3.85 | -1.79 | +0.29 |
-| ss_rc_high_hot | -25.01 | -8.58 | -7.10 | -5.60 | -3.75 | -1.77 | +0.23 |
-| ff_rc_low_cold | -27.13 | -8.88 | -7.23 | -5.56 | -3.64 | -1.44 | +0.79 |
-| ff_rc_low_hot | -26.04 | -8.57 | -6.99 | -5.40 | -3.54 | -1.44 | +0.68 |
-| ff_rc_high_cold | -27.64 | -9.37 | -7.71 | -6.04 | -4.05 | -1.84 | +0.40 |
-| ff_rc_high_hot | -26.37 | -8.98 | -7.41 | -5.83 | -3.91 | -1.82 | +0.30 |
+| tt | -26.00 | -9.08 | -7.54 | -5.98 | -3.89 | -1.81 | +0.30 |
+| ss_rc_low_cold | -25.91 | -8.87 | -7.32 | -5.76 | -3.69 | -1.60 | +0.52 |
+| ss_rc_low_hot | -24.76 | -8.51 | -7.03 | -5.54 | -3.56 | -1.57 | +0.43 |
+| ss_rc_high_cold | -26.37 | -9.42 | -7.88 | -6.32 | -4.15 | -2.06 | +0.06 |
+| ss_rc_high_hot | -25.11 | -9.00 | -7.54 | -6.07 | -3.99 | -2.01 | -0.01 |
+| ff_rc_low_cold | -27.69 | -9.40 | -7.73 | -6.05 | -3.90 | -1.65 | +0.63 |
+| ff_rc_low_hot | -26.29 | -8.97 | -7.39 | -5.80 | -3.75 | -1.63 | +0.52 |
+| ff_rc_high_cold | -28.15 | -9.96 | -8.29 | -6.61 | -4.36 | -2.11 | +0.17 |
+| ff_rc_high_hot | -26.60 | -9.45 | -7.89 | -6.32 | -4.17 | -2.06 | +0.08 |
 
 Worst shift and spread over the corners of each setting, in %.
 
 | Setting | f0 worst | f0 spread | Q worst | Q spread |
 |---|---|---|---|---|
-| none | -27.64 at ff_rc_high_cold | 2.93 | -63.16 at ff_rc_low_cold | 3.09 |
-| inputs/-8 | -9.37 at ff_rc_high_cold | 1.20 | -67.08 at ff_rc_low_cold | 2.53 |
-| inputs/+0 | -7.71 at ff_rc_high_cold | 1.03 | -67.50 at ff_rc_low_cold | 2.51 |
-| inputs/+8 | -6.04 at ff_rc_high_cold | 0.87 | -67.92 at ff_rc_low_cold | 2.48 |
-| both/-8 | -4.05 at ff_rc_high_cold | 0.68 | -14.12 at ff_rc_low_cold | 3.40 |
-| both/+0 | -1.84 at ff_rc_high_cold | 0.45 | -6.09 at ff_rc_low_hot | 3.41 |
-| both/+8 | +0.79 at ff_rc_low_cold | 0.56 | +6.69 at ss_rc_high_cold | 3.89 |
+| none | -28.15 at ff_rc_high_cold | 3.39 | -62.32 at ff_rc_low_cold | 3.92 |
+| inputs/-8 | -9.96 at ff_rc_high_cold | 1.45 | -67.02 at ff_rc_low_cold | 3.11 |
+| inputs/+0 | -8.29 at ff_rc_high_cold | 1.26 | -67.50 at ff_rc_low_cold | 3.07 |
+| inputs/+8 | -6.61 at ff_rc_high_cold | 1.07 | -67.98 at ff_rc_low_cold | 3.03 |
+| both/-8 | -4.36 at ff_rc_high_cold | 0.80 | -12.57 at ff_rc_low_cold | 4.10 |
+| both/+0 | -2.11 at ff_rc_high_cold | 0.54 | -4.56 at ff_rc_low_hot | 3.99 |
+| both/+8 | +0.63 at ff_rc_low_cold | 0.64 | +8.60 at ss_rc_high_cold | 4.47 |
 
-With legs on the input resistors only, Q falls by 67%, because the op-amps still drive the resistors into the other summing node and the shift resistors, whose current, amplified at the summing node by its conductance over the input gm, damps the loop. That cannot be centred, so the design puts legs at both ends. Then the spread of Q over the corners is 3.41% without tracking error and 20.81% with it, against the ripple budget's 1%. At tt, Q moves by 1.07% per % of tracking error, so the legs would have to track within 0.94% for the tracking alone to keep Q within 1%, and the corner spread already exceeds the budget. doc/design_review.rst, row P16, gives what was tried.
+With legs on the input resistors only, Q falls by 68%, because the op-amps still drive the resistors into the other summing node and the shift resistors, whose current, amplified at the summing node by its conductance over the input gm, damps the loop. That cannot be centred, so the design puts legs at both ends. Then the spread of Q over the corners is 3.99% without tracking error and 21.17% with it, against the ripple budget's 1%. At tt, Q moves by 1.05% per % of tracking error, so the legs would have to track within 0.95% for the tracking alone to keep Q within 1%, and the corner spread already exceeds the budget. doc/design_review.rst, row P16, gives what was tried.
+
+## Noise contribution
+
+The filter's output noise at ss_rc_high_hot comes from the measured method. The resistors and shift resistors are the filter's own .noise with ideal op-amps. Each op-amp adds its noise bench's input-referred spectrum, with the thermal noise of its own unit chains, through its noise gain in the filter, and its legs add the kit's drain-current noise spectrum at their bias (white factor 3.96 times 4kT gm, with flicker noise in band) per half, referred through the input pair's gm. The total is 473.2 uVrms against the noise row's 400 uVrms.
+
+| Part | Output noise (uVrms) | Op-amp (uVrms) | Legs (uVrms) | Input gm (mS) |
+|---|---|---|---|---|
+| resistors and shift resistors | 357.3 |  |  |  |
+| fos | 116.7 | 99.1 | 61.6 | 0.96 |
+| bq1a | 148.7 | 125.3 | 80.1 | 2.22 |
+| bq1b | 140.7 | 119.8 | 73.8 | 1.30 |
+| bq2a | 159.1 | 134.8 | 84.5 | 2.54 |
+| bq2b | 124.2 | 106.7 | 63.6 | 1.39 |
+| op-amps and legs | 310.3 | 263.5 | 163.8 |  |
+| total | 473.2 |  |  |  |
 
 ## Another specification
 
-lpf3 names lpf5 as the owner of its op-amp, so `bin/kearc opamp specs/lpf3.tcl` checks the drawn op-amp against lpf3's integrators with their own bias currents instead of sizing a new one. Its least margin at the extremes is +8 mV, the folding node of bq1a at ss_rc_high_cold/sim, against the legs' 0.40 V.
+lpf3 names lpf5 as the owner of its op-amp, so `bin/kearc opamp specs/lpf3.tcl` checks the drawn op-amp against lpf3's integrators with their own bias currents instead of sizing a new one. Its least margin at the extremes is +49 mV, the folding node of bq1a at ff_rc_low_hot/physical, against the legs' 0.35 V.
 
 | Op-amp | C (pF) | Top code (pF) | Smallest R (kOhm) | Legs (uS) | Leg drains | With legs (uA) | Without (uA) | gm (mS) | A0 (dB) | fu (MHz) | Noise (nV/rtHz) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| fos | 5.227 | 8.499 | 12.04 | 124.3 | 6 | 37.2 | 82.9 | 1.04 | 18.4 | 367.9 | 8.30 |
-| bq1a | 5.227 | 8.499 | 24.07 | 225.5 | 6 | 31.0 | 113.9 | 1.04 | 20.3 | 367.9 | 8.67 |
-| bq1b | 5.227 | 8.499 | 12.04 | 142.4 | 4 | 37.8 | 90.2 | 1.04 | 21.9 | 367.9 | 7.66 |
+| fos | 5.227 | 8.499 | 12.04 | 124.3 | 6 | 37.2 | 82.9 | 0.97 | 17.9 | 252.2 | 7.49 |
+| bq1a | 5.227 | 8.499 | 24.07 | 225.5 | 6 | 31.0 | 113.9 | 0.97 | 19.7 | 252.2 | 8.12 |
+| bq1b | 5.227 | 8.499 | 12.04 | 142.4 | 4 | 37.8 | 90.2 | 0.97 | 21.4 | 252.2 | 7.29 |
 
 ## What the benches leave out
 
-The legs are ideal, so their output conductance, their drains' capacitance on the folding nodes and the replica's error are not in these figures. The bias currents are ideal and noiseless. ngspice gives the sense resistors no thermal noise. The benches run at the nine simulated corners, and the operating points also with the physical temperature factor.
+The legs are ideal, so their output conductance, their drains' capacitance on the folding nodes and the replica's error are not in these figures. The bias currents are ideal and noiseless. The benches run at the nine simulated corners, and the operating points also with the physical temperature factor.

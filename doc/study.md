@@ -100,6 +100,31 @@ Legs at the driving end of each resistor between op-amps cut the Q spread that t
 | inputs | 405 | 373 | 3.98 | 4.47 | 6.9 % |
 | both | 385 | 354 | 6.03 | 6.80 | 2.1 % |
 
+## Measured noise of the specification's point
+
+The figures above rank candidates with a quick model. The noise of a sized point comes from the measured method: the resistors' .noise of the whole filter with ideal op-amps, each op-amp's own noise-bench spectrum (with its unit chains' thermal noise) through its noise gain, and its legs' drain-current noise spectrum from the kit's .noise at their bias, referred through the input pair's gm. For the specification's point, with its op-amps sized by `bin/kearc opamp`, it gives the following.
+
+| Corner | Total (uVrms) | Resistors (uVrms) | Op-amps (uVrms) | Legs (uVrms) |
+|---|---|---|---|---|
+| ss_rc_high_hot | 473.2 | 357.3 | 263.5 | 163.8 |
+| ff_rc_high_hot | 488.8 | 357.3 | 288.8 | 166.8 |
+
+## The supply floor
+
+Every output branch of an op-amp is class A, so the DC current of its nfet cascode must exceed the peak current the cascode swings. The peaks come from two-tone runs of each section with the filter's own levels at tone pairs from 0.5 to 4.6 MHz (specs/lpf5.peaks, written by `make peaks`). At tt they sum to 458 uA a side over the five op-amps, 0.56 of the 823 uA that the resistor currents at 0.4 V read. At 5.227 pF the class-A part alone is twice that with the 20 % margin that kearc opamp keeps, 1.10 mA at tt.
+
+At each folding node the legs and the folding source carry the pfet load's DC current plus half the tail, and the load's DC current is what the cascode carries plus the output's DC current. Each side therefore sinks the larger of its legs' current and its peak with margin plus half the tail, and an op-amp draws twice that, twice its output DC current and its bias branches. With its tail paid whatever the legs carry, an op-amp draws at least twice its peak plus its tail, plus its shift current and its share of the bias.
+
+A leg that stays in triode at the bottom of a 0.4 V swing has Id/gm of at least 0.4 V plus Vds/2 plus the corner spread of its threshold. At the specification's point, nfet_03v3_nvt of L 0.9 um at a 0.90 V gate and Vds 0.25 V, Id/gm is 0.947 V at tt, and the legs' 3805 uS at tt over both halves draw 3.65 mA. The legs, not the class-A floor, then set every branch, and the folding sources sit at their floor.
+
+| Case | Legs (mA) | Class A (mA) | Tails (mA) | Shift (mA) | Bias branches (mA) | Floor (mA) | kearc opamp (mA) | Difference |
+|---|---|---|---|---|---|---|---|---|
+| tt/sim | 3.652 | 1.099 | 1.307 | 0.757 | 0.466 | 4.875 | 4.854 | +0.4 % |
+| ff_rc_low_hot/sim | 4.947 | 1.294 | 1.894 | 0.892 | 0.642 | 6.481 | 6.451 | +0.5 % |
+| ff_rc_low_hot/physical | 5.623 | 1.471 | 2.190 | 1.014 | 0.724 | 7.361 | 7.325 | +0.5 % |
+
+The floor column adds each op-amp's twice larger branch, its output DC current and its bias branches, from kearc's own currents. The kearc opamp column is the supply current of the five op-amps' operating points with their legs' DC sinks and the shift resistors' DC current, as `bin/kearc opamp` prints it, without the 0.4 mA of the bias, replica and monitor. The two agree within 5 %, which checks the derivation against the simulated op-amps.
+
 ## Method
 
 The candidates are base capacitances of 3.0, 4.0, 5.0, 6.0, 7.0, 8.0 pF and the built bank's, Vicm from 0.50 V to 0.75 V, the leg devices nfet_03v3_nvt at L 0.5 um, nfet_03v3_nvt at L 0.9 um, nfet_01v8 at L 0.5 um, nfet_01v8 at L 0.9 um, nfet_01v8_lvt at L 0.5 um, nfet_01v8_lvt at L 0.9 um, leg Vds of 0.10, 0.15, 0.20, 0.25, 0.30 V, legs on the input resistors only or at both ends, input pair lengths of 0.15 and 0.25 um, and an input gm of 1.0, 1.5, 2.0, 3.0, 4.0 mS. That gives 12600 points, of which 1400 are usable.
@@ -115,4 +140,4 @@ kearc values sized every pair of base capacitance and vicm.
 | allocation | 20 uA in each output branch, 0.4 mA for the bias, replica and monitor |
 | tail headroom | VDD minus Vicm, minus the input device's Vsg at its corner current, minus the Vdsat of a pfet_01v8 tail of L 0.5 um at gm/ID 12, minus 150 mV |
 
-The op-amp's own noise assumes the input pair gives 4/3 of 4kT/gm and its folding and load devices half as much again. Flicker noise, the level-shift path's share of the op-amp's output current and the bias noise are not modelled, and the common-mode loop is taken to hold. The run took 39 s on 8 workers.
+The op-amp's own noise assumes the input pair gives 4/3 of 4kT/gm and its folding and load devices half as much again. Flicker noise, the level-shift path's share of the op-amp's output current and the bias noise are not modelled, and the common-mode loop is taken to hold. The run took 44 s on 6 workers.
