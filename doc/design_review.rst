@@ -368,10 +368,13 @@ redesign.
        V peak the nfet cascode leaves saturation by up to 11 mV at
        ss_rc_low_hot.
      - serious
-     - None yet. The legs' step chooses the leg's Vds and source level with
-       this window.
-     - The opamp-headroom and opamp-swing-margin_v lines of
-       benches/opamp.tcl, listed misses.
+     - The legs run at Vds 0.25 V, and kearc opamp checks the stacks under
+       and over the output (T17). The folding node now keeps at least 6 mV
+       at the extremes. At 0.4 V peak the nfet cascodes hold, but the pfet
+       cascode of fos leaves saturation by 4 mV at ff_rc_low_hot, since the
+       loads at gm/ID 5 take most of the room over a 0.9 V output.
+     - The opamp-headroom line of benches/opamp.tcl passes, and its
+       opamp-swing-margin_v line is a listed miss.
      - open
    * - P16
      - The last biquad's Q spreads over the corners with transistor-level
@@ -386,7 +389,7 @@ redesign.
        sources raised by as much, left the spread at 4.6% with a folding
        source out of saturation at three corners (tclsh
        benches/bq2_bench.tcl specs/lpf5.tcl), so a larger gm alone does not
-       close the gap.
+       close the gap. The op-amps sized for noise read 4.52% and 22.3%.
      - The opamp-section-q-spread and opamp-section-q-tracking lines of
        benches/opamp.tcl, listed misses.
      - open
@@ -409,23 +412,88 @@ redesign.
        and tests/bq2bench.test at tt.
      - covered
    * - P19
-     - The differential loop of bq1b keeps 57.4 degrees of phase margin at
+     - The differential loop of bq1b kept 57.4 degrees of phase margin at
        ss_rc_low_hot against the project's 60, from the input cascode's
-       source node and the folding node at its 0.6 GHz crossing.
+       source node and the folding node at its 0.6 GHz crossing. The
+       op-amps sized for noise keep at least 69.3 degrees (bq2a at
+       ss_rc_low_hot), but their common-mode loop keeps 59.7 degrees in fos
+       at ss_rc_high_hot, from the larger gates of the quiet loads on the
+       error amplifier's output.
      - moderate
-     - None yet.
-     - The opamp-loop-pm_deg line of benches/opamp.tcl, a listed miss.
+     - The sense zero moved from 25 MHz to 12 MHz, where the common-mode
+       margin peaks (52.8 degrees at 25 MHz over three corners).
+     - The opamp-loop-pm_deg line of benches/opamp.tcl passes, and its
+       opamp-cmloop-pm_deg line is a listed miss.
      - open
    * - P20
-     - With its legs in place, an op-amp in its integrator reaches 0.733 V
+     - With its legs in place, an op-amp in its integrator reaches 0.632 V
        of differential output at 1 dB of gain loss at bq1b ff_rc_low_hot
-       against the project's 0.8 V. The DC bench still lets the op-amp
+       against the project's 0.8 V (0.733 V before the loads ran at gm/ID
+       5). The DC bench still lets the op-amp
        carry its local resistor's current, which at signal frequencies
        returns through the capacitor.
      - moderate
      - None yet.
      - The opamp-swing-swing_v line of benches/opamp.tcl, a listed miss.
      - open
+   * - T16
+     - The legs' floor and the class-A floor add through the tails. At each
+       folding node the legs and the folding source carry the pfet load's
+       DC plus half the tail, and the load's DC must exceed the peak that
+       its cascode swings. kearc's estimate of that peak, the resistor
+       currents at 0.4 V, reads 823 uA a side at tt over the five op-amps,
+       and the two-tone runs read 458 uA, so branches sized to the estimate
+       cost current and branches sized below the peak cut off at the IMD
+       peaks.
+     - serious
+     - The folding sources follow the replica current, 1/R, and are sized
+       at the case that leaves their cascode least. Every cascode keeps 20 %
+       over its measured peak, the greatest over two-tone runs of each
+       section at tone pairs from 0.5 to 4.6 MHz with the filter's own
+       levels (specs/lpf5.peaks, make peaks). Each op-amp's tail pays for
+       its input gm. doc/study.md derives the floor and checks it against
+       kearc opamp's supply lines within 0.5 %. At lpf5's legs (Id/gm
+       0.95 V) the legs carry every branch, and the op-amps draw 7.33 mA at
+       ff_rc_low_hot with the temperature factor.
+     - tests/opamp.test (cascode-carries-peak, fold-balance,
+       fold-follows-r, fold-binds, fold-floor-lpf5, peaks-estimate-above),
+       tests/tones.test, the study-floor-check line of make study. The
+       least cascode current of the whole filter's IMD transient comes with
+       the imd bench.
+     - sizing covered, supply row open
+   * - T17
+     - The leg stack does not fit under a 0.65 V output common mode. At the
+       bottom of the swing the output sits at 0.25 V, under the leg's Vds,
+       its cascode and the nfet cascode. lpf5's own legs at Vds 0.30 V left
+       the stack 17 mV short at ff_rc_low_hot with the temperature factor
+       and left triode at ss, -40 C by 10 mV.
+     - serious
+     - kearc opamp checks the stacks under and over the output at the ends
+       of the swing at every corner and mode, and the legs' triode by the
+       model's own vdsat at every corner, and refuses with a message that
+       names the stack or the corner. lpf5 and lpf3 run their legs at Vds
+       0.25 V, which keeps 40 mV of triode margin.
+     - tests/opamp.test (stack-margin-inside, stack-margin-past,
+       stack-under-065, stack-under-lpf5, stack-over, legs-triode,
+       legs-stack-first), tests/leg.test (the triode check 1 mV either side
+       of vdsat).
+     - covered
+   * - T19
+     - ngspice gives res_xhigh_po no thermal noise, so the op-amp's noise
+       bench missed the noise of its own unit chains, and loads degenerated
+       by unit resistors would read too quiet.
+     - moderate
+     - The noise bench finds every chain of unit resistors in the op-amp's
+       netlist and adds 4kT/R across its ends from an ideal resistor whose
+       current a controlled source copies. Against ideal noisy resistors in
+       place of the chains, bq1a at ss_rc_high_hot read 29.2624 against
+       29.2636 uVrms, and chain by chain 2.748 against 2.749 uV. The chains
+       are 0.2 % of the op-amp's noise power today, since no load is
+       degenerated.
+     - tests/opbench.test (opbench-chains-hand, opbench-chains-lpf5,
+       opbench-noisy-netlist, opbench-prepare-noise-chains,
+       opbench-live-chains-ideal, opbench-live-chains-dropped).
+     - covered
 
 Runs behind the figures
 -----------------------
@@ -442,4 +510,7 @@ on specs/lpf5.tcl and specs/lpf3.tcl, the R1 and P10 figures from make
 study, as doc/study.md gives them, and the P12 figures from the comparison
 in tests/gmid.test. The R6 and P13 to P20 figures come from the run of
 benches/opamp.tcl that doc/opamp.md names, and from ``bin/kearc opamp
-specs/lpf5.tcl``.
+specs/lpf5.tcl``. The T16 figures come from make peaks and make study, as
+doc/study.md gives them, the T17 figures from ``bin/kearc opamp`` on lpf5
+with Vds 0.30 V and from tests/leg.test, and the T19 figures from the live
+chain cases of tests/opbench.test.

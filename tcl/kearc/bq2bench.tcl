@@ -245,13 +245,17 @@ proc kearc::bq2bench::netlist {bench plan corner options} {
     }
 
     # Start the transistor-level op-amps near their levels
+    # The folding nodes are left free and gmin is stepped in 100 steps, since
+    # a start at the folding level, or a direct solution from the outputs'
+    # level alone, led decks with legs 8 % strong or none into a latched
+    # solution with outputs beyond the rails, which only the ideal legs and
+    # their DC sinks can hold.
     if {!$ideal} {
-        set fold [format %.3f [dict get $sized fold_level]]
+        lappend lines "" ".options gminsteps=100"
         set nodes {}
         foreach opamp [dict get $bench opamps] {
             set name [dict get $opamp name]
-            lappend nodes "v([dict get $opamp outp])=$vocm" "v([dict get $opamp outn])=$vocm" \
-                "v(${name}_foldp)=$fold" "v(${name}_foldn)=$fold" "v(x$name.cms)=$vocm"
+            lappend nodes "v([dict get $opamp outp])=$vocm" "v([dict get $opamp outn])=$vocm" "v(x$name.cms)=$vocm"
         }
         lappend lines "" ".nodeset [join $nodes]"
     }

@@ -124,6 +124,16 @@ cannot be centred, so specs/lpf5.tcl and specs/lpf3.tcl put legs at both ends
 of every resistor between op-amps. The study gives that point 385 uVrms and
 6.80 mA with the temperature factor.
 
+Those are the quick model's figures, which only rank the candidates. With
+the op-amps sized for noise by `bin/kearc opamp`, the measured method gives
+the specification's point 477 uVrms at ss_rc_high_hot, and the op-amps with
+their legs and the shift current draw 7.33 mA at ff_rc_low_hot with the
+temperature factor, before the 0.4 mA of the bias. doc/study.md gives both,
+and derives the supply floor: every output branch is class A, so an op-amp
+draws at least twice its measured peak plus its tail, and at lpf5's legs the
+legs' own current sets every branch. The legs run at Vds 0.25 V, since at
+0.30 V they leave triode at the bottom of the swing at ss, -40 C.
+
 ## Measured noise
 
 `tclsh benches/noise.tcl specs/lpf5.tcl` measures the filter's output noise
@@ -146,15 +156,15 @@ For lpf5 as it stands the script gives these figures (the run of
 
 | Part at ss_rc_high_hot | uVrms |
 |---|---|
-| total | 473 |
+| total | 477 |
 | resistors and shift resistors | 357 |
-| op-amps | 264 |
+| op-amps | 270 |
 | legs, white factor 3.96 with flicker noise | 164 |
 
 The method weighs each op-amp's spectrum with the noise gain of ideal
 op-amps. A whole-filter run with bq2a's op-amp at transistor level reads
-110 uVrms with its legs injecting and 93 uVrms with its legs as DC sinks,
-where the method gives 135, so both checks against it are listed misses.
+112 uVrms with its legs injecting and 95 uVrms with its legs as DC sinks,
+where the method gives 137, so both checks against it are listed misses.
 The bench's spectrum through each run's own noise gain gives the run's
 figure, so the gap is the noise gain of the uncentred filter with one
 transistor-level op-amp.

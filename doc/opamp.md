@@ -6,17 +6,17 @@ Every integrator of the filter uses one fully differential folded-cascode op-amp
 
     tclsh benches/opamp.tcl spec=specs/lpf5.tcl check=specs/lpf3.tcl page=doc/opamp.md
 
-on 6 workers, which took 40 s.
+on 7 workers, which took 51 s.
 
 ## Design
 
 A pfet_01v8 input pair of L 0.15 um sits in its own well on the tail, and each input device drains through a pfet cascode, whose gate is on VSS, into the folding node under the opposite output. nfet_01v8 folding sources and cascodes carry the current down, and pfet loads and cascodes carry it up, so that (OUTP - OUTN) = +A (INP - INN). The injection legs join the folding nodes, FOLDP under OUTP and FOLDN under OUTN, so the folding sources carry only what the legs don't. The input cascodes keep the short input devices' output conductance from taking a share of the legs' current.
 
-Every output branch is class A, so its nfet cascode carries more DC current than the peak it swings. The peak of each op-amp comes from a two-tone run of its section (specs/lpf5.peaks, see below), and each cascode keeps 20% more than that peak at every corner and mode. At each folding node the legs and the folding source carry the pfet load's DC plus half the tail. The folding source follows the replica current, 1/R, and is sized at the case that leaves its cascode least. The folding sources and the loads are long (L 2.0 and 2.0 um) and run at low gm/ID (8 and 5), since they carry current beside the input pair and their noise, much of it flicker noise in a band that starts at 1 kHz, reaches the input through the pair's gm.
+Every output branch is class A, so its nfet cascode carries more DC current than the peak it swings. The peak of each op-amp comes from a two-tone run of its section (specs/lpf5.peaks, see below), and each cascode keeps 20% more than that peak at every corner and mode. At each folding node the legs and the folding source carry the pfet load's DC plus half the tail. The folding source follows the replica current, 1/R, and is sized at the case that leaves its cascode least. The folding sources and the loads are long (L 2.0 and 1.0 um) and run at low gm/ID (8 and 5), since they carry current beside the input pair and their noise, much of it flicker noise in a band that starts at 1 kHz, reaches the input through the pair's gm.
 
-The common-mode loop senses the outputs through 14 unit resistors a side, at least 20 times the smallest resistor that an output drives, each bridged by a MiM capacitor of 5.2 um square for a zero near the loop's crossing. An nfet error pair compares the sense node with VOCM and steers both pfet loads through a diode that they mirror 2.0 um for um at 16 times its width. The loads' current therefore follows whatever the legs, the folding sources and the outputs' DC current need at each corner.
+The common-mode loop senses the outputs through 14 unit resistors a side, at least 20 times the smallest resistor that an output drives, each bridged by a MiM capacitor of 7.5 um square for a zero near the loop's crossing. An nfet error pair compares the sense node with VOCM and steers both pfet loads through a diode that they mirror 1.0 um for um at 16 times its width. The loads' current therefore follows whatever the legs, the folding sources and the outputs' DC current need at each corner.
 
-The cascode gates are replicas of their cascodes at the same current density, raised by IBCAS through unit resistors, 10 for the folding node and 9 for the loads. IBCAS is a current of a fixed voltage over unit resistors, so that these drops hold over the corners.
+The cascode gates are replicas of their cascodes at the same current density, raised by IBCAS through unit resistors, 10 for the folding node and 10 for the loads. IBCAS is a current of a fixed voltage over unit resistors, so that these drops hold over the corners.
 
 | Port | Direction | Use |
 |---|---|---|
@@ -42,30 +42,30 @@ Each device is sized from the gm/ID tables at the corner that binds it. The inpu
 | XCMR | cm reference | nfet_01v8 | 4.00 | 0.50 | 1 | 26.3 | 11.3 | 0.775 | 0.143 | bq1b |
 | XFR | fold reference | nfet_01v8 | 5.00 | 2.00 | 1 | 5.0 | 14.5 | 0.676 | 0.124 | fos |
 | XCR | cascode reference | nfet_01v8 | 1.50 | 2.00 | 1 | 4.8 | 8.2 | 0.793 | 0.205 | fos |
-| XPBS | pbias sink | nfet_01v8 | 1.50 | 2.00 | 1 | 4.6 | 8.3 | 0.438 | 0.205 | fos |
-| XPBM | pbias mirror | pfet_01v8 | 2.00 | 2.00 | 1 | 4.6 | 5.2 | 1.360 | 0.327 | fos |
-| XNCS | ncascode source | pfet_01v8 | 2.00 | 2.00 | 1 | 4.6 | 5.2 | 0.669 | 0.327 | fos |
-| XNCD | ncascode diode | nfet_01v8 | 2.72 | 0.50 | 1 | 4.6 | 17.4 | 0.761 | 0.090 | fos |
-| XPBD | pcascode diode | pfet_01v8 | 7.68 | 0.50 | 1 | 4.6 | 15.0 | 1.111 | 0.104 | fos |
-| XPBC | pbias sink | nfet_01v8 | 1.50 | 2.00 | 1 | 4.6 | 8.2 | 0.356 | 0.205 | fos |
+| XPBS | pbias sink | nfet_01v8 | 1.50 | 2.00 | 1 | 4.7 | 8.3 | 0.492 | 0.205 | fos |
+| XPBM | pbias mirror | pfet_01v8 | 1.00 | 1.00 | 1 | 4.7 | 5.2 | 1.305 | 0.341 | fos |
+| XNCS | ncascode source | pfet_01v8 | 1.00 | 1.00 | 1 | 4.6 | 5.2 | 0.669 | 0.341 | fos |
+| XNCD | ncascode diode | nfet_01v8 | 2.72 | 0.50 | 1 | 4.6 | 17.4 | 0.760 | 0.090 | fos |
+| XPBD | pcascode diode | pfet_01v8 | 7.68 | 0.50 | 1 | 4.6 | 15.1 | 1.118 | 0.104 | fos |
+| XPBC | pbias sink | nfet_01v8 | 1.50 | 2.00 | 1 | 4.6 | 8.2 | 0.315 | 0.205 | fos |
 | XTAIL | tail | pfet_01v8 | 1164.00 | 0.50 | 24 | 377.3 | 16.1 | 0.508 | 0.084 | bq2a |
 | XINP | input | pfet_01v8 | 320.00 | 0.15 | 64 | 188.7 | 15.1 | 0.305 | 0.075 | bq2a |
 | XINN | input | pfet_01v8 | 320.00 | 0.15 | 64 | 188.7 | 15.1 | 0.305 | 0.075 | bq2a |
-| XICP | input cascode | pfet_01v8 | 100.00 | 0.25 | 20 | 188.7 | 12.6 | 0.608 | 0.128 | bq2a |
-| XICN | input cascode | pfet_01v8 | 100.00 | 0.25 | 20 | 188.7 | 12.6 | 0.608 | 0.128 | bq2a |
-| XFP | fold | nfet_01v8 | 5.00 | 2.00 | 1 | 4.9 | 14.6 | 0.405 | 0.124 | fos |
-| XFN | fold | nfet_01v8 | 5.00 | 2.00 | 1 | 4.9 | 14.6 | 0.405 | 0.124 | fos |
-| XNCP | ncascode | nfet_01v8 | 170.00 | 0.50 | 34 | 302.6 | 17.3 | 0.509 | 0.090 | bq1b |
-| XNCN | ncascode | nfet_01v8 | 170.00 | 0.50 | 34 | 302.6 | 17.3 | 0.509 | 0.090 | bq1b |
-| XPCP | pcascode | pfet_01v8 | 680.00 | 0.50 | 136 | 426.2 | 14.8 | 0.584 | 0.108 | bq1b |
-| XPCN | pcascode | pfet_01v8 | 680.00 | 0.50 | 136 | 426.2 | 14.8 | 0.584 | 0.108 | bq1b |
-| XLP | load | pfet_01v8 | 292.00 | 2.00 | 16 | 426.2 | 6.4 | 0.331 | 0.260 | bq1b |
-| XLN | load | pfet_01v8 | 292.00 | 2.00 | 16 | 426.2 | 6.4 | 0.331 | 0.260 | bq1b |
+| XICP | input cascode | pfet_01v8 | 100.00 | 0.25 | 20 | 188.7 | 12.6 | 0.609 | 0.128 | bq2a |
+| XICN | input cascode | pfet_01v8 | 100.00 | 0.25 | 20 | 188.7 | 12.6 | 0.609 | 0.128 | bq2a |
+| XFP | fold | nfet_01v8 | 5.00 | 2.00 | 1 | 4.9 | 14.6 | 0.404 | 0.124 | fos |
+| XFN | fold | nfet_01v8 | 5.00 | 2.00 | 1 | 4.9 | 14.6 | 0.404 | 0.124 | fos |
+| XNCP | ncascode | nfet_01v8 | 170.00 | 0.50 | 34 | 302.6 | 17.3 | 0.508 | 0.090 | bq1b |
+| XNCN | ncascode | nfet_01v8 | 170.00 | 0.50 | 34 | 302.6 | 17.3 | 0.508 | 0.090 | bq1b |
+| XPCP | pcascode | pfet_01v8 | 680.00 | 0.50 | 136 | 426.2 | 14.8 | 0.552 | 0.108 | bq1b |
+| XPCN | pcascode | pfet_01v8 | 680.00 | 0.50 | 136 | 426.2 | 14.8 | 0.552 | 0.108 | bq1b |
+| XLP | load | pfet_01v8 | 144.00 | 1.00 | 16 | 426.2 | 6.4 | 0.365 | 0.268 | bq1b |
+| XLN | load | pfet_01v8 | 144.00 | 1.00 | 16 | 426.2 | 6.4 | 0.365 | 0.268 | bq1b |
 | XET | error tail | nfet_01v8 | 8.00 | 0.50 | 2 | 47.4 | 11.1 | 0.215 | 0.142 | bq1b |
-| XES | error pair | nfet_01v8 | 35.00 | 0.50 | 7 | 20.0 | 20.7 | 0.305 | 0.064 | bq1b |
-| XER | error pair | nfet_01v8 | 35.00 | 0.50 | 7 | 27.4 | 19.8 | 0.261 | 0.070 | bq1b |
-| XDS | error load | pfet_01v8 | 18.25 | 2.00 | 1 | 20.0 | 7.6 | 1.278 | 0.225 | bq1b |
-| XDR | error load | pfet_01v8 | 18.25 | 2.00 | 1 | 27.4 | 6.5 | 1.322 | 0.260 | bq1b |
+| XES | error pair | nfet_01v8 | 35.00 | 0.50 | 7 | 19.6 | 20.7 | 0.331 | 0.063 | bq1b |
+| XER | error pair | nfet_01v8 | 35.00 | 0.50 | 7 | 27.8 | 19.8 | 0.281 | 0.070 | bq1b |
+| XDS | error load | pfet_01v8 | 9.00 | 1.00 | 1 | 19.6 | 7.7 | 1.253 | 0.228 | bq1b |
+| XDR | error load | pfet_01v8 | 9.00 | 1.00 | 1 | 27.8 | 6.5 | 1.302 | 0.268 | bq1b |
 
 Each op-amp gets its own bias currents. Its input gm is the specification's input_gm for it, at gm/ID 15.0 at tt over a tail at 16.0, and its tail pays for that gm whatever the legs carry. The peak is the cascode's measured peak at tt, and the folding source is sized at the case named.
 
@@ -83,54 +83,54 @@ The table gives what each integrator asks at tt beside what the op-amp reaches t
 
 | Op-amp | C (pF) | Top code (pF) | Smallest R (kOhm) | Legs (uS) | Leg drains | With legs (uA) | Without (uA) | gm (mS) | A0 (dB) | fu (MHz) | Noise (nV/rtHz) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| fos | 5.227 | 8.499 | 5.35 | 232.8 | 5 | 82.2 | 167.9 | 1.07 | 13.2 | 276.5 | 7.81 |
-| bq1a | 5.227 | 8.499 | 16.05 | 435.8 | 11 | 38.7 | 199.1 | 2.49 | 25.1 | 615.3 | 4.17 |
-| bq1b | 5.227 | 8.499 | 5.35 | 415.0 | 12 | 154.5 | 307.2 | 1.46 | 12.3 | 371.5 | 6.64 |
-| bq2a | 5.227 | 8.499 | 6.02 | 492.5 | 11 | 82.2 | 263.5 | 2.85 | 23.3 | 698.2 | 3.84 |
-| bq2b | 5.227 | 8.499 | 8.02 | 326.4 | 7 | 74.5 | 194.6 | 1.56 | 19.8 | 394.6 | 5.88 |
+| fos | 5.227 | 8.499 | 5.35 | 232.8 | 5 | 82.2 | 167.9 | 1.07 | 13.2 | 252.1 | 7.80 |
+| bq1a | 5.227 | 8.499 | 16.05 | 435.8 | 11 | 38.7 | 199.1 | 2.49 | 25.1 | 563.6 | 4.16 |
+| bq1b | 5.227 | 8.499 | 5.35 | 415.0 | 12 | 154.5 | 307.2 | 1.46 | 12.3 | 339.2 | 6.64 |
+| bq2a | 5.227 | 8.499 | 6.02 | 492.5 | 11 | 82.2 | 263.5 | 2.85 | 23.3 | 640.1 | 3.84 |
+| bq2b | 5.227 | 8.499 | 8.02 | 326.4 | 7 | 74.5 | 194.6 | 1.56 | 19.8 | 360.5 | 5.88 |
 
 The last biquad sets the op-amp's speed. A biquad's Q moves by about 2 Q f0 / fu times the share of its output current that the op-amp supplies itself, and its loss moves Q by about 2 Q times that share over the DC gain. These first-order estimates give the following, and the section bench below replaces them.
 
     bq2: f0 4.971 MHz, Q 5.556, Q spread budget 1.0 %
-      unity-gain frequency needed with legs at +-8 % tracking     883.8 MHz, reached 394.6 MHz
+      unity-gain frequency needed with legs at +-8 % tracking     883.8 MHz, reached 360.5 MHz
       unity-gain frequency needed without injection (gm +-15 %)      1657.2 MHz
       DC gain needed with 33 % of the output current its own, gm R +-15 %   40.8 dB, reached 19.8 dB
-      tracking the reached unity-gain frequency allows            +-3.57 %
+      tracking the reached unity-gain frequency allows            +-3.26 %
 
 ## Headroom
 
 The tail keeps +118 mV beyond its 150 mV reserve above saturation at ss, -40 C, from the tables. The operating point of each op-amp at the two extremes, with its legs, output DC current and bias currents of that corner, gives the following. Each case also runs with the resistors' physical temperature factor, which ngspice does not apply. The folding node is given against the legs' reserve of their Vds and 0.1 V for their cascode. `bin/kearc opamp` prints every branch current and every device.
 
-`bin/kearc opamp` refuses a point whose legs leave triode at the bottom of the swing at any corner, by the model's own vdsat, and a point whose stacks under or over the output do not fit at any corner and mode, from the tables at each device's DC current. Under the output at the bottom of the swing, the leg's Vds, the leg cascode's 0.1 V and the nfet cascode's saturation voltage leave at least +33 mV (bq1b at ff_rc_low_hot/physical). Over the output at the top of the swing, the load's and the pfet cascode's saturation voltages leave at least +36 mV (bq1b at ff_rc_low_hot/physical).
+`bin/kearc opamp` refuses a point whose legs leave triode at the bottom of the swing at any corner, by the model's own vdsat, and a point whose stacks under or over the output do not fit at any corner and mode, from the tables at each device's DC current. Under the output at the bottom of the swing, the leg's Vds, the leg cascode's 0.1 V and the nfet cascode's saturation voltage leave at least +33 mV (bq1b at ff_rc_low_hot/physical). Over the output at the top of the swing, the load's and the pfet cascode's saturation voltages leave at least +27 mV (bq1b at ff_rc_low_hot/physical).
 
 | Op-amp | Case | Tail (uA) | Leg (uA) | nfet cascode (uA) | Peak (uA) | Output (V) | Folding node over reserve (mV) | Least Vds - Vdsat (mV) | Supply (mA) |
 |---|---|---|---|---|---|---|---|---|---|
-| fos | ss_rc_high_cold/sim | 89.3 | 161.8 | 121.9 | 76.6 | 0.869 | +52 | +85 XPBC | 0.527 |
-| fos | ss_rc_high_cold/physical | 76.1 | 138.4 | 103.9 | 65.5 | 0.869 | +57 | +85 XPBC | 0.453 |
-| fos | ff_rc_low_hot/sim | 210.6 | 299.0 | 199.9 | 103.6 | 0.903 | +55 | +125 XET | 0.900 |
-| fos | ff_rc_low_hot/physical | 243.0 | 339.9 | 225.1 | 117.8 | 0.905 | +49 | +108 XLP | 1.021 |
-| bq1a | ss_rc_high_cold/sim | 209.2 | 303.0 | 202.6 | 46.6 | 0.865 | +33 | +85 XPBC | 0.764 |
-| bq1a | ss_rc_high_cold/physical | 178.2 | 259.1 | 173.6 | 39.9 | 0.866 | +39 | +85 XPBC | 0.655 |
-| bq1a | ff_rc_low_hot/sim | 491.1 | 559.8 | 320.1 | 63.1 | 0.900 | +30 | +86 XLP | 1.369 |
-| bq1a | ff_rc_low_hot/physical | 566.7 | 636.4 | 359.6 | 71.7 | 0.902 | +24 | +63 XLP | 1.555 |
-| bq1b | ss_rc_high_cold/sim | 121.4 | 288.5 | 232.1 | 115.3 | 0.867 | +27 | +74 XET | 0.876 |
-| bq1b | ss_rc_high_cold/physical | 103.4 | 246.8 | 198.6 | 98.6 | 0.868 | +33 | +85 XET | 0.751 |
-| bq1b | ff_rc_low_hot/sim | 285.8 | 533.1 | 396.1 | 156.0 | 0.896 | +19 | +11 XLP | 1.515 |
-| bq1b | ff_rc_low_hot/physical | 329.8 | 606.0 | 448.1 | 177.3 | 0.895 | +11 | -19 XLP | 1.721 |
-| bq2a | ss_rc_high_cold/sim | 241.0 | 342.4 | 226.1 | 81.0 | 0.864 | +28 | +85 XPBC | 0.884 |
-| bq2a | ss_rc_high_cold/physical | 205.3 | 292.8 | 193.8 | 69.2 | 0.864 | +34 | +85 XPBC | 0.758 |
-| bq2a | ff_rc_low_hot/sim | 565.4 | 632.7 | 355.8 | 109.5 | 0.899 | +25 | +58 XLP | 1.577 |
-| bq2a | ff_rc_low_hot/physical | 652.4 | 719.2 | 399.6 | 124.5 | 0.901 | +18 | +33 XLP | 1.791 |
-| bq2b | ss_rc_high_cold/sim | 129.4 | 226.9 | 166.5 | 79.1 | 0.869 | +40 | +85 XPBC | 0.617 |
-| bq2b | ss_rc_high_cold/physical | 110.2 | 194.1 | 142.7 | 67.6 | 0.870 | +46 | +85 XPBC | 0.530 |
-| bq2b | ff_rc_low_hot/sim | 304.5 | 419.3 | 274.6 | 107.0 | 0.901 | +39 | +106 XLP | 1.090 |
-| bq2b | ff_rc_low_hot/physical | 351.4 | 476.6 | 307.5 | 121.6 | 0.903 | +33 | +83 XLP | 1.238 |
+| fos | ss_rc_high_cold/sim | 89.3 | 161.8 | 121.9 | 76.6 | 0.867 | +51 | +49 XPBC | 0.527 |
+| fos | ss_rc_high_cold/physical | 76.1 | 138.4 | 105.1 | 65.5 | 0.867 | +56 | +49 XPBC | 0.453 |
+| fos | ff_rc_low_hot/sim | 210.6 | 299.0 | 199.9 | 103.6 | 0.902 | +55 | +125 XET | 0.900 |
+| fos | ff_rc_low_hot/physical | 243.0 | 339.9 | 225.1 | 117.8 | 0.904 | +49 | +110 XET | 1.021 |
+| bq1a | ss_rc_high_cold/sim | 209.2 | 303.0 | 202.6 | 46.6 | 0.863 | +32 | +49 XPBC | 0.764 |
+| bq1a | ss_rc_high_cold/physical | 178.2 | 259.1 | 173.6 | 39.9 | 0.864 | +38 | +49 XPBC | 0.655 |
+| bq1a | ff_rc_low_hot/sim | 491.1 | 559.8 | 320.2 | 63.1 | 0.898 | +30 | +99 XET | 1.369 |
+| bq1a | ff_rc_low_hot/physical | 566.7 | 636.4 | 359.6 | 71.7 | 0.900 | +24 | +83 XET | 1.555 |
+| bq1b | ss_rc_high_cold/sim | 121.4 | 288.5 | 232.1 | 115.3 | 0.865 | +26 | +49 XPBC | 0.876 |
+| bq1b | ss_rc_high_cold/physical | 103.4 | 246.8 | 198.6 | 98.6 | 0.866 | +33 | +49 XPBC | 0.751 |
+| bq1b | ff_rc_low_hot/sim | 285.8 | 533.1 | 396.0 | 156.0 | 0.894 | +18 | +36 XLP | 1.515 |
+| bq1b | ff_rc_low_hot/physical | 329.8 | 606.0 | 447.7 | 177.3 | 0.894 | +11 | +6 XLP | 1.721 |
+| bq2a | ss_rc_high_cold/sim | 241.0 | 342.4 | 226.1 | 81.0 | 0.861 | +27 | +49 XPBC | 0.884 |
+| bq2a | ss_rc_high_cold/physical | 205.3 | 292.8 | 193.8 | 69.2 | 0.862 | +33 | +49 XPBC | 0.758 |
+| bq2a | ff_rc_low_hot/sim | 565.4 | 632.7 | 355.8 | 109.5 | 0.897 | +24 | +81 XET | 1.577 |
+| bq2a | ff_rc_low_hot/physical | 652.4 | 719.2 | 399.6 | 124.5 | 0.899 | +18 | +58 XLP | 1.791 |
+| bq2b | ss_rc_high_cold/sim | 129.4 | 226.9 | 166.5 | 79.1 | 0.867 | +39 | +49 XPBC | 0.617 |
+| bq2b | ss_rc_high_cold/physical | 110.2 | 194.1 | 142.7 | 67.6 | 0.868 | +45 | +49 XPBC | 0.530 |
+| bq2b | ff_rc_low_hot/sim | 304.5 | 419.3 | 274.4 | 107.0 | 0.899 | +38 | +111 XET | 1.090 |
+| bq2b | ff_rc_low_hot/physical | 351.4 | 476.6 | 307.4 | 121.6 | 0.901 | +32 | +96 XET | 1.238 |
 
 All five op-amps with their legs and the shift resistors' DC current draw the following. The supply row's limit is 3.0 mA for the whole filter, bias included.
 
 | Case | Legs (mA) | Output DC (mA) | Op-amps in all (mA) |
 |---|---|---|---|
-| ss_rc_high_cold/sim | 2.645 | 0.659 | 3.668 |
+| ss_rc_high_cold/sim | 2.645 | 0.659 | 3.667 |
 | ss_rc_high_cold/physical | 2.262 | 0.564 | 3.147 |
 | ff_rc_low_hot/sim | 4.888 | 0.892 | 6.451 |
 | ff_rc_low_hot/physical | 5.556 | 1.014 | 7.325 |
@@ -142,17 +142,17 @@ Each op-amp runs in its own integrator: its input resistors from sources at the 
 | Figure | fos | bq1a | bq1b | bq2a | bq2b |
 |---|---|---|---|---|---|
 | open-loop differential gain into the integrator's load (dB) | 11.5 at ff_rc_high_cold (tt 12.4) | 23 at ff_rc_low_cold (tt 23.8) | 10.1 at ff_rc_high_cold (tt 11) | 20.8 at ff_rc_low_cold (tt 21.7) | 17.3 at ff_rc_high_cold (tt 18.2) |
-| unity-gain frequency of the differential loop gain (MHz) | 157 at ff_rc_high_cold (tt 201) | 348 at ff_rc_high_cold (tt 435) | 206 at ff_rc_high_cold (tt 263) | 405 at ff_rc_high_cold (tt 501) | 224 at ff_rc_high_cold (tt 284) |
-| phase margin of the differential loop (deg) | 76.6 at ss_rc_low_hot (tt 81.9) | 71.2 at ss_rc_low_hot (tt 77.5) | 81.5 at ss_rc_low_hot (tt 86.4) | 66.8 at ss_rc_low_hot (tt 73) | 75.1 at ss_rc_low_hot (tt 80.6) |
-| DC gain of the common-mode loop (dB) | 17.1 at ff_rc_high_cold (tt 19.7) | 22 at ff_rc_high_cold (tt 25.6) | 17.3 at ff_rc_low_cold (tt 19.5) | 19.8 at ff_rc_high_cold (tt 23.3) | 20.4 at ff_rc_high_cold (tt 23.3) |
-| unity-gain frequency of the common-mode loop (MHz) | 12.2 at ff_rc_high_cold (tt 15.6) | 11.6 at ff_rc_high_cold (tt 14.7) | 15.4 at ff_rc_high_cold (tt 18.4) | 11.7 at ff_rc_high_cold (tt 14.8) | 11.1 at ff_rc_high_cold (tt 14.1) |
-| phase margin of the common-mode loop (deg) | 62.6 at ss_rc_low_hot (tt 63.4) | 32.7 at ss_rc_high_hot (tt 34.3) | 67.9 at tt (tt 67.9) | 41.7 at ss_rc_high_hot (tt 43.3) | 53 at ss_rc_high_hot (tt 54.8) |
-| output common mode against vocm (mV) | -39.5 at ff_rc_high_cold (tt -10.8) | -52.3 at ff_rc_high_cold (tt -14.5) | -41.1 at ff_rc_high_cold (tt -14.5) | -52.8 at ff_rc_high_cold (tt -15.5) | -44.1 at ff_rc_high_cold (tt -12.4) |
-| differential output at 1 dB of gain loss (V) | 0.797 at ff_rc_high_cold (tt 0.905) | 0.911 at ff_rc_low_hot (tt 0.964) | 0.674 at ff_rc_low_hot (tt 0.773) | 0.849 at ff_rc_low_hot (tt 0.93) | 0.756 at ff_rc_low_hot (tt 0.84) |
-| least Vds - Vdsat of the output stack at vocm +- peak (V) | 0.00954 at ss_rc_low_hot XNCN (tt 0.0333) | 0.0122 at ss_rc_low_hot XNCN (tt 0.0368) | 0.0128 at ff_rc_low_hot XLP (tt 0.0447) | 0.0158 at ss_rc_low_hot XNCN (tt 0.0407) | 0.0126 at ss_rc_low_hot XNCN (tt 0.0367) |
-| input-referred noise from 1 kHz to 10 MHz (uVrms) | 39.4 at ff_rc_high_hot (tt 33) | 21 at ff_rc_high_hot (tt 17.5) | 34.3 at ff_rc_high_hot (tt 28.4) | 19.6 at ff_rc_high_hot (tt 16.2) | 29.6 at ff_rc_high_hot (tt 24.6) |
-| input-referred density at 1 MHz (nV/rtHz) | 12.1 at ff_rc_high_hot (tt 10.2) | 6.64 at ff_rc_high_hot (tt 5.53) | 10.5 at ff_rc_high_hot (tt 8.79) | 6.18 at ff_rc_high_hot (tt 5.14) | 9.22 at ff_rc_high_hot (tt 7.71) |
-| input-referred density at 10 MHz (nV/rtHz) | 12.5 at ff_rc_high_hot (tt 10.3) | 6.46 at ff_rc_high_hot (tt 5.31) | 10.8 at ff_rc_high_hot (tt 8.85) | 6.02 at ff_rc_high_hot (tt 4.94) | 9.32 at ff_rc_high_hot (tt 7.69) |
+| unity-gain frequency of the differential loop gain (MHz) | 143 at ff_rc_high_cold (tt 185) | 316 at ff_rc_high_cold (tt 401) | 188 at ff_rc_high_cold (tt 243) | 369 at ff_rc_high_cold (tt 463) | 204 at ff_rc_high_cold (tt 262) |
+| phase margin of the differential loop (deg) | 78.6 at ss_rc_low_hot (tt 84) | 73.7 at ss_rc_low_hot (tt 80.1) | 83.3 at ss_rc_low_hot (tt 88.3) | 69.2 at ss_rc_low_hot (tt 75.6) | 77.2 at ss_rc_low_hot (tt 82.9) |
+| DC gain of the common-mode loop (dB) | 16.6 at ff_rc_high_cold (tt 19.5) | 21.4 at ff_rc_high_cold (tt 25.5) | 17 at ff_rc_low_cold (tt 19.4) | 19.2 at ff_rc_high_cold (tt 23.1) | 19.9 at ff_rc_high_cold (tt 23.1) |
+| unity-gain frequency of the common-mode loop (MHz) | 37 at ff_rc_high_cold (tt 47.8) | 23.3 at ff_rc_high_cold (tt 32.7) | 52.6 at ff_rc_high_cold (tt 63.4) | 25.2 at ff_rc_high_cold (tt 35.9) | 29.5 at ff_rc_high_cold (tt 40.4) |
+| phase margin of the common-mode loop (deg) | 59.7 at ss_rc_high_hot (tt 63.7) | 60.6 at ss_rc_high_hot (tt 65.1) | 65.1 at ss_rc_high_hot (tt 69.2) | 67.9 at ss_rc_high_hot (tt 72.3) | 67.8 at ss_rc_high_hot (tt 72) |
+| output common mode against vocm (mV) | -42.2 at ff_rc_high_cold (tt -12.3) | -55.6 at ff_rc_high_cold (tt -16.2) | -43.9 at ff_rc_high_cold (tt -16.2) | -56.1 at ff_rc_high_cold (tt -17.2) | -46.9 at ff_rc_high_cold (tt -14) |
+| differential output at 1 dB of gain loss (V) | 0.778 at ss_rc_high_cold (tt 0.852) | 0.744 at ff_rc_high_cold (tt 0.912) | 0.632 at ff_rc_low_hot (tt 0.727) | 0.803 at ff_rc_low_hot (tt 0.875) | 0.708 at ff_rc_low_hot (tt 0.763) |
+| least Vds - Vdsat of the output stack at vocm +- peak (V) | -0.0043 at ff_rc_low_hot XPCP (tt 0.0156) | 5.03e-05 at ff_rc_low_hot XPCP (tt 0.0199) | 0.00564 at ss_rc_low_hot XPCP (tt 0.0258) | 0.00249 at ss_rc_low_hot XPCP (tt 0.0224) | -0.00194 at ff_rc_low_hot XPCP (tt 0.0179) |
+| input-referred noise from 1 kHz to 10 MHz (uVrms) | 40.9 at ff_rc_high_hot (tt 34.4) | 21.7 at ff_rc_high_hot (tt 18.1) | 36 at ff_rc_high_hot (tt 30) | 20.3 at ff_rc_high_hot (tt 16.9) | 30.7 at ff_rc_high_hot (tt 25.7) |
+| input-referred density at 1 MHz (nV/rtHz) | 12.6 at ff_rc_high_hot (tt 10.7) | 6.88 at ff_rc_high_hot (tt 5.75) | 11.1 at ff_rc_high_hot (tt 9.31) | 6.4 at ff_rc_high_hot (tt 5.35) | 9.59 at ff_rc_high_hot (tt 8.06) |
+| input-referred density at 10 MHz (nV/rtHz) | 12.7 at ff_rc_high_hot (tt 10.5) | 6.56 at ff_rc_high_hot (tt 5.4) | 11 at ff_rc_high_hot (tt 9.05) | 6.12 at ff_rc_high_hot (tt 5.02) | 9.49 at ff_rc_high_hot (tt 7.83) |
 
 The project holds both loops to 60 degrees of phase margin, the swing to 0.8 V differential and every output-stack device above saturation at 0.4 V peak. A figure that misses is listed in tests/misses, and doc/design_review.rst gives the reason.
 
@@ -164,58 +164,58 @@ Shift of Q against the ideal section, in %.
 
 | corner | none | inputs/-8 | inputs/+0 | inputs/+8 | both/-8 | both/+0 | both/+8 |
 |---|---|---|---|---|---|---|---|
-| tt | -59.99 | -65.18 | -65.68 | -66.18 | -10.39 | -2.49 | +6.39 |
-| ss_rc_low_cold | -60.26 | -65.39 | -65.89 | -66.39 | -11.27 | -3.50 | +5.21 |
-| ss_rc_low_hot | -59.02 | -64.33 | -64.84 | -65.34 | -10.94 | -3.43 | +4.95 |
-| ss_rc_high_cold | -59.77 | -65.07 | -65.58 | -66.09 | -8.85 | -0.64 | +8.60 |
-| ss_rc_high_hot | -58.40 | -63.91 | -64.43 | -64.95 | -8.47 | -0.57 | +8.30 |
-| ff_rc_low_cold | -62.32 | -67.02 | -67.50 | -67.98 | -12.57 | -4.47 | +4.63 |
-| ff_rc_low_hot | -60.96 | -65.87 | -66.35 | -66.84 | -12.31 | -4.56 | +4.13 |
-| ff_rc_high_cold | -61.88 | -66.73 | -67.22 | -67.71 | -10.19 | -1.64 | +8.03 |
-| ff_rc_high_hot | -60.32 | -65.44 | -65.94 | -66.44 | -9.83 | -1.67 | +7.51 |
+| tt | -59.89 | -65.06 | -65.56 | -66.06 | -9.51 | -1.40 | +7.73 |
+| ss_rc_low_cold | -60.18 | -65.30 | -65.79 | -66.29 | -10.65 | -2.73 | +6.17 |
+| ss_rc_low_hot | -58.94 | -64.24 | -64.74 | -65.25 | -10.30 | -2.65 | +5.91 |
+| ss_rc_high_cold | -59.63 | -64.91 | -65.42 | -65.93 | -7.67 | +0.82 | +10.42 |
+| ss_rc_high_hot | -58.26 | -63.75 | -64.27 | -64.79 | -7.33 | +0.83 | +10.02 |
+| ff_rc_low_cold | -62.25 | -66.94 | -67.41 | -67.89 | -11.91 | -3.65 | +5.66 |
+| ff_rc_low_hot | -60.87 | -65.76 | -66.25 | -95.59 | -11.61 | -3.70 | +5.20 |
+| ff_rc_high_cold | -61.76 | -66.58 | -67.06 | -67.55 | -8.96 | -0.09 | +9.98 |
+| ff_rc_high_hot | -60.19 | -65.28 | -65.77 | -66.28 | -8.64 | -0.19 | +9.35 |
 
 Shift of f0 against the ideal section, in %.
 
 | corner | none | inputs/-8 | inputs/+0 | inputs/+8 | both/-8 | both/+0 | both/+8 |
 |---|---|---|---|---|---|---|---|
-| tt | -26.00 | -9.08 | -7.54 | -5.98 | -3.89 | -1.81 | +0.30 |
-| ss_rc_low_cold | -25.91 | -8.87 | -7.32 | -5.76 | -3.69 | -1.60 | +0.52 |
-| ss_rc_low_hot | -24.76 | -8.51 | -7.03 | -5.54 | -3.56 | -1.57 | +0.43 |
-| ss_rc_high_cold | -26.37 | -9.42 | -7.88 | -6.32 | -4.15 | -2.06 | +0.06 |
-| ss_rc_high_hot | -25.11 | -9.00 | -7.54 | -6.07 | -3.99 | -2.01 | -0.01 |
-| ff_rc_low_cold | -27.69 | -9.40 | -7.73 | -6.05 | -3.90 | -1.65 | +0.63 |
-| ff_rc_low_hot | -26.29 | -8.97 | -7.39 | -5.80 | -3.75 | -1.63 | +0.52 |
-| ff_rc_high_cold | -28.15 | -9.96 | -8.29 | -6.61 | -4.36 | -2.11 | +0.17 |
-| ff_rc_high_hot | -26.60 | -9.45 | -7.89 | -6.32 | -4.17 | -2.06 | +0.08 |
+| tt | -26.14 | -9.26 | -7.73 | -6.18 | -4.08 | -2.01 | +0.09 |
+| ss_rc_low_cold | -26.01 | -9.01 | -7.46 | -5.90 | -3.83 | -1.75 | +0.36 |
+| ss_rc_low_hot | -24.86 | -8.64 | -7.17 | -5.68 | -3.70 | -1.72 | +0.29 |
+| ss_rc_high_cold | -26.54 | -9.66 | -8.12 | -6.57 | -4.41 | -2.32 | -0.21 |
+| ss_rc_high_hot | -25.29 | -9.23 | -7.77 | -6.30 | -4.23 | -2.26 | -0.27 |
+| ff_rc_low_cold | -27.80 | -9.55 | -7.88 | -6.20 | -4.05 | -1.81 | +0.47 |
+| ff_rc_low_hot | -26.39 | -9.11 | -7.54 | +891.56 | -3.90 | -1.78 | +0.36 |
+| ff_rc_high_cold | -28.33 | -10.21 | -8.55 | -6.88 | -4.63 | -2.39 | -0.12 |
+| ff_rc_high_hot | -26.78 | -9.70 | -8.14 | -6.57 | -4.42 | -2.32 | -0.19 |
 
 Worst shift and spread over the corners of each setting, in %.
 
 | Setting | f0 worst | f0 spread | Q worst | Q spread |
 |---|---|---|---|---|
-| none | -28.15 at ff_rc_high_cold | 3.39 | -62.32 at ff_rc_low_cold | 3.92 |
-| inputs/-8 | -9.96 at ff_rc_high_cold | 1.45 | -67.02 at ff_rc_low_cold | 3.11 |
-| inputs/+0 | -8.29 at ff_rc_high_cold | 1.26 | -67.50 at ff_rc_low_cold | 3.07 |
-| inputs/+8 | -6.61 at ff_rc_high_cold | 1.07 | -67.98 at ff_rc_low_cold | 3.03 |
-| both/-8 | -4.36 at ff_rc_high_cold | 0.80 | -12.57 at ff_rc_low_cold | 4.10 |
-| both/+0 | -2.11 at ff_rc_high_cold | 0.54 | -4.56 at ff_rc_low_hot | 3.99 |
-| both/+8 | +0.63 at ff_rc_low_cold | 0.64 | +8.60 at ss_rc_high_cold | 4.47 |
+| none | -28.33 at ff_rc_high_cold | 3.48 | -62.25 at ff_rc_low_cold | 3.99 |
+| inputs/-8 | -10.21 at ff_rc_high_cold | 1.57 | -66.94 at ff_rc_low_cold | 3.19 |
+| inputs/+0 | -8.55 at ff_rc_high_cold | 1.39 | -67.41 at ff_rc_low_cold | 3.14 |
+| inputs/+8 | +891.56 at ff_rc_low_hot | 898.44 | -95.59 at ff_rc_low_hot | 30.80 |
+| both/-8 | -4.63 at ff_rc_high_cold | 0.94 | -11.91 at ff_rc_low_cold | 4.58 |
+| both/+0 | -2.39 at ff_rc_high_cold | 0.67 | -3.70 at ff_rc_low_hot | 4.52 |
+| both/+8 | +0.47 at ff_rc_low_cold | 0.73 | +10.42 at ss_rc_high_cold | 5.22 |
 
-With legs on the input resistors only, Q falls by 68%, because the op-amps still drive the resistors into the other summing node and the shift resistors, whose current, amplified at the summing node by its conductance over the input gm, damps the loop. That cannot be centred, so the design puts legs at both ends. Then the spread of Q over the corners is 3.99% without tracking error and 21.17% with it, against the ripple budget's 1%. At tt, Q moves by 1.05% per % of tracking error, so the legs would have to track within 0.95% for the tracking alone to keep Q within 1%, and the corner spread already exceeds the budget. doc/design_review.rst, row P16, gives what was tried.
+With legs on the input resistors only, Q falls by 67%, because the op-amps still drive the resistors into the other summing node and the shift resistors, whose current, amplified at the summing node by its conductance over the input gm, damps the loop. That cannot be centred, so the design puts legs at both ends. Then the spread of Q over the corners is 4.52% without tracking error and 22.33% with it, against the ripple budget's 1%. At tt, Q moves by 1.08% per % of tracking error, so the legs would have to track within 0.93% for the tracking alone to keep Q within 1%, and the corner spread already exceeds the budget. doc/design_review.rst, row P16, gives what was tried.
 
 ## Noise contribution
 
-The filter's output noise at ss_rc_high_hot comes from the measured method. The resistors and shift resistors are the filter's own .noise with ideal op-amps. Each op-amp adds its noise bench's input-referred spectrum, with the thermal noise of its own unit chains, through its noise gain in the filter, and its legs add the kit's drain-current noise spectrum at their bias (white factor 3.96 times 4kT gm, with flicker noise in band) per half, referred through the input pair's gm. The total is 473.2 uVrms against the noise row's 400 uVrms.
+The filter's output noise at ss_rc_high_hot comes from the measured method. The resistors and shift resistors are the filter's own .noise with ideal op-amps. Each op-amp adds its noise bench's input-referred spectrum, with the thermal noise of its own unit chains, through its noise gain in the filter, and its legs add the kit's drain-current noise spectrum at their bias (white factor 3.96 times 4kT gm, with flicker noise in band) per half, referred through the input pair's gm. The total is 476.7 uVrms against the noise row's 400 uVrms.
 
 | Part | Output noise (uVrms) | Op-amp (uVrms) | Legs (uVrms) | Input gm (mS) |
 |---|---|---|---|---|
 | resistors and shift resistors | 357.3 |  |  |  |
-| fos | 116.7 | 99.1 | 61.6 | 0.96 |
-| bq1a | 148.7 | 125.3 | 80.1 | 2.22 |
-| bq1b | 140.7 | 119.8 | 73.8 | 1.30 |
-| bq2a | 159.1 | 134.8 | 84.5 | 2.54 |
-| bq2b | 124.2 | 106.7 | 63.6 | 1.39 |
-| op-amps and legs | 310.3 | 263.5 | 163.8 |  |
-| total | 473.2 |  |  |  |
+| fos | 120.3 | 103.4 | 61.6 | 0.96 |
+| bq1a | 151.0 | 128.0 | 80.1 | 2.22 |
+| bq1b | 143.1 | 122.6 | 73.8 | 1.30 |
+| bq2a | 161.2 | 137.2 | 84.5 | 2.54 |
+| bq2b | 125.8 | 108.5 | 63.6 | 1.39 |
+| op-amps and legs | 315.5 | 269.7 | 163.8 |  |
+| total | 476.7 |  |  |  |
 
 ## Another specification
 
@@ -223,9 +223,9 @@ lpf3 names lpf5 as the owner of its op-amp, so `bin/kearc opamp specs/lpf3.tcl` 
 
 | Op-amp | C (pF) | Top code (pF) | Smallest R (kOhm) | Legs (uS) | Leg drains | With legs (uA) | Without (uA) | gm (mS) | A0 (dB) | fu (MHz) | Noise (nV/rtHz) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| fos | 5.227 | 8.499 | 12.04 | 124.3 | 6 | 37.2 | 82.9 | 0.97 | 17.9 | 252.2 | 7.49 |
-| bq1a | 5.227 | 8.499 | 24.07 | 225.5 | 6 | 31.0 | 113.9 | 0.97 | 19.7 | 252.2 | 8.12 |
-| bq1b | 5.227 | 8.499 | 12.04 | 142.4 | 4 | 37.8 | 90.2 | 0.97 | 21.4 | 252.2 | 7.29 |
+| fos | 5.227 | 8.499 | 12.04 | 124.3 | 6 | 37.2 | 82.9 | 0.97 | 17.9 | 229.8 | 7.48 |
+| bq1a | 5.227 | 8.499 | 24.07 | 225.5 | 6 | 31.0 | 113.9 | 0.97 | 19.7 | 229.9 | 8.11 |
+| bq1b | 5.227 | 8.499 | 12.04 | 142.4 | 4 | 37.8 | 90.2 | 0.97 | 21.4 | 229.9 | 7.27 |
 
 ## What the benches leave out
 

@@ -106,8 +106,8 @@ The figures above rank candidates with a quick model. The noise of a sized point
 
 | Corner | Total (uVrms) | Resistors (uVrms) | Op-amps (uVrms) | Legs (uVrms) |
 |---|---|---|---|---|
-| ss_rc_high_hot | 473.2 | 357.3 | 263.5 | 163.8 |
-| ff_rc_high_hot | 488.8 | 357.3 | 288.8 | 166.8 |
+| ss_rc_high_hot | 476.7 | 357.3 | 269.7 | 163.8 |
+| ff_rc_high_hot | 493.5 | 357.3 | 296.7 | 166.8 |
 
 ## The supply floor
 
@@ -140,4 +140,4 @@ kearc values sized every pair of base capacitance and vicm.
 | allocation | 20 uA in each output branch, 0.4 mA for the bias, replica and monitor |
 | tail headroom | VDD minus Vicm, minus the input device's Vsg at its corner current, minus the Vdsat of a pfet_01v8 tail of L 0.5 um at gm/ID 12, minus 150 mV |
 
-The op-amp's own noise assumes the input pair gives 4/3 of 4kT/gm and its folding and load devices half as much again. Flicker noise, the level-shift path's share of the op-amp's output current and the bias noise are not modelled, and the common-mode loop is taken to hold. The run took 44 s on 6 workers.
+The op-amp's own noise assumes the input pair gives 4/3 of 4kT/gm and its folding and load devices half as much again. Flicker noise, the level-shift path's share of the op-amp's output current and the bias noise are not modelled, and the common-mode loop is taken to hold. The run took 36 s on 7 workers.
