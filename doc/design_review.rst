@@ -31,8 +31,10 @@ redesign.
        filter layout. The study (doc/study.md) finds no point that meets
        both rows. Its chosen point, native legs of L 0.9 um at Vds 0.30 V
        on the input resistors, vicm 0.55 V and the built 5.23 pF bank, reads
-       405 uVrms and 4.47 mA. Every other leg device leaves triode at the
-       bottom of the swing.
+       457 uVrms and 4.47 mA with each op-amp's measured excess over
+       4kT/gm. Every other leg device leaves triode at the bottom of the
+       swing. The measured method gives the specification's point 477 uVrms
+       with its op-amps sized for noise.
      - The study, make study, run in tests/run. The supply row at nine
        corners comes with the whole filter.
      - study covered, rows open

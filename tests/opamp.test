@@ -494,12 +494,14 @@ test prediction-noise {the predicted white noise of fos at tt follows its noise 
 
 test prediction-headroom {the swing bench's headroom at 0.4 V peak follows the operating point of fos at tt} -body {
     set figures [dict get $points fos tt/sim]
-    set hand [expr {0.9 - 0.4 - [dict get $figures node_foldn] - abs([dict get $figures xncn_vdsat])}]
+    set hand(XNCN) [expr {0.9 - 0.4 - [dict get $figures node_foldn] - abs([dict get $figures xncn_vdsat])}]
+    set hand(XPCP) [expr {[dict get $figures node_loadp] - 0.9 - 0.4 - abs([dict get $figures xpcp_vdsat])}]
+    set least [expr {$hand(XNCN) < $hand(XPCP) ? "XNCN" : "XPCP"}]
     set swing [dict get [kearc::opbench::run_all $plan 1 swing fos tt/sim] swing fos tt/sim]
-    puts [format "opamp: hand margin of XNCN %.1f mV, swing bench %.1f mV in %s" [expr {1000 * $hand}] \
-        [expr {1000 * [dict get $swing margin_v]}] [dict get $swing device]]
-    list [dict get $swing device] [expr {abs($hand - [dict get $swing margin_v]) < 0.015}]
-} -result {XNCN 1}
+    puts [format "opamp: hand margins of XNCN %.1f mV and XPCP %.1f mV, swing bench %.1f mV in %s" [expr {1000 * $hand(XNCN)}] \
+        [expr {1000 * $hand(XPCP)}] [expr {1000 * [dict get $swing margin_v]}] [dict get $swing device]]
+    list [expr {[dict get $swing device] eq $least}] [expr {abs($hand($least) - [dict get $swing margin_v]) < 0.005}]
+} -result {1 1}
 
 # Whole command
 puts "opamp: kearc opamp on lpf5 and lpf3"
@@ -509,8 +511,9 @@ test command-lpf5 {kearc opamp sizes lpf5 and writes the schematic with its tabl
     set text [kearc::slurp $path]
     list $status [regexp {Devices at tt} $output] [regexp {Requirements of each integrator} $output] \
         [regexp {Headroom at the extremes} $output] [string match "* kearc_opamp, * written by kearc opamp*" [lindex [split $text \n] 0]] \
-        [regexp -line {^\* XINP +input +pfet_01v8} $text]
-} -result {0 1 1 1 1 1}
+        [regexp -line {^\* XINP +input +pfet_01v8} $text] [regexp -line {^total +[0-9.]+ uVrms$} $output] \
+        [regexp -line {peak +[0-9.]+ +folding source sized at} $output] [regexp -line {^  nfet cascode - peak } $output]
+} -result {0 1 1 1 1 1 1 1 1}
 
 test command-lpf3 {kearc opamp checks lpf5's op-amp for lpf3 and writes no schematic} -body {
     set before [written]

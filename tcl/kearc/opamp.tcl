@@ -1327,6 +1327,12 @@ proc kearc::cli::command_opamp {words} {
         }
         lappend report [format "Op-amps with the legs and the shift resistors' DC current at %s: %.3f mA" $case [expr {$sum * 1e3}]]
     }
+
+    # Measure the filter's output noise with these op-amps
+    set corner $::kearc::study::noise_corner
+    kearc::say "opamp $name: measuring the output noise at $corner"
+    set noise [kearc::study::measured_noise $plan $corner [dict get $params workers]]
+    lappend report "" "Output noise by the measured method" {*}[kearc::study::measured_lines $noise]
     puts [join $report \n]
 
     # Write the schematic with its report, only when sizing

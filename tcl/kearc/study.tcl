@@ -24,13 +24,12 @@ namespace eval kearc::study {
 
     # Op-amp allocation
     # Each input device has its candidate gm at tt, biased at input_gm_id, and
-    # the constant-gm bias makes its gm follow 1/R. The op-amp's own white
-    # input noise is 4kT excess / gm, differential, with the input pair giving
-    # 4/3 of it and the folding and load devices half as much again. Every
-    # op-amp keeps at least branch in each output branch, and the bias,
-    # replica and monitor draw bias_current.
+    # the constant-gm bias makes its gm follow 1/R. The op-amp's own input
+    # noise is 4kT e / gm, differential, where e is that op-amp's excess as
+    # the measured method reads it at the specification's point. Every op-amp
+    # keeps at least branch in each output branch, and the bias, replica and
+    # monitor draw bias_current.
     variable input_gm_id 14.0
-    variable excess 2.0
     variable branch 20e-6
     variable bias_current 0.4e-3
 
@@ -369,17 +368,18 @@ proc kearc::study::supply {design gms r id_gm per_gm} {
 }
 
 # Output noise of the op-amps in V rms
-# Each op-amp's differential input noise density squared is its own part
-# and its legs' channel noise, both referred through the input pair's gm.
-proc kearc::study::opamp_noise {design gains r temp gamma gms} {
-    variable excess
+# Each op-amp's differential input noise density squared is its own part,
+# 4kT e / gm with its measured excess e, and its legs' channel noise, both
+# referred through the input pair's gm.
+proc kearc::study::opamp_noise {design gains r temp gamma gms excesses} {
     variable boltzmann
     set four_kt [expr {4 * $boltzmann * ($temp + 273.15)}]
     set sum 0.0
     dict for {name conductance} [leg_conductance $design] {
-        if {![dict exists $gains $name] || ![dict exists $gms $name]} {
-            kearc::fail "kearc study: no noise gain or gm for op-amp $name"
+        if {![dict exists $gains $name] || ![dict exists $gms $name] || ![dict exists $excesses $name]} {
+            kearc::fail "kearc study: no noise gain, gm or excess for op-amp $name"
         }
+        set excess [dict get $excesses $name]
         set gm [expr {[dict get $gms $name] / $r}]
         set density [expr {$four_kt * $excess / $gm + 2 * $four_kt * $gamma * $conductance / $r / ($gm * $gm)}]
         set sum [expr {$sum + $density * [dict get $gains $name]}]
@@ -473,7 +473,7 @@ proc kearc::study::noise_runs {designs kit corners workers} {
 }
 
 # Evaluate every candidate point
-proc kearc::study::evaluate {spec kit corners range workers} {
+proc kearc::study::evaluate {spec kit corners range workers excesses} {
     variable bases
     variable vicms
     variable leg_devices
@@ -611,7 +611,7 @@ proc kearc::study::evaluate {spec kit corners range workers} {
                         foreach mode {sim physical} {
                             set result [dict get $noise $key $mode]
                             set r [dict get $factor noise $mode]
-                            set amps [opamp_noise $design [dict get $result gains] $r $temp $gamma $gms]
+                            set amps [opamp_noise $design [dict get $result gains] $r $temp $gamma $gms $excesses]
                             dict set point noise_res_$mode [dict get $result resistors]
                             dict set point noise_amp_$mode $amps
                             dict set point noise_$mode [rss [dict get $result resistors] $amps]
@@ -642,7 +642,7 @@ proc kearc::study::evaluate {spec kit corners range workers} {
             }
         }
     }
-    return [dict create points $points failed $failed designs $designs holds $holds]
+    return [dict create points $points failed $failed designs $designs holds $holds excesses $excesses]
 }
 
 # Score of a point, the larger of its two figures over their limits
@@ -743,7 +743,6 @@ proc kearc::study::page {path command spec result chosen score noise_limit suppl
     variable supply_corners
     variable headroom_corners
     variable input_gm_id
-    variable excess
     variable branch
     variable bias_current
     variable tail_gm_id
@@ -880,13 +879,13 @@ proc kearc::study::page {path command spec result chosen score noise_limit suppl
     }
     lappend out "| Figure | How it is found |" "|---|---|"
     lappend out "| resistor noise | ngspice .noise from 1 kHz to 10 MHz on the quantized values with ideal resistors and op-amps, each resistor at its corner value and each capacitor at its nominal value divided by the same factor, as the code search would tune it |"
-    lappend out "| op-amp noise | an AC run per op-amp with 1 V in series with its input gives its noise gain, which weighs a white input noise of 4kT [format %.1f $excess] / gm plus the legs' channel noise 4kT gamma G_legs / gm^2 on each side, gamma from the triode table's Id/gm |"
+    lappend out "| op-amp noise | an AC run per op-amp with 1 V in series with its input gives its noise gain, which weighs a white input noise of 4kT e / gm plus the legs' channel noise 4kT gamma G_legs / gm^2 on each side, gamma from the triode table's Id/gm. Each op-amp's excess e is its own part of the measured noise at the specification's point against 4kT/gm through its noise gain, [join [lmap {name value} [dict get $result excesses] {format "%s %.2f" $name $value}] {, }] |"
     lappend out "| leg current | the gm of every leg is 1/R at the corner, times Id/gm at a gate of 0.9 V and the leg's Vds from the triode table |"
     lappend out "| tail current | the constant-gm bias holds gm R, so the input device sized at gm/ID [format %.0f $input_gm_id] at tt runs at the current density that gives gm/r at the corner |"
     lappend out [format "| allocation | %.0f uA in each output branch, %.1f mA for the bias, replica and monitor |" [expr {1e6 * $branch}] [expr {1e3 * $bias_current}]]
     lappend out [format "| tail headroom | VDD minus Vicm, minus the input device's Vsg at its corner current, minus the Vdsat of a pfet_01v8 tail of L %.1f um at gm/ID %.0f, minus %.0f mV |" $tail_length $tail_gm_id [expr {1e3 * $headroom_margin}]]
     lappend out ""
-    lappend out "The op-amp's own noise assumes the input pair gives 4/3 of 4kT/gm and its folding and load devices half as much again. Flicker noise, the level-shift path's share of the op-amp's output current and the bias noise are not modelled, and the common-mode loop is taken to hold. [format {The run took %.0f s on %d workers.} $seconds $workers]" ""
+    lappend out "The op-amp's own noise takes the excess of the specification's op-amps, flicker noise and all, so a candidate whose op-amps would run their loads and folding sources at other currents is ranked with the specification's ratio of those to the input pair. The level-shift path's share of the op-amp's output current and the bias noise are not modelled, and the common-mode loop is taken to hold. [format {The run took %.0f s on %d workers.} $seconds $workers]" ""
     kearc::run::write $path [join $out \n]
     return $per_base
 }
@@ -1030,7 +1029,7 @@ proc kearc::study::measured_parts {resistors opamps temp factor} {
             set legs [leg_power $temp $factor $g_legs $gm [trapezoid $gain]]
         }
         dict set parts $name [dict merge [dict remove $entry spectrum gain] \
-            [dict create opamp [expr {sqrt($own)}] legs [expr {sqrt($legs)}]]]
+            [dict create opamp [expr {sqrt($own)}] legs [expr {sqrt($legs)}] weight [trapezoid $gain]]]
         set own_sum [expr {$own_sum + $own}]
         set leg_sum [expr {$leg_sum + $legs}]
     }
@@ -1125,12 +1124,12 @@ proc kearc::study::measured_lines {result} {
     foreach {key text} {total "total" resistors "resistors and shift resistors" opamps "op-amps" legs "legs"} {
         lappend lines [format "%-30s %7.1f uVrms" $text [expr {1e6 * [dict get $result $key]}]]
     }
-    lappend lines [format "%-6s %13s %13s %15s %18s %20s" op-amp "own (uVrms)" "legs (uVrms)" "input gm (mS)" \
-        "legs a half (uS)" "bench input (uVrms)"]
+    lappend lines [format "%-6s %13s %13s %15s %18s %20s %18s" op-amp "own (uVrms)" "legs (uVrms)" "input gm (mS)" \
+        "legs a half (uS)" "bench input (uVrms)" "noise gain (MHz)"]
     dict for {name part} [dict get $result parts] {
-        lappend lines [format "%-6s %13.1f %13.1f %15.3f %18.1f %20.2f" $name \
+        lappend lines [format "%-6s %13.1f %13.1f %15.3f %18.1f %20.2f %18.1f" $name \
             [expr {1e6 * [dict get $part opamp]}] [expr {1e6 * [dict get $part legs]}] [expr {1e3 * [dict get $part gm]}] \
-            [expr {1e6 * [dict get $part g_legs]}] [expr {1e6 * [dict get $part bench]}]]
+            [expr {1e6 * [dict get $part g_legs]}] [expr {1e6 * [dict get $part bench]}] [expr {1e-6 * [dict get $part weight]}]]
     }
     return $lines
 }
@@ -1237,6 +1236,7 @@ proc kearc::study::whole_opamp_noise {plan corner name {legs sinks}} {
 
 # Run the study
 proc kearc::study::main {argv} {
+    variable noise_corner
     set params [kearc::params::check study [kearc::params::parse study $argv] {
         {spec    path {} {}  specs/lpf5.tcl}
         {page    path {} {}  build/study/study.md}
@@ -1269,7 +1269,18 @@ proc kearc::study::main {argv} {
     set range [kearc::range::compute $spec $kit]
     say "[dict get $spec name]: noise limit [format %.0f [expr {1e6 * $noise_limit}]] uVrms, supply limit [format %.1f [expr {1e3 * $supply_limit}]] mA"
 
-    set result [evaluate $spec $kit $corners $range [dict get $params workers]]
+    # Measure the specification's op-amps for the excess of each
+    say "sizing the op-amp of [dict get $params spec]"
+    set plan [kearc::opamp::plan [dict get $params spec]]
+    set measured [dict create]
+    foreach corner {ss_rc_high_hot ff_rc_high_hot} {
+        dict set measured $corner [measured_noise $plan $corner [dict get $params workers]]
+        say [format "measured noise at %s: %.1f uVrms" $corner [expr {1e6 * [dict get $measured $corner total]}]]
+    }
+    set excesses [excesses [dict get $measured $noise_corner]]
+    say "op-amp excess at $noise_corner: [join [lmap {name value} $excesses {format {%s %.2f} $name $value}] {, }]"
+
+    set result [evaluate $spec $kit $corners $range [dict get $params workers] $excesses]
     set usable [feasible [dict get $result points]]
     say "[llength [dict get $result points]] points, [llength $usable] usable"
 
@@ -1302,8 +1313,6 @@ proc kearc::study::main {argv} {
     plot $shown $per_base $noise_limit $supply_limit $folder
 
     # Add the measured noise and the supply floor of the specification's op-amp
-    say "sizing the op-amp of [dict get $params spec]"
-    set plan [kearc::opamp::plan [dict get $params spec]]
     set cases {tt/sim ff_rc_low_hot/sim ff_rc_low_hot/physical}
     set points [kearc::opamp::operating_points [dict get $plan setting] [dict get $plan sized] \
         [dict get $plan instances] $cases [dict get $params workers]]
@@ -1315,10 +1324,9 @@ proc kearc::study::main {argv} {
     lappend noise_lines "The figures above rank candidates with a quick model. The noise of a sized point comes from the measured method: the resistors' .noise of the whole filter with ideal op-amps, each op-amp's own noise-bench spectrum (with its unit chains' thermal noise) through its noise gain, and its legs' drain-current noise spectrum from the kit's .noise at their bias, referred through the input pair's gm. For the specification's point, with its op-amps sized by `bin/kearc opamp`, it gives the following." ""
     lappend noise_lines "| Corner | Total (uVrms) | Resistors (uVrms) | Op-amps (uVrms) | Legs (uVrms) |" "|---|---|---|---|---|"
     foreach corner {ss_rc_high_hot ff_rc_high_hot} {
-        set noise [measured_noise $plan $corner [dict get $params workers]]
+        set noise [dict get $measured $corner]
         lappend noise_lines [format "| %s | %.1f | %.1f | %.1f | %.1f |" $corner [expr {1e6 * [dict get $noise total]}] \
             [expr {1e6 * [dict get $noise resistors]}] [expr {1e6 * [dict get $noise opamps]}] [expr {1e6 * [dict get $noise legs]}]]
-        say [format "measured noise at %s: %.1f uVrms" $corner [expr {1e6 * [dict get $noise total]}]]
     }
     lappend noise_lines ""
     set page_text [kearc::slurp [file join $folder study.md]]
@@ -1433,4 +1441,50 @@ proc kearc::study::floor_lines {plan points cases} {
     lappend out ""
     lappend out "The floor column adds each op-amp's twice larger branch, its output DC current and its bias branches, from kearc's own currents. The kearc opamp column is the supply current of the five op-amps' operating points with their legs' DC sinks and the shift resistors' DC current, as `bin/kearc opamp` prints it, without the 0.4 mA of the bias, replica and monitor. The two agree within 5 %, which checks the derivation against the simulated op-amps." ""
     return [list $out $worst]
+}
+
+# Input gm of each op-amp from its noise weight, as a dict
+# weights holds each op-amp's integrated noise gain. For a white input noise
+# of about 4kT/gm, a fixed sum of gm gives the least output noise with each
+# gm in proportion to the square root of its weight, so the op-amp of the
+# greatest weight gets largest and each other its share of that.
+proc kearc::study::weighted_gms {weights largest} {
+    if {![dict size $weights]} {
+        kearc::fail "kearc study: no noise weight to share the input gm by"
+    }
+    if {![kearc::measure::number $largest] || $largest <= 0} {
+        kearc::fail "kearc study: the largest input gm must be a positive number, got '$largest'"
+    }
+    set most 0.0
+    dict for {name weight} $weights {
+        if {![kearc::measure::number $weight] || $weight <= 0} {
+            kearc::fail "kearc study: the noise weight of $name is '$weight', not a positive number"
+        }
+        set most [expr {max($most, double($weight))}]
+    }
+    set result [dict create]
+    dict for {name weight} $weights {
+        dict set result $name [expr {$largest * sqrt(double($weight) / $most)}]
+    }
+    return $result
+}
+
+# Excess of each op-amp from a measured noise result, as a dict
+# The excess e makes 4kT e / gm, through the op-amp's integrated noise gain,
+# give the op-amp's own part of the measured output noise, at the input
+# pair's gm of its bench.
+proc kearc::study::excesses {result} {
+    variable boltzmann
+    set four_kt [expr {4 * $boltzmann * ([dict get $result temp] + 273.15)}]
+    set excesses [dict create]
+    dict for {name part} [dict get $result parts] {
+        foreach key {opamp gm weight} {
+            if {![dict exists $part $key] || ![kearc::measure::number [dict get $part $key]] || [dict get $part $key] <= 0} {
+                kearc::fail "kearc study: the measured part of $name has no positive $key"
+            }
+        }
+        set power [expr {[dict get $part opamp] ** 2}]
+        dict set excesses $name [expr {$power * [dict get $part gm] / ($four_kt * [dict get $part weight])}]
+    }
+    return $excesses
 }

@@ -110,7 +110,7 @@ records its chosen point, which specs/lpf5.tcl carries, and the margins.
 
 | Row | Limit | Chosen point, worse of with and without tc |
 |---|---|---|
-| noise at ss_rc_high_hot | 400 uVrms | 405 uVrms |
+| noise at ss_rc_high_hot | 400 uVrms | 457 uVrms |
 | supply at R low, 85 C | 3.0 mA | 4.47 mA |
 
 No candidate point meets both rows, and both stay pending. The input pair's
@@ -121,10 +121,13 @@ the supply leaves for them. doc/study.md gives the figures.
 The study chose legs on the input resistors only. The op-amp's section bench
 then showed that the last biquad loses about two thirds of its Q that way and
 cannot be centred, so specs/lpf5.tcl and specs/lpf3.tcl put legs at both ends
-of every resistor between op-amps. The study gives that point 385 uVrms and
-6.80 mA with the temperature factor.
+of every resistor between op-amps. The study gives that point 411 uVrms and
+6.80 mA, the worse of with and without the temperature factor.
 
-Those are the quick model's figures, which only rank the candidates. With
+Those are the quick model's figures, which only rank the candidates. Its
+op-amp noise takes each op-amp's excess over 4kT/gm from the measured
+method at the specification's point (4.0 to 6.9), in place of the 2 it
+assumed before. With
 the op-amps sized for noise by `bin/kearc opamp`, the measured method gives
 the specification's point 477 uVrms at ss_rc_high_hot, and the op-amps with
 their legs and the shift current draw 7.33 mA at ff_rc_low_hot with the
