@@ -494,13 +494,15 @@ test prediction-noise {the predicted white noise of fos at tt follows its noise 
 
 test prediction-headroom {the swing bench's headroom at 0.4 V peak follows the operating point of fos at tt} -body {
     set figures [dict get $points fos tt/sim]
-    set hand(XNCN) [expr {0.9 - 0.4 - [dict get $figures node_foldn] - abs([dict get $figures xncn_vdsat])}]
-    set hand(XPCP) [expr {[dict get $figures node_loadp] - 0.9 - 0.4 - abs([dict get $figures xpcp_vdsat])}]
-    set least [expr {$hand(XNCN) < $hand(XPCP) ? "XNCN" : "XPCP"}]
+    set margins [dict create \
+        XNCN [expr {0.9 - 0.4 - [dict get $figures node_foldn] - abs([dict get $figures xncn_vdsat])}] \
+        XPCP [expr {[dict get $figures node_loadp] - 0.9 - 0.4 - abs([dict get $figures xpcp_vdsat])}]]
+    set least [expr {[dict get $margins XNCN] < [dict get $margins XPCP] ? "XNCN" : "XPCP"}]
     set swing [dict get [kearc::opbench::run_all $plan 1 swing fos tt/sim] swing fos tt/sim]
-    puts [format "opamp: hand margins of XNCN %.1f mV and XPCP %.1f mV, swing bench %.1f mV in %s" [expr {1000 * $hand(XNCN)}] \
-        [expr {1000 * $hand(XPCP)}] [expr {1000 * [dict get $swing margin_v]}] [dict get $swing device]]
-    list [expr {[dict get $swing device] eq $least}] [expr {abs($hand($least) - [dict get $swing margin_v]) < 0.005}]
+    puts [format "opamp: hand margins of XNCN %.1f mV and XPCP %.1f mV, swing bench %.1f mV in %s" \
+        [expr {1000 * [dict get $margins XNCN]}] [expr {1000 * [dict get $margins XPCP]}] \
+        [expr {1000 * [dict get $swing margin_v]}] [dict get $swing device]]
+    list [expr {[dict get $swing device] eq $least}] [expr {abs([dict get $margins $least] - [dict get $swing margin_v]) < 0.005}]
 } -result {1 1}
 
 # Whole command

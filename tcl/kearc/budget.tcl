@@ -75,17 +75,19 @@ namespace eval kearc::budget {
 
     # Rest of CI today in s, from one run of .ci/run on a clean clone of main
     # The gm/ID tables and the op-amp's page are taken at two workers, since
-    # they run side by side and would take longer on the small machine.
-    variable rest_source ".ci/run on a clean clone of main at commit 2e72e62, with the op-amp's page timed again at two workers"
+    # they run side by side and would take longer on the small machine. The
+    # op-amp's unit tests were timed again after the measured noise joined
+    # kearc opamp's report.
+    variable rest_source ".ci/run on a clean clone of main at commit 9506924, with the gm/ID tables and the op-amp's page timed again at two workers and the op-amp's unit tests at 4d8621e"
     variable rest {
-        {"package installs, unit tests and independent checks" 121}
+        {"package installs, unit tests and independent checks" 106}
         {"cell builds, make cells" 2}
-        {"extraction and bank measurement, make extract and bank_measure.tcl" 13}
-        {"gm/ID tables, bin/kearc gmid workers=2" 18}
-        {"op-amp unit tests, tests/opamp.test, opbench.test and bq2bench.test" 76}
-        {"noise against supply study, benches/study.tcl" 49}
-        {"op-amp page, 50 operating points, 180 bench and 72 section decks, benches/opamp.tcl workers=2" 125}
-        {"DRC, LVS and extraction, signoff run signoff/lpf5.toml" 15}
+        {"extraction and bank measurement, make extract and bank_measure.tcl" 11}
+        {"gm/ID tables, bin/kearc gmid workers=2" 23}
+        {"op-amp unit tests, tests/opamp.test, opbench.test, bq2bench.test, leg.test, noise.test and tones.test" 113}
+        {"noise against supply study with the measured noise and the supply floor, benches/study.tcl" 55}
+        {"op-amp page, 50 operating points, 180 bench and 72 section decks and the measured noise, benches/opamp.tcl workers=2" 183}
+        {"DRC, LVS and extraction, signoff run signoff/lpf5.toml" 12}
     }
 }
 

@@ -24,10 +24,10 @@ on this machine, which has 8 cores. Each ngspice run ends cleanly or stops the m
 
 | Figure | Value | How it was read |
 |---|---|---|
-| one start | 9.39 s | wall time of ngspice from launch to the end of the operating point, median of 3 runs (7.58, 9.67, 9.39 s) |
-| one operating point | 0.88 s | ngspice's analysis time of the operating point within the start |
-| one transient point | 48.9 ms | 49.25 s over 1008 time points at a 1.22 ns maximum step by rusage, 47.0 ms from the wall time |
-| one AC point | 3.00 ms | 24.03 s over 8001 points, 2000 a decade from 10 kHz to 100 MHz, by rusage, 2.86 ms from the wall time less an operating point |
+| one start | 7.38 s | wall time of ngspice from launch to the end of the operating point, median of 3 runs (8.34, 7.38, 7.33 s) |
+| one operating point | 0.83 s | ngspice's analysis time of the operating point within the start |
+| one transient point | 46.5 ms | 46.83 s over 1008 time points at a 1.22 ns maximum step by rusage, 46.6 ms from the wall time |
+| one AC point | 3.46 ms | 27.67 s over 8001 points, 2000 a decade from 10 kHz to 100 MHz, by rusage, 3.62 ms from the wall time less an operating point |
 
 ## Budget
 
@@ -35,7 +35,7 @@ A run's time is one start, an operating point for each analysis and its analysis
 
 - Each row makes one ngspice run per corner and sample, and each run makes one start, whose operating point also serves the supply, gmtrack and offset readings.
 - The code search runs inside the bench's own run and alters the code bits between its 7 AC sweeps of 319 points each, 0.4 to 2.5 times the bandedge at 400 points a decade.
-- Every AC sweep, noise sweep and transient begins with an operating point of its own, since ngspice solves it afresh for every analysis, and each costs the measured 0.88 s.
+- Every AC sweep, noise sweep and transient begins with an operating point of its own, since ngspice solves it afresh for every analysis, and each costs the measured 0.83 s.
 - The noise sweep has 100 points a decade, 401 points from 1 kHz to 10 MHz, and a noise point costs as an AC point.
 - The transient keeps to its maximum step throughout, 11148 points for 13.6 us at 1.22 ns, and the FFT adds nothing beside it.
 - The imdcmp figure is a gain over lpf5, so each corner also runs a transient of lpf5 with its own code search, as a second run beside the one of lpf5_noinj.
@@ -46,44 +46,44 @@ A run's time is one start, an operating point for each analysis and its analysis
 
 | Bench | Case | Corners | Samples | Runs | Analysis points per run | Run (s) | CPU (min) |
 |---|---|---|---|---|---|---|---|
-| ac | lpf5 | 9 | 1 | 9 | 3632 AC, 9 operating points | 28 | 4.2 |
-| ac | lpf5, temperature-scaled strings | 8 | 1 | 8 | 3632 AC, 9 operating points | 28 | 3.8 |
-| noise | lpf5 | 9 | 1 | 9 | 2233 AC, 401 noise, 8 operating points | 24 | 3.7 |
-| imd | lpf5 | 9 | 1 | 9 | 2233 AC, 11148 transient, 8 operating points | 568 | 85.2 |
-| imd | lpf5, temperature-scaled strings | 8 | 1 | 8 | 2233 AC, 11148 transient, 8 operating points | 568 | 75.7 |
-| imdcmp | lpf5_noinj | 9 | 1 | 9 | 2233 AC, 11148 transient, 8 operating points | 568 | 85.2 |
-| imdcmp | lpf5, the reference transient | 9 | 1 | 9 | 2233 AC, 11148 transient, 8 operating points | 568 | 85.2 |
-| supply | lpf5 | 9 | 1 | 9 | 2233 AC, 7 operating points | 22 | 3.3 |
-| supply | lpf5, temperature-scaled strings | 8 | 1 | 8 | 2233 AC, 7 operating points | 22 | 3.0 |
-| gmtrack | lpf5 | 9 | 1 | 9 | the start's operating point only | 9 | 1.4 |
-| gmtrack | lpf5, temperature-scaled strings | 8 | 1 | 8 | the start's operating point only | 9 | 1.3 |
-| gmtrack | lpf5, mismatch samples | 1 | 40 | 40 | the start's operating point only | 9 | 6.3 |
-| offset | lpf5, mismatch samples | 1 | 40 | 40 | the start's operating point only | 9 | 6.3 |
-| fault mim-unit-dropped | ac bench | 9 | 1 | 9 | 3632 AC, 9 operating points | 28 | 4.2 |
-| fault q-resistor-halved | ac bench | 9 | 1 | 9 | 3632 AC, 9 operating points | 28 | 4.2 |
-| fault msb-unconnected | ac bench | 4 | 1 | 4 | 3632 AC, 9 operating points | 28 | 1.9 |
+| ac | lpf5 | 9 | 1 | 9 | 3632 AC, 9 operating points | 27 | 4.1 |
+| ac | lpf5, temperature-scaled strings | 8 | 1 | 8 | 3632 AC, 9 operating points | 27 | 3.7 |
+| noise | lpf5 | 9 | 1 | 9 | 2233 AC, 401 noise, 8 operating points | 23 | 3.5 |
+| imd | lpf5 | 9 | 1 | 9 | 2233 AC, 11148 transient, 8 operating points | 540 | 81.0 |
+| imd | lpf5, temperature-scaled strings | 8 | 1 | 8 | 2233 AC, 11148 transient, 8 operating points | 540 | 72.0 |
+| imdcmp | lpf5_noinj | 9 | 1 | 9 | 2233 AC, 11148 transient, 8 operating points | 540 | 81.0 |
+| imdcmp | lpf5, the reference transient | 9 | 1 | 9 | 2233 AC, 11148 transient, 8 operating points | 540 | 81.0 |
+| supply | lpf5 | 9 | 1 | 9 | 2233 AC, 7 operating points | 21 | 3.1 |
+| supply | lpf5, temperature-scaled strings | 8 | 1 | 8 | 2233 AC, 7 operating points | 21 | 2.8 |
+| gmtrack | lpf5 | 9 | 1 | 9 | the start's operating point only | 7 | 1.1 |
+| gmtrack | lpf5, temperature-scaled strings | 8 | 1 | 8 | the start's operating point only | 7 | 1.0 |
+| gmtrack | lpf5, mismatch samples | 1 | 40 | 40 | the start's operating point only | 7 | 4.9 |
+| offset | lpf5, mismatch samples | 1 | 40 | 40 | the start's operating point only | 7 | 4.9 |
+| fault mim-unit-dropped | ac bench | 9 | 1 | 9 | 3632 AC, 9 operating points | 27 | 4.1 |
+| fault q-resistor-halved | ac bench | 9 | 1 | 9 | 3632 AC, 9 operating points | 27 | 4.1 |
+| fault msb-unconnected | ac bench | 4 | 1 | 4 | 3632 AC, 9 operating points | 27 | 1.8 |
 | fault ring-removed | guard-ring check | 0 | 1 | 0 | no simulation |  | 0.0 |
-| lpf3 | ac bench | 3 | 1 | 3 | 3473 AC, 9 operating points | 28 | 1.4 |
+| lpf3 | ac bench | 3 | 1 | 3 | 3473 AC, 9 operating points | 27 | 1.3 |
 
 ## Totals
 
-The benches take 376.1 minutes of CPU time in all, 331.2 of them in the runs with a transient. The longest single run, imd, lpf5, takes 9.5 minutes.
+The benches take 355.3 minutes of CPU time in all, 314.8 of them in the runs with a transient. The longest single run, imd, lpf5, takes 9.0 minutes.
 
-The rest of CI comes from one run of .ci/run on a clean clone of main at commit 2e72e62, with the op-amp's page timed again at two workers, which took 7.0 minutes beside this measurement. This measurement took 1.9 minutes here and is listed apart. Both run one step at a time before the benches.
+The rest of CI comes from one run of .ci/run on a clean clone of main at commit 9506924, with the gm/ID tables and the op-amp's page timed again at two workers and the op-amp's unit tests at 4d8621e, which took 8.4 minutes beside this measurement. This measurement took 1.9 minutes here and is listed apart. Both run one step at a time before the benches.
 
 | Part | 8 cores (min) | 2 cores (min) |
 |---|---|---|
-| package installs, unit tests and independent checks | 2.0 | 2.0 |
+| package installs, unit tests and independent checks | 1.8 | 1.8 |
 | cell builds, make cells | 0.0 | 0.0 |
 | extraction and bank measurement, make extract and bank_measure.tcl | 0.2 | 0.2 |
-| gm/ID tables, bin/kearc gmid workers=2 | 0.3 | 0.3 |
-| op-amp unit tests, tests/opamp.test, opbench.test and bq2bench.test | 1.3 | 1.3 |
-| noise against supply study, benches/study.tcl | 0.8 | 0.8 |
-| op-amp page, 50 operating points, 180 bench and 72 section decks, benches/opamp.tcl workers=2 | 2.1 | 2.1 |
+| gm/ID tables, bin/kearc gmid workers=2 | 0.4 | 0.4 |
+| op-amp unit tests, tests/opamp.test, opbench.test, bq2bench.test, leg.test, noise.test and tones.test | 1.9 | 1.9 |
+| noise against supply study with the measured noise and the supply floor, benches/study.tcl | 0.9 | 0.9 |
+| op-amp page, 50 operating points, 180 bench and 72 section decks and the measured noise, benches/opamp.tcl workers=2 | 3.0 | 3.0 |
 | DRC, LVS and extraction, signoff run signoff/lpf5.toml | 0.2 | 0.2 |
 | this measurement | 1.9 | 1.9 |
-| benches, shared over the cores | 47.0 | 188.1 |
-| CI in all | 55.9 | 197.0 |
+| benches, shared over the cores | 44.4 | 177.7 |
+| CI in all | 54.7 | 188.0 |
 
-On 8 cores CI would take 55.9 minutes, within the 60-minute limit. On 2 cores CI would take 197.0 minutes, over the 60-minute limit. The benches shared over the cores never take less than the longest single run. To end within the limit on 2 cores, the benches may take at most 102.1 minutes of CPU time.
+On 8 cores CI would take 54.7 minutes, within the 60-minute limit. On 2 cores CI would take 188.0 minutes, over the 60-minute limit. The benches shared over the cores never take less than the longest single run. To end within the limit on 2 cores, the benches may take at most 99.3 minutes of CPU time.
 

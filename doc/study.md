@@ -19,9 +19,9 @@ No point meets both rows. Of the 1400 usable points, the one below comes nearest
 
 | Row | Without temperature coefficient | With it | Limit | Margin |
 |---|---|---|---|---|
-| noise at ss_rc_high_hot (uVrms) | 405 | 373 | 400 | -5 |
+| noise at ss_rc_high_hot (uVrms) | 457 | 421 | 400 | -57 |
 | resistors and shift resistors (uVrms) | 357 | 329 | | |
-| op-amps and legs (uVrms) | 191 | 176 | | |
+| op-amps and legs (uVrms) | 285 | 263 | | |
 | supply at ff_rc_low_hot and ss_rc_low_hot (mA) | 3.98 | 4.47 | 3.0 | -1.47 |
 
 Each row is held to the worse of its two columns. The kit's res_xhigh_po has no temperature coefficient in ngspice, so the first column is what the benches will see. The second applies the body's tc1 and tc2, which lower the resistance by some 13% at 85 C. Lower resistance means a larger tuned capacitance and less noise, but more leg and shift current.
@@ -57,13 +57,13 @@ The plot shows the best usable point of each base capacitance and vicm, and as a
 
 | Base (pF) | Vicm (V) | Legs | Input gm (mS) | Noise (uVrms) | With tc | Supply (mA) | With tc | Score |
 |---|---|---|---|---|---|---|---|---|
-| 3.000 | 0.55 | nfet_03v3_nvt, L 0.9 um, Vds 0.30 V, on inputs | 1.5 | 496 | 457 | 2.99 | 3.37 | 1.240 |
-| 4.000 | 0.55 | nfet_03v3_nvt, L 0.9 um, Vds 0.30 V, on inputs | 1.0 | 449 | 413 | 3.17 | 3.56 | 1.186 |
-| 5.000 | 0.55 | nfet_03v3_nvt, L 0.9 um, Vds 0.30 V, on inputs | 1.0 | 404 | 372 | 3.79 | 4.26 | 1.422 |
-| 5.227 | 0.55 | nfet_03v3_nvt, L 0.9 um, Vds 0.30 V, on inputs | 1.0 | 405 | 373 | 3.98 | 4.47 | 1.491 |
-| 6.000 | 0.55 | nfet_03v3_nvt, L 0.9 um, Vds 0.30 V, on inputs | 1.0 | 355 | 327 | 4.27 | 4.81 | 1.602 |
-| 7.000 | 0.55 | nfet_03v3_nvt, L 0.9 um, Vds 0.30 V, on inputs | 1.0 | 336 | 309 | 5.12 | 5.77 | 1.923 |
-| 8.000 | 0.55 | nfet_03v3_nvt, L 0.9 um, Vds 0.30 V, on inputs | 1.0 | 321 | 295 | 5.55 | 6.26 | 2.087 |
+| 3.000 | 0.55 | nfet_03v3_nvt, L 0.9 um, Vds 0.30 V, on inputs | 2.0 | 529 | 487 | 3.32 | 3.76 | 1.323 |
+| 4.000 | 0.55 | nfet_03v3_nvt, L 0.9 um, Vds 0.25 V, on inputs | 1.0 | 501 | 461 | 3.23 | 3.63 | 1.251 |
+| 5.000 | 0.55 | nfet_03v3_nvt, L 0.9 um, Vds 0.30 V, on inputs | 1.0 | 455 | 419 | 3.79 | 4.26 | 1.422 |
+| 5.227 | 0.55 | nfet_03v3_nvt, L 0.9 um, Vds 0.30 V, on inputs | 1.0 | 457 | 421 | 3.98 | 4.47 | 1.491 |
+| 6.000 | 0.55 | nfet_03v3_nvt, L 0.9 um, Vds 0.30 V, on inputs | 1.0 | 404 | 372 | 4.27 | 4.81 | 1.602 |
+| 7.000 | 0.55 | nfet_03v3_nvt, L 0.9 um, Vds 0.30 V, on inputs | 1.0 | 386 | 355 | 5.12 | 5.77 | 1.923 |
+| 8.000 | 0.55 | nfet_03v3_nvt, L 0.9 um, Vds 0.30 V, on inputs | 1.0 | 370 | 341 | 5.55 | 6.26 | 2.087 |
 
 ## Input common mode and headroom
 
@@ -71,12 +71,12 @@ A higher Vicm needs less shift current and adds less shift-resistor noise, but t
 
 | Vicm (V) | Tail margin (mV) | Best noise (uVrms) | With tc | Supply (mA) | With tc |
 |---|---|---|---|---|---|
-| 0.50 | +57 | 427 | 393 | 4.11 | 4.62 |
-| 0.55 | +7 | 405 | 373 | 3.98 | 4.47 |
-| 0.60 | -43 | 386 | 356 | 3.85 | 4.32 |
-| 0.65 | -93 | 370 | 341 | 3.71 | 4.17 |
-| 0.70 | -143 | 356 | 327 | 3.58 | 4.02 |
-| 0.75 | -193 | 343 | 316 | 3.45 | 3.87 |
+| 0.50 | +57 | 483 | 445 | 4.11 | 4.62 |
+| 0.55 | +7 | 457 | 421 | 3.98 | 4.47 |
+| 0.60 | -43 | 435 | 401 | 3.85 | 4.32 |
+| 0.65 | -93 | 417 | 384 | 3.71 | 4.17 |
+| 0.70 | -143 | 400 | 369 | 3.58 | 4.02 |
+| 0.75 | -193 | 386 | 356 | 3.45 | 3.87 |
 
 ## Leg device
 
@@ -84,12 +84,12 @@ Each leg device is shown at its best Vds. A leg must keep 90% of its gm with its
 
 | Device | L (um) | Vds (V) | gm held | Noise (uVrms) | With tc | Supply (mA) | With tc |
 |---|---|---|---|---|---|---|---|
-| nfet_03v3_nvt | 0.5 | 0.30 | 123% | 396 | 364 | 5.29 | 5.96 |
-| nfet_03v3_nvt | 0.9 | 0.30 | 117% | 405 | 373 | 3.98 | 4.47 |
-| nfet_01v8 | 0.5 | 0.30 | 0% | 455 | 419 | 2.61 | 2.92 |
-| nfet_01v8 | 0.9 | 0.30 | 0% | 456 | 420 | 2.61 | 2.92 |
-| nfet_01v8_lvt | 0.5 | 0.30 | 1% | 459 | 423 | 2.62 | 2.94 |
-| nfet_01v8_lvt | 0.9 | 0.30 | 2% | 460 | 423 | 2.64 | 2.96 |
+| nfet_03v3_nvt | 0.5 | 0.30 | 123% | 441 | 406 | 5.29 | 5.96 |
+| nfet_03v3_nvt | 0.9 | 0.30 | 117% | 457 | 421 | 3.98 | 4.47 |
+| nfet_01v8 | 0.5 | 0.30 | 0% | 539 | 497 | 2.61 | 2.92 |
+| nfet_01v8 | 0.9 | 0.30 | 0% | 540 | 497 | 2.61 | 2.92 |
+| nfet_01v8_lvt | 0.5 | 0.30 | 1% | 543 | 500 | 2.62 | 2.94 |
+| nfet_01v8_lvt | 0.9 | 0.15 | 3% | 539 | 496 | 2.77 | 3.10 |
 
 ## Legs at both ends
 
@@ -97,8 +97,8 @@ Legs at the driving end of each resistor between op-amps cut the Q spread that t
 
 | Legs | Noise (uVrms) | With tc | Supply (mA) | With tc | Q spread |
 |---|---|---|---|---|---|
-| inputs | 405 | 373 | 3.98 | 4.47 | 6.9 % |
-| both | 385 | 354 | 6.03 | 6.80 | 2.1 % |
+| inputs | 457 | 421 | 3.98 | 4.47 | 6.9 % |
+| both | 411 | 378 | 6.03 | 6.80 | 2.1 % |
 
 ## Measured noise of the specification's point
 
@@ -134,10 +134,10 @@ kearc values sized every pair of base capacitance and vicm.
 | Figure | How it is found |
 |---|---|
 | resistor noise | ngspice .noise from 1 kHz to 10 MHz on the quantized values with ideal resistors and op-amps, each resistor at its corner value and each capacitor at its nominal value divided by the same factor, as the code search would tune it |
-| op-amp noise | an AC run per op-amp with 1 V in series with its input gives its noise gain, which weighs a white input noise of 4kT 2.0 / gm plus the legs' channel noise 4kT gamma G_legs / gm^2 on each side, gamma from the triode table's Id/gm |
+| op-amp noise | an AC run per op-amp with 1 V in series with its input gives its noise gain, which weighs a white input noise of 4kT e / gm plus the legs' channel noise 4kT gamma G_legs / gm^2 on each side, gamma from the triode table's Id/gm. Each op-amp's excess e is its own part of the measured noise at the specification's point against 4kT/gm through its noise gain, fos 6.88, bq1a 4.11, bq1b 6.60, bq2a 3.98, bq2b 5.06 |
 | leg current | the gm of every leg is 1/R at the corner, times Id/gm at a gate of 0.9 V and the leg's Vds from the triode table |
 | tail current | the constant-gm bias holds gm R, so the input device sized at gm/ID 14 at tt runs at the current density that gives gm/r at the corner |
 | allocation | 20 uA in each output branch, 0.4 mA for the bias, replica and monitor |
 | tail headroom | VDD minus Vicm, minus the input device's Vsg at its corner current, minus the Vdsat of a pfet_01v8 tail of L 0.5 um at gm/ID 12, minus 150 mV |
 
-The op-amp's own noise assumes the input pair gives 4/3 of 4kT/gm and its folding and load devices half as much again. Flicker noise, the level-shift path's share of the op-amp's output current and the bias noise are not modelled, and the common-mode loop is taken to hold. The run took 36 s on 7 workers.
+The op-amp's own noise takes the excess of the specification's op-amps, flicker noise and all, so a candidate whose op-amps would run their loads and folding sources at other currents is ranked with the specification's ratio of those to the input pair. The level-shift path's share of the op-amp's output current and the bias noise are not modelled, and the common-mode loop is taken to hold. The run took 51 s on 4 workers.
