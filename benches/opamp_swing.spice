@@ -82,6 +82,26 @@ op
 let trimmed = v(reference) + @VOCM@ - (v(outp) + v(outn))/2
 alter vreference dc = $&trimmed
 
+* Trim again with gmin stepped in 100 steps if the outputs latched beyond
+* the rails, a state that only the ideal legs and their DC sinks can hold.
+* A direct solution lands there at some corners and gmin stepping at others.
+op
+let latched = (v(outp) gt @VDD@) or (v(outp) lt 0) or (v(outn) gt @VDD@) or (v(outn) lt 0)
+if latched
+  echo "swing: the outputs latched beyond the rails, trimming again with gmin stepping"
+  option gminsteps=100
+  alter vreference dc = @VOCM@
+  op
+  let trimmed = v(reference) + @VOCM@ - (v(outp) + v(outn))/2
+  alter vreference dc = $&trimmed
+  op
+  let trimmed = v(reference) + @VOCM@ - (v(outp) + v(outn))/2
+  alter vreference dc = $&trimmed
+  op
+  let trimmed = v(reference) + @VOCM@ - (v(outp) + v(outn))/2
+  alter vreference dc = $&trimmed
+end
+
 * Ramp the input and take the gain as the slope of output over input
 save v(outp) v(outn) v(inp) v(inn)
 tran @RAMP_STEP@ @RAMP@ 0 @RAMP_STEP@

@@ -428,10 +428,12 @@ redesign.
        opamp-cmloop-pm_deg line is a listed miss.
      - open
    * - P20
-     - With its legs in place, an op-amp in its integrator reaches 0.632 V
-       of differential output at 1 dB of gain loss at bq1b ff_rc_low_hot
-       against the project's 0.8 V (0.733 V before the loads ran at gm/ID
-       5). The DC bench still lets the op-amp
+     - With its legs in place, an op-amp in its integrator reaches 0.586 V
+       of differential output at 1 dB of gain loss at bq2a ff_rc_high_cold
+       against the project's 0.8 V (0.733 V at bq1b before the loads ran at
+       gm/ID 5). The swing deck trims its outputs again with gmin stepping
+       where a direct solution latches them beyond the rails, a state that
+       only the ideal legs can hold. The DC bench still lets the op-amp
        carry its local resistor's current, which at signal frequencies
        returns through the capacitor.
      - moderate

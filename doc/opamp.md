@@ -6,7 +6,7 @@ Every integrator of the filter uses one fully differential folded-cascode op-amp
 
     tclsh benches/opamp.tcl spec=specs/lpf5.tcl check=specs/lpf3.tcl page=doc/opamp.md
 
-on 7 workers, which took 51 s.
+on 5 workers, which took 101 s.
 
 ## Design
 
@@ -14,7 +14,7 @@ A pfet_01v8 input pair of L 0.15 um sits in its own well on the tail, and each i
 
 Every output branch is class A, so its nfet cascode carries more DC current than the peak it swings. The peak of each op-amp comes from a two-tone run of its section (specs/lpf5.peaks, see below), and each cascode keeps 20% more than that peak at every corner and mode. At each folding node the legs and the folding source carry the pfet load's DC plus half the tail. The folding source follows the replica current, 1/R, and is sized at the case that leaves its cascode least. The folding sources and the loads are long (L 2.0 and 1.0 um) and run at low gm/ID (8 and 5), since they carry current beside the input pair and their noise, much of it flicker noise in a band that starts at 1 kHz, reaches the input through the pair's gm.
 
-The common-mode loop senses the outputs through 14 unit resistors a side, at least 20 times the smallest resistor that an output drives, each bridged by a MiM capacitor of 7.5 um square for a zero near the loop's crossing. An nfet error pair compares the sense node with VOCM and steers both pfet loads through a diode that they mirror 1.0 um for um at 16 times its width. The loads' current therefore follows whatever the legs, the folding sources and the outputs' DC current need at each corner.
+The common-mode loop senses the outputs through 14 unit resistors a side, at least 20 times the smallest resistor that an output drives, each bridged by a MiM capacitor of 7.5 um square for a zero below the loop's crossing, at 12 MHz. An nfet error pair compares the sense node with VOCM and steers both pfet loads through a diode that they mirror 1.0 um for um at 16 times its width. The loads' current therefore follows whatever the legs, the folding sources and the outputs' DC current need at each corner.
 
 The cascode gates are replicas of their cascodes at the same current density, raised by IBCAS through unit resistors, 10 for the folding node and 10 for the loads. IBCAS is a current of a fixed voltage over unit resistors, so that these drops hold over the corners.
 
@@ -148,7 +148,7 @@ Each op-amp runs in its own integrator: its input resistors from sources at the 
 | unity-gain frequency of the common-mode loop (MHz) | 37 at ff_rc_high_cold (tt 47.8) | 23.3 at ff_rc_high_cold (tt 32.7) | 52.6 at ff_rc_high_cold (tt 63.4) | 25.2 at ff_rc_high_cold (tt 35.9) | 29.5 at ff_rc_high_cold (tt 40.4) |
 | phase margin of the common-mode loop (deg) | 59.7 at ss_rc_high_hot (tt 63.7) | 60.6 at ss_rc_high_hot (tt 65.1) | 65.1 at ss_rc_high_hot (tt 69.2) | 67.9 at ss_rc_high_hot (tt 72.3) | 67.8 at ss_rc_high_hot (tt 72) |
 | output common mode against vocm (mV) | -42.2 at ff_rc_high_cold (tt -12.3) | -55.6 at ff_rc_high_cold (tt -16.2) | -43.9 at ff_rc_high_cold (tt -16.2) | -56.1 at ff_rc_high_cold (tt -17.2) | -46.9 at ff_rc_high_cold (tt -14) |
-| differential output at 1 dB of gain loss (V) | 0.778 at ss_rc_high_cold (tt 0.852) | 0.744 at ff_rc_high_cold (tt 0.912) | 0.632 at ff_rc_low_hot (tt 0.727) | 0.803 at ff_rc_low_hot (tt 0.875) | 0.708 at ff_rc_low_hot (tt 0.763) |
+| differential output at 1 dB of gain loss (V) | 0.778 at ss_rc_high_cold (tt 0.852) | 0.744 at ff_rc_high_cold (tt 0.912) | 0.632 at ff_rc_low_hot (tt 0.727) | 0.586 at ff_rc_high_cold (tt 0.875) | 0.708 at ff_rc_low_hot (tt 0.763) |
 | least Vds - Vdsat of the output stack at vocm +- peak (V) | -0.0043 at ff_rc_low_hot XPCP (tt 0.0156) | 5.03e-05 at ff_rc_low_hot XPCP (tt 0.0199) | 0.00564 at ss_rc_low_hot XPCP (tt 0.0258) | 0.00249 at ss_rc_low_hot XPCP (tt 0.0224) | -0.00194 at ff_rc_low_hot XPCP (tt 0.0179) |
 | input-referred noise from 1 kHz to 10 MHz (uVrms) | 40.9 at ff_rc_high_hot (tt 34.4) | 21.7 at ff_rc_high_hot (tt 18.1) | 36 at ff_rc_high_hot (tt 30) | 20.3 at ff_rc_high_hot (tt 16.9) | 30.7 at ff_rc_high_hot (tt 25.7) |
 | input-referred density at 1 MHz (nV/rtHz) | 12.6 at ff_rc_high_hot (tt 10.7) | 6.88 at ff_rc_high_hot (tt 5.75) | 11.1 at ff_rc_high_hot (tt 9.31) | 6.4 at ff_rc_high_hot (tt 5.35) | 9.59 at ff_rc_high_hot (tt 8.06) |
