@@ -124,13 +124,13 @@ test leg-triode-worst-named {of two corners out of triode, the worse is named, i
         [failure {kearc::leg::triode $rows {far near} 0.9 0.4 0.1}]
 } -result [lrepeat 2 {kearc opamp: the legs leave triode at the bottom of the swing at far: at a 0.500 V gate the model's vdsat is 0.080 V, 20 mV below their 0.100 V Vds}]
 
-test leg-least-orders {least picks the smaller of two unequal values in both orders} -body {
-    list [kearc::leg::least {{a 0.02} {b 0.01}}] [kearc::leg::least {{b 0.01} {a 0.02}}]
-} -result {{b 0.01} {b 0.01}}
-
-test leg-least-garbled {least refuses a pair that is not a label and a number} -body {
-    failure {kearc::leg::least {{a 0.02} {b x}}}
-} -result {kearc opamp: a margin 'b x' is not a label and a number}
+test leg-triode-least-orders {of two corners in triode, the one of least margin is returned, in both orders} -body {
+    set rows [concat [flat_rows near 0.105] [flat_rows far 0.120]]
+    lmap order {{near far} {far near}} {
+        lassign [kearc::leg::triode $rows $order 0.9 0.4 0.1] margin corner
+        list [format %.4f $margin] $corner
+    }
+} -result {{0.0050 near} {0.0050 near}}
 
 test leg-triode-unswept {a Vds that is not a swept level fails naming the swept levels} -body {
     failure {kearc::leg::triode [flat_rows tt 0.2] tt 0.9 0.4 0.12}

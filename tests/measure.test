@@ -618,4 +618,29 @@ test largest-both-orders {the reading of largest magnitude wins in either order,
          [kearc::measure::largest {}]
 } -result {{-2.5 1} {-2.5 1} {{} {}}}
 
+# Finished decks
+puts "measure: finished decks"
+set deck_output "Warning: singular matrix:  check node x1\nvalue = 1.0\ndeck_done"
+
+test finished-gmin-warning {a singular-matrix warning of gmin stepping leaves no problem} -body {
+    lassign [kearc::measure::finished [dict create code 0 output $deck_output] test deck_done deck "kearc test"] figures problems
+    list [dict get $figures value] $problems
+} -result {1.0 {}}
+
+test finished-complaint {a line of the deck's own complaint is a problem} -body {
+    lindex [kearc::measure::finished [dict create code 0 output "deck: no crossing\n$deck_output"] test deck_done deck "kearc test"] 1
+} -result {{deck: no crossing}}
+
+test finished-aborted {an aborted simulation after the warning is a problem} -body {
+    lindex [kearc::measure::finished [dict create code 0 output "$deck_output\nop simulation(s) aborted"] test deck_done deck "kearc test"] 1
+} -result {{ngspice: op simulation(s) aborted}}
+
+test finished-exit {a non-zero exit is a problem} -body {
+    lindex [kearc::measure::finished [dict create code 1 output $deck_output] test deck_done deck "kearc test"] 1
+} -result {{ngspice exited with 1}}
+
+test finished-no-output {a result without output fails} -body {
+    kearc::measure::finished [dict create code 0] test deck_done deck "kearc test"
+} -returnCodes error -result {kearc test: test: the result has no output}
+
 cleanupTests

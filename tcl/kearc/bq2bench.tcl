@@ -369,25 +369,7 @@ proc kearc::bq2bench::read {result what {extra {}}} {
     variable fstart
     variable fstop
     variable start_limit
-    foreach key {code output} {
-        if {![dict exists $result $key]} {
-            kearc::fail "kearc bq2bench: $what: the result has no $key"
-        }
-    }
-    set parsed [kearc::measure::parse [dict get $result output] $marker]
-
-    # Pass the singular-matrix warnings of gmin stepping, since a failed
-    # operating point still ends in an aborted simulation
-    dict set parsed errors [lsearch -all -inline -not -regexp [dict get $parsed errors] {^Warning: singular matrix}]
-    set problems [kearc::measure::carried $parsed]
-    foreach line [split [dict get $result output] \n] {
-        if {[string match "bq2_section: *" $line]} {
-            lappend problems "deck: [string range $line 13 end]"
-        }
-    }
-    if {[dict get $result code] ne "0"} {
-        lappend problems "ngspice exited with [dict get $result code]"
-    }
+    lassign [kearc::measure::finished $result $what $marker bq2_section "kearc bq2bench"] parsed problems
     set values [dict create]
     foreach key [concat $figures $extra] {
         set value [kearc::measure::figure $parsed $key problems]

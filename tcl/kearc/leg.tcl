@@ -30,24 +30,6 @@ proc kearc::leg::triode_margin {vdsat vds} {
     return [expr {$vdsat - $vds}]
 }
 
-# Pick the least of {label value} pairs, the first of equals
-proc kearc::leg::least {pairs {what "a margin"}} {
-    if {![llength $pairs]} {
-        kearc::fail "kearc opamp: no $what to compare"
-    }
-    set best ""
-    foreach pair $pairs {
-        lassign $pair label value
-        if {[llength $pair] != 2 || ![kearc::measure::number $value]} {
-            kearc::fail "kearc opamp: $what '$pair' is not a label and a number"
-        }
-        if {$best eq "" || $value < [lindex $best 1]} {
-            set best $pair
-        }
-    }
-    return $best
-}
-
 # List the drain levels of a triode table
 proc kearc::leg::levels {rows} {
     set levels {}
@@ -103,7 +85,7 @@ proc kearc::leg::triode {rows corners vocm swing vds} {
 
     # Round the gate to the microvolt, so that 0.7 less 0.4 reads 0.3
     set gate [expr {round(($vocm - $swing) * 1e6) / 1e6}]
-    lassign [least [margins $rows $corners $gate $vds]] corner margin
+    lassign [kearc::opamp::least [margins $rows $corners $gate $vds] "triode margin"] corner margin
     if {$margin < 0} {
         set vdsat [expr {$vds + $margin}]
         set short [expr {-$margin * 1000.0}]

@@ -145,6 +145,35 @@ proc kearc::measure::parse {text {marker ""}} {
     return $figures
 }
 
+# Drop the singular-matrix warnings of gmin stepping from parsed figures
+# A failed operating point still ends in an aborted simulation or a missing
+# figure, so the warnings alone say nothing.
+proc kearc::measure::past_gmin {figures} {
+    dict set figures errors [lsearch -all -inline -not -regexp [dict get $figures errors] {^Warning: singular matrix}]
+    return $figures
+}
+
+# Figures and problems of a finished deck's result, as {figures problems}
+# Lines that begin with the deck's tag and a colon are its own complaints.
+proc kearc::measure::finished {result what marker tag command} {
+    foreach key {code output} {
+        if {![dict exists $result $key]} {
+            kearc::fail "$command: $what: the result has no $key"
+        }
+    }
+    set figures [past_gmin [parse [dict get $result output] $marker]]
+    set problems [carried $figures]
+    foreach line [split [dict get $result output] \n] {
+        if {[string match "$tag: *" $line]} {
+            lappend problems "deck: [string range $line [string length "$tag: "] end]"
+        }
+    }
+    if {[dict get $result code] ne "0"} {
+        lappend problems "ngspice exited with [dict get $result code]"
+    }
+    return [list $figures $problems]
+}
+
 # List the problems a figures dict already carries
 proc kearc::measure::carried {figures} {
     set problems {}

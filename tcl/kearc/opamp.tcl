@@ -774,12 +774,10 @@ proc kearc::opamp::role_device {role} {
 }
 
 # Read the figures of one operating point run
-# The singular-matrix warnings of gmin stepping pass, since a failed
-# operating point still ends in an aborted simulation. Every print of the
-# deck must be there as a number.
+# Every print of the deck must be there as a number.
 proc kearc::opamp::read_point {output code label} {
-    set figures [kearc::measure::parse $output opamp_op_done]
-    set errors [lsearch -all -inline -not -regexp [dict get $figures errors] {^Warning: singular matrix}]
+    set figures [kearc::measure::past_gmin [kearc::measure::parse $output opamp_op_done]]
+    set errors [dict get $figures errors]
     if {$code ne "0" || [llength $errors]} {
         kearc::fail "kearc opamp: the operating point of $label failed: [join [concat [list "exit $code"] $errors] {; }]"
     }

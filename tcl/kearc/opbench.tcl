@@ -558,11 +558,7 @@ proc kearc::opbench::read {bench output code vocm} {
     variable peak
     variable density_frequency
     variable noise_stop
-    set parsed [kearc::measure::parse $output opamp_${bench}_done]
-
-    # Pass the singular-matrix warnings of gmin stepping, since a failed
-    # operating point still ends in an aborted simulation or a missing figure
-    dict set parsed errors [lsearch -all -inline -not -regexp [dict get $parsed errors] {^Warning: singular matrix}]
+    set parsed [kearc::measure::past_gmin [kearc::measure::parse $output opamp_${bench}_done]]
     set problems [kearc::measure::carried $parsed]
     if {$code ne "0"} {
         lappend problems "ngspice exited with $code"

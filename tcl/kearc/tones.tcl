@@ -433,25 +433,7 @@ proc kearc::tones::read {result what names folder} {
     variable window
     variable tmax
     variable data
-    foreach key {code output} {
-        if {![dict exists $result $key]} {
-            kearc::fail "kearc tones: $what: the result has no $key"
-        }
-    }
-    set parsed [kearc::measure::parse [dict get $result output] $marker]
-
-    # Pass the singular-matrix warnings of gmin stepping, since a failed
-    # operating point still ends in an aborted simulation
-    dict set parsed errors [lsearch -all -inline -not -regexp [dict get $parsed errors] {^Warning: singular matrix}]
-    set problems [kearc::measure::carried $parsed]
-    foreach line [split [dict get $result output] \n] {
-        if {[string match "section_tones: *" $line]} {
-            lappend problems "deck: [string range $line 15 end]"
-        }
-    }
-    if {[dict get $result code] ne "0"} {
-        lappend problems "ngspice exited with [dict get $result code]"
-    }
+    lassign [kearc::measure::finished $result $what $marker section_tones "kearc tones"] parsed problems
     set keys {tone_1 tone_2 gain_1 gain_2 amplitude_1 amplitude_2 tran_first tran_last}
     foreach name $names {
         lappend keys ${name}_out_peak
