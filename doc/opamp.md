@@ -6,13 +6,13 @@ Every integrator of the filter uses one fully differential folded-cascode op-amp
 
     tclsh benches/opamp.tcl spec=specs/lpf5.tcl check=specs/lpf3.tcl page=doc/opamp.md
 
-on 5 workers, which took 101 s.
+on 4 workers, which took 84 s.
 
 ## Design
 
 A pfet_01v8 input pair of L 0.15 um sits in its own well on the tail, and each input device drains through a pfet cascode, whose gate is on VSS, into the folding node under the opposite output. nfet_01v8 folding sources and cascodes carry the current down, and pfet loads and cascodes carry it up, so that (OUTP - OUTN) = +A (INP - INN). The injection legs join the folding nodes, FOLDP under OUTP and FOLDN under OUTN, so the folding sources carry only what the legs don't. The input cascodes keep the short input devices' output conductance from taking a share of the legs' current.
 
-Every output branch is class A, so its nfet cascode carries more DC current than the peak it swings. The peak of each op-amp comes from a two-tone run of its section (specs/lpf5.peaks, see below), and each cascode keeps 20% more than that peak at every corner and mode. At each folding node the legs and the folding source carry the pfet load's DC plus half the tail. The folding source follows the replica current, 1/R, and is sized at the case that leaves its cascode least. The folding sources and the loads are long (L 2.0 and 1.0 um) and run at low gm/ID (8 and 5), since they carry current beside the input pair and their noise, much of it flicker noise in a band that starts at 1 kHz, reaches the input through the pair's gm.
+Every output branch is class A, so its nfet cascode carries more DC current than the peak it swings. The peak of each op-amp comes from two-tone runs of its section at tone pairs across the band with the filter's own levels (specs/lpf5.peaks, written by `make peaks`), and each cascode keeps 20% more than that peak at every corner and mode. At each folding node the legs and the folding source carry the pfet load's DC plus half the tail. The folding source follows the replica current, 1/R, and is sized at the case that leaves its cascode least. The folding sources and the loads are long (L 2.0 and 1.0 um) and run at low gm/ID (8 and 5), since they carry current beside the input pair and their noise, much of it flicker noise in a band that starts at 1 kHz, reaches the input through the pair's gm.
 
 The common-mode loop senses the outputs through 14 unit resistors a side, at least 20 times the smallest resistor that an output drives, each bridged by a MiM capacitor of 7.5 um square for a zero below the loop's crossing, at 12 MHz. An nfet error pair compares the sense node with VOCM and steers both pfet loads through a diode that they mirror 1.0 um for um at 16 times its width. The loads' current therefore follows whatever the legs, the folding sources and the outputs' DC current need at each corner.
 
