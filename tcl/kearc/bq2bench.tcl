@@ -57,34 +57,40 @@ proc kearc::bq2bench::rename {map net} {
     return $net
 }
 
-# Nets, strings, capacitors and legs of the last biquad
+# Nets and capacitors of a section of consecutive integrators
 # The nets that drive its input resistor become inp and inn, its outputs
-# outp and outn, and VSS the ground.
-proc kearc::bq2bench::bench {plan} {
-    set design [dict get $plan setting design]
+# outp and outn, and VSS the ground. Returns the map, the drive nets, the
+# summing nodes, the outputs and the capacitors.
+proc kearc::bq2bench::nets {design members} {
     set names [dict get $design names]
-    lassign [integrators $design] a b
-    set first [lsearch -exact $names $a]
-    set last [lsearch -exact $names $b]
+    set first [lsearch -exact $names [lindex $members 0]]
+    set last [lsearch -exact $names [lindex $members end]]
     lassign [kearc::values::outputs $names [expr {$first - 1}]] drive_p drive_n
     lassign [kearc::values::outputs $names $last] out_p out_n
     set map [list $drive_p inp $drive_n inn $out_p outp $out_n outn VSS 0]
-
-    # Collect the nets of the two integrators
     set summing {}
     set outputs {}
     set capacitors {}
-    foreach name [list $a $b] {
+    foreach name $members {
         set index [lsearch -exact $names $name]
-        set nodes [kearc::values::summing $names $index]
         set capacitance [lindex [dict get $design capacitances] $index]
-        foreach node $nodes half {p n} {
+        foreach node [kearc::values::summing $names $index] half {p n} {
             lassign $node x o
             lappend summing $x
             lappend outputs $o
             lappend capacitors [list C${name}_$half [rename $map $x] [rename $map $o] $capacitance]
         }
     }
+    return [dict create map $map drive_p $drive_p drive_n $drive_n summing $summing outputs $outputs capacitors $capacitors]
+}
+
+# Nets, strings, capacitors and legs of the last biquad
+proc kearc::bq2bench::bench {plan} {
+    set design [dict get $plan setting design]
+    set names [dict get $design names]
+    lassign [integrators $design] a b
+    set section_nets [nets $design [list $a $b]]
+    dict with section_nets {}
 
     # Keep the strings into the summing nodes, the level shifts included
     set strings {}

@@ -110,26 +110,8 @@ proc kearc::tones::bench {design section} {
         kearc::fail "kearc tones: the design has no section $section (it has [join [lmap candidate [sections $design] {dict get $candidate name}] {, }])"
     }
     set members [dict get $entry integrators]
-    set first [lsearch -exact $names [lindex $members 0]]
-    set last [lsearch -exact $names [lindex $members end]]
-    lassign [kearc::values::outputs $names [expr {$first - 1}]] drive_p drive_n
-    lassign [kearc::values::outputs $names $last] out_p out_n
-    set map [list $drive_p inp $drive_n inn $out_p outp $out_n outn VSS 0]
-
-    # Collect the nets of the section's integrators
-    set summing {}
-    set outputs {}
-    set capacitors {}
-    foreach name $members {
-        set index [lsearch -exact $names $name]
-        set capacitance [lindex [dict get $design capacitances] $index]
-        foreach node [kearc::values::summing $names $index] half {p n} {
-            lassign $node x o
-            lappend summing $x
-            lappend outputs $o
-            lappend capacitors [list C${name}_$half [kearc::bq2bench::rename $map $x] [kearc::bq2bench::rename $map $o] $capacitance]
-        }
-    }
+    set section_nets [kearc::bq2bench::nets $design $members]
+    dict with section_nets {}
 
     # Find the level of every summing node
     set levels [dict create]
