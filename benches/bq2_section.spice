@@ -13,6 +13,9 @@ Vinn inn vocm dc 0 ac 0.5 180
 set num_threads=1
 set rndseed=1
 
+* Solve the operating point, again where it latched
+@LATCH@
+
 * Print the op-amps' operating points
 op
 @OP_PRINTS@

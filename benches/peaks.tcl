@@ -34,8 +34,14 @@ proc peaks {argv} {
         puts [join [kearc::tones::section_lines $run $plan] \n]
         puts ""
         kearc::tones::say [format "%d decks in %.1f s on %d workers" [dict get $run decks] [dict get $run seconds] $workers]
-        foreach line [kearc::tones::doubts $run] {
+        set doubts [kearc::tones::doubts $run]
+        foreach line $doubts {
             kearc::tones::say "doubt: $line"
+        }
+
+        # Write no peaks from clipped readings
+        if {[llength $doubts]} {
+            kearc::fail "kearc tones: [llength $doubts] readings with tones at $label are clipped, so $path gets no peaks file"
         }
 
         # Keep the greatest peak at tt

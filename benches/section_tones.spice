@@ -21,6 +21,9 @@ Einn2 inn_mid vocm tone2 0 -0.5
 set num_threads=1
 set rndseed=1
 
+* Solve the operating point, again where it latched
+@LATCH@
+
 * Read the section's gain at each tone
 * A sweep of two points gives one, so the sweep has eleven.
 ac lin 11 @F1@ @F2@

@@ -30,8 +30,8 @@ redesign.
        noise against supply study that fixes the design point before any
        filter layout. The study (doc/study.md) finds no point that meets
        both rows. Its chosen point, native legs of L 0.9 um at Vds 0.30 V
-       on the input resistors, vicm 0.55 V and the built 5.23 pF bank, reads
-       457 uVrms and 4.47 mA with each op-amp's measured excess over
+       on the input resistors, vicm 0.50 V and the built 5.23 pF bank, reads
+       484 uVrms and 4.62 mA with each op-amp's measured excess over
        4kT/gm. Every other leg device leaves triode at the bottom of the
        swing. The measured method gives the specification's point 477 uVrms
        with its op-amps sized for noise.
@@ -391,7 +391,7 @@ redesign.
        sources raised by as much, left the spread at 4.6% with a folding
        source out of saturation at three corners (tclsh
        benches/bq2_bench.tcl specs/lpf5.tcl), so a larger gm alone does not
-       close the gap. The op-amps sized for noise read 4.52% and 22.3%.
+       close the gap. The op-amps sized for noise read 4.53% and 22.4%.
      - The opamp-section-q-spread and opamp-section-q-tracking lines of
        benches/opamp.tcl, listed misses.
      - open
@@ -428,8 +428,8 @@ redesign.
        opamp-cmloop-pm_deg line is a listed miss.
      - open
    * - P20
-     - With its legs in place, an op-amp in its integrator reaches 0.586 V
-       of differential output at 1 dB of gain loss at bq2a ff_rc_high_cold
+     - With its legs in place, an op-amp in its integrator reaches 0.564 V
+       of differential output at 1 dB of gain loss at bq2a ss_rc_low_cold
        against the project's 0.8 V (0.733 V at bq1b before the loads ran at
        gm/ID 5). The swing deck trims its outputs again with gmin stepping
        where a direct solution latches them beyond the rails, a state that
@@ -440,13 +440,29 @@ redesign.
      - None yet.
      - The opamp-swing-swing_v line of benches/opamp.tcl, a listed miss.
      - open
+   * - P21
+     - The input pair's Vsg came from tables swept at 0.9 V of drain, but the
+       input cascode holds the pair's drain some 0.3 V below its source,
+       where the short pfet's threshold sits some 70 mV higher. At tt the
+       tail margin read 337 mV from the tables against 275 mV at bq2a's
+       operating point, so the tail check and the review's probe let vicm
+       rise some 50 mV too far.
+     - serious
+     - kearc gmid sweeps pair tables of pfet_01v8 at 0.3 V of drain, and the
+       op-amp's input devices and the study's pairs take their Vsg and
+       density from them. The tail margin now reads 268 mV against 275 mV,
+       and vicm may rise to 0.621 V at ss, -40 C, not to 0.66 V.
+     - tests/opamp.test (tail-margin-against-point,
+       stack-against-point, opamp-vicm-reaches as a listed miss),
+       tests/gmid.test (gmid-pair-drain).
+     - covered
    * - T16
      - The legs' floor and the class-A floor add through the tails. At each
        folding node the legs and the folding source carry the pfet load's
        DC plus half the tail, and the load's DC must exceed the peak that
        its cascode swings. kearc's estimate of that peak, the resistor
        currents at 0.4 V, reads 823 uA a side at tt over the five op-amps,
-       and the two-tone runs read 458 uA, so branches sized to the estimate
+       and the two-tone runs read 459 uA, so branches sized to the estimate
        cost current and branches sized below the peak cut off at the IMD
        peaks.
      - serious

@@ -428,13 +428,29 @@ test gmid-command-writes-tables {kearc gmid writes whole tables and removes its 
     }
     set result {}
     foreach {device length kind} {pfet_01v8 0.15 saturation pfet_01v8 1.0 saturation
-        nfet_03v3_nvt 0.5 triode nfet_03v3_nvt 0.9 saturation} {
-        set loaded [expr {$kind eq "triode" ? [kearc::gmid::load_triode $device $length] : [kearc::gmid::load $device $length]}]
+        nfet_03v3_nvt 0.5 triode nfet_03v3_nvt 0.9 saturation pfet_01v8 0.15 pair} {
+        set loaded [dict get {triode load_triode saturation load pair load_pair} $kind]
+        set loaded [kearc::gmid::$loaded $device $length]
         set corners [lsort -unique [lmap row $loaded {dict get $row corner}]]
         lappend result [list [llength $loaded] [llength $corners]]
     }
     lappend result [llength [glob -nocomplain -directory [file join $::repository build run] gmid.*]]
-} -result {{1449 9} {1449 9} {8694 9} {1989 9} 0}
+} -result {{1449 9} {1449 9} {8694 9} {1989 9} {1449 9} 0}
+
+test gmid-pair-drain {the pair tables hold the input device at 0.3 V of drain, where its Vsg at a density lies above the 0.9 V table's} -body {
+    lassign [sweep_once] status output
+    if {$status != 0} {
+        return "exit $status: $output"
+    }
+    set pair [kearc::gmid::load_pair pfet_01v8 0.15]
+    set plain [kearc::gmid::load pfet_01v8 0.15]
+    set levels [lsort -unique [lmap row $pair {dict get $row vds}]]
+    set id_w 5e-7
+    set low [kearc::gmid::interpolate $pair tt id_w $id_w vgs]
+    set high [kearc::gmid::interpolate $plain tt id_w $id_w vgs]
+    puts [format "gmid: pfet_01v8 L 0.15 um at 0.5 uA/um and tt, Vsg %.3f V at 0.3 V of drain, %.3f V at 0.9 V" $low $high]
+    list $levels [expr {$low - $high > 0.03 && $low - $high < 0.12}]
+} -result {0.300 1}
 
 test gmid-native-reaches-1ua {the native device's saturation sweep starts at -0.4 V and holds 1 uA/um at every corner} -body {
     lassign [sweep_once] status output

@@ -196,12 +196,12 @@ test opamp-supply {an input gm whose tail passes the supply row names the op-amp
 } -result refused
 
 test opamp-supply-edge {an input gm whose op-amp draws just under the supply row is served} -body {
-    kearc::opamp::serve [kearc::opamp::plan [edited_spec opamp_supply_edge input_gm 15.25e-3]]
+    kearc::opamp::serve [kearc::opamp::plan [edited_spec opamp_supply_edge input_gm 15.2e-3]]
 } -match glob -result *
 
 test opamp-supply-past {an input gm whose op-amp draws just over the supply row is refused} -body {
-    refused {the op-amp bq1b draws 3\.01 mA at tt \(input gm 15\.35 mS\), past the supply row's 3\.00 mA} \
-        opamp [edited_spec opamp_supply_past input_gm 15.35e-3]
+    refused {the op-amp bq1b draws 3\.01 mA at tt \(input gm 15\.30 mS\), past the supply row's 3\.00 mA} \
+        opamp [edited_spec opamp_supply_past input_gm 15.3e-3]
 } -result refused
 
 test opamp-owner-missing {an owner specification that cannot be read is named} -body {
@@ -504,6 +504,29 @@ test prediction-headroom {the swing bench's headroom at 0.4 V peak follows the o
         [expr {1000 * [dict get $swing margin_v]}] [dict get $swing device]]
     list [expr {[dict get $swing device] eq $least}] [expr {abs([dict get $margins $least] - [dict get $swing margin_v]) < 0.005}]
 } -result {1 1}
+
+test tail-margin-against-point {the tail margin from the tables follows the operating point of the largest tail at tt within 15 mV} -body {
+    set figures [dict get $points bq2a tt/sim]
+    set table [kearc::opamp::tail_margin [dict get $plan setting] [dict get $plan tables] tt/sim]
+    set point [expr {abs([dict get $figures xtail_vds]) - abs([dict get $figures xtail_vdsat]) - $kearc::opamp::headroom_reserve}]
+    puts [format "opamp: tail margin %.1f mV from the tables, %.1f mV at bq2a's operating point" [expr {1000 * $table}] [expr {1000 * $point}]]
+    expr {abs($table - $point) < 0.015}
+} -result 1
+
+test stack-against-point {the stack's saturation voltages from the tables follow the operating point of bq2a at tt within 15 %} -body {
+    set figures [dict get $points bq2a tt/sim]
+    set margins [kearc::opamp::stack_margins $plan bq2a tt/sim]
+    set off {}
+    foreach {key device} {ncascode xncp load xlp pcascode xpcp} {
+        set point [expr {abs([dict get $figures ${device}_vdsat])}]
+        puts [format "opamp: %s vdsat %.1f mV from the tables, %.1f mV at the operating point" $key \
+            [expr {1000 * [dict get $margins $key]}] [expr {1000 * $point}]]
+        if {abs([dict get $margins $key] / $point - 1) > 0.15} {
+            lappend off $key
+        }
+    }
+    set off
+} -result {}
 
 # Whole command
 puts "opamp: kearc opamp on lpf5 and lpf3"

@@ -544,4 +544,53 @@ test weighted-gms-empty {no weights fail} -body {
     kearc::study::weighted_gms {} 3e-3
 } -returnCodes error -result {kearc study: no noise weight to share the input gm by}
 
+# Supply floor
+# a: legs 300 uA + the 5 uA floor beat 1.2 x 100 uA + half of 200 uA, and
+# draws 2 x 305 + 2 x 10 uA + bias 8.3333 + 2.5 + 3 x 12.5 + 4 x 5 uA =
+# 698.333 uA. b: 1.2 x 150 + half of 400 uA = 380 uA beat legs 105 uA, and
+# draws 2 x 380 + bias 16.6667 + 2.5 + 37.5 + 20 uA = 836.667 uA.
+puts "study: supply floor"
+proc floor_plan {order} {
+    set entries [dict create \
+        a [dict create tail 2e-4 corners [dict create tt/sim {r 1.0 tail 1.0 leg 3e-4 peak 1e-4 out_dc 1e-5 fold 5e-6 load 2e-4}]] \
+        b [dict create tail 4e-4 corners [dict create tt/sim {r 1.0 tail 1.0 leg 1e-4 peak 1.5e-4 out_dc 0.0 fold 5e-6 load 2e-4}]]]
+    set instances [dict create]
+    foreach name $order {
+        dict set instances $name [dict get $entries $name]
+    }
+    return [dict create instances $instances sized {sizes {fold {nf 2}} cascode_bias 5e-6}]
+}
+
+foreach order {{a b} {b a}} {
+    test floor-hand-[join $order {}] "the floor of two op-amps in the order $order against a hand sum" -body {
+        set floor [kearc::study::floor [floor_plan $order] tt/sim]
+        list [near [dict get $floor total] 1.535e-3 1e-6] [dict get $floor parts a binds] [dict get $floor parts b binds] \
+            [near [dict get $floor parts a total] 6.983333e-4 1e-6] [near [dict get $floor parts b total] 8.366667e-4 1e-6]
+    } -result {ok legs {class A} ok ok}
+}
+
+test floor-missing-case {a case that an op-amp lacks fails} -body {
+    kearc::study::floor [floor_plan {a b}] ff_rc_low_hot/sim
+} -returnCodes error -result {kearc study: a has no case ff_rc_low_hot/sim}
+
+test floor-worst-orders {the difference of largest magnitude is picked in both orders, whatever its sign} -body {
+    list [kearc::study::worst_difference {{tt 0.01} {ff -0.03}}] [kearc::study::worst_difference {{ff -0.03} {tt 0.01}}]
+} -result {{ff -0.03} {ff -0.03}}
+
+test floor-worst-garbled {a difference that is no number fails} -body {
+    kearc::study::worst_difference {{tt 0.01} {ff x}}
+} -returnCodes error -result {kearc study: difference 'ff x' is not a label and a number}
+
+test floor-worst-empty {no difference fails} -body {
+    kearc::study::worst_difference {}
+} -returnCodes error -result {kearc study: no difference to compare}
+
+test floor-check-limit {the floor's check passes at 4.99 % either way and fails at 5.01 %} -body {
+    lmap worst {0.0499 -0.0499 0.0501 -0.0501} {kearc::study::floor_check $worst}
+} -result {PASS PASS FAIL FAIL}
+
+test floor-check-garbled {a garbled difference fails} -body {
+    kearc::study::floor_check 0.0.1
+} -returnCodes error -result {kearc study: the floor's difference '0.0.1' is not a number}
+
 cleanupTests

@@ -476,4 +476,26 @@ test run-fos {the first section at tt with the output drive reads 400 mV tones, 
         [expr {[dict get $reading least] > 0}] [expr {[dict get $reading peak] > 0.5 * $estimate && [dict get $reading peak] < 2 * $estimate}]
 } -result {{ok ok} 1 1 1}
 
+# The last section at tt, whose direct operating point latches
+puts "tones: the last section at tt, solved again where it latches"
+test run-bq2-latch {the last section at tt, which latches on a direct solution, sits at its DC levels and reads a clean IMD3} -body {
+    set run [kearc::tones::run $plan {tt} 1 {bq2}]
+    set values [dict get $run readings bq2 tt]
+    set bad {}
+    dict for {name reading} [dict get $values opamps] {
+        foreach side [dict get $reading sides] {
+            if {[lindex $side 1] > 1e-3 || [lindex $side 1] < 1e-5} {
+                lappend bad "$name [lindex $side 0] [lindex $side 1]"
+            }
+        }
+    }
+    list $bad [expr {[dict get $values imd3] < -50}]
+} -result {{} 1}
+
+test latch-lines {the latch lines test every op-amp output against both rails and try source and then gmin stepping} -body {
+    set lines [kearc::bq2bench::latch_lines [kearc::tones::bench $design bq2] 1.8]
+    list [llength [regexp -all -inline {gt 1\.8} [lindex $lines 1]]] [llength [regexp -all -inline {lt 0} [lindex $lines 1]]] \
+        [lsearch -all -inline -glob $lines "*option*"]
+} -result {4 4 {{  option gminsteps=0} {  option gminsteps=100}}}
+
 cleanupTests

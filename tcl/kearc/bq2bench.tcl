@@ -251,13 +251,10 @@ proc kearc::bq2bench::netlist {bench plan corner options} {
     }
 
     # Start the transistor-level op-amps near their levels
-    # The folding nodes are left free and gmin is stepped in 100 steps, since
-    # a start at the folding level, or a direct solution from the outputs'
-    # level alone, led decks with legs 8 % strong or none into a latched
-    # solution with outputs beyond the rails, which only the ideal legs and
-    # their DC sinks can hold.
+    # The folding nodes are left free, since a start there led the deck with
+    # legs 8 % strong at ss_rc_low_cold into a latched solution, and the
+    # deck's control solves again where one still latches.
     if {!$ideal} {
-        lappend lines "" ".options gminsteps=100"
         set nodes {}
         foreach opamp [dict get $bench opamps] {
             set name [dict get $opamp name]
@@ -267,6 +264,27 @@ proc kearc::bq2bench::netlist {bench plan corner options} {
     }
     lappend lines ""
     return [join $lines \n]
+}
+
+# Control lines that solve the operating point again where it latched
+# Decks whose legs are ideal can land on a solution with the op-amps' outputs
+# beyond the rails, which only the ideal legs and their DC sinks can hold.
+# Each of a direct solution, source stepping and gmin stepping lands there
+# at some corner, so a latched deck tries the next in that order.
+proc kearc::bq2bench::latch_lines {bench vdd} {
+    set tests {}
+    foreach opamp [dict get $bench opamps] {
+        foreach key {outp outn} {
+            set net [dict get $opamp $key]
+            lappend tests "(v($net) gt $vdd)" "(v($net) lt 0)"
+        }
+    }
+    set test "let latched = [join $tests { or }]"
+    return [list "op" $test \
+        "if latched" "  echo \"latch: the outputs sit beyond the rails, solving again by source stepping\"" \
+        "  option gminsteps=0" "  op" "  $test" "end" \
+        "if latched" "  echo \"latch: the outputs sit beyond the rails, solving again with gmin stepping\"" \
+        "  option gminsteps=100" "  op" "end"]
 }
 
 # Model of a watched device of the op-amp
@@ -335,7 +353,7 @@ proc kearc::bq2bench::margin {values names} {
 # Write the start-up file, the section and the deck into a run folder
 # section is the netlist text that section.spice holds, prints the lines
 # that print the operating point. The folder's kit.spice must exist.
-proc kearc::bq2bench::write_deck {folder spec section prints} {
+proc kearc::bq2bench::write_deck {folder spec section prints {latch {}}} {
     variable per_decade
     variable fstart
     variable fstop
@@ -345,7 +363,8 @@ proc kearc::bq2bench::write_deck {folder spec section prints} {
     file copy -force [file join $kearc::root benches spiceinit] [file join $folder .spiceinit]
     kearc::run::write [file join $folder section.spice] $section
     kearc::measure::deck $folder bq2_section.spice [list @VDD@ [dict get $spec vdd] @VOCM@ [dict get $spec vocm] \
-        @OP_PRINTS@ [join $prints \n] @PER_DECADE@ $per_decade @FSTART@ $fstart @FSTOP@ $fstop]
+        @OP_PRINTS@ [join $prints \n] @PER_DECADE@ $per_decade @FSTART@ $fstart @FSTOP@ $fstop \
+        @LATCH@ [join $latch \n]]
     return bq2_section.spice
 }
 
@@ -363,7 +382,8 @@ proc kearc::bq2bench::prepare {folder bench plan corner options} {
         file copy -force [file join $kearc::root cells kearc_res_unit.spice] [file join $folder res_unit.spice]
         set prints [op_prints $bench]
     }
-    return [write_deck $folder [dict get $setting spec] [netlist $bench $plan $corner $options] $prints]
+    set latch [expr {$ideal ? {} : [latch_lines $bench [dict get $setting spec vdd]]}]
+    return [write_deck $folder [dict get $setting spec] [netlist $bench $plan $corner $options] $prints $latch]
 }
 
 # Read f0, Q and the other figures of one deck's result

@@ -78,17 +78,17 @@ namespace eval kearc::opamp {
 }
 
 # Load a table or fail naming the length that was not swept
-proc kearc::opamp::table {key device length} {
+proc kearc::opamp::table {key device length {kind saturation}} {
     set about [dict get $kearc::gmid::devices $device]
     set swept [dict get $about lengths]
     if {[lsearch -real $swept $length] < 0} {
         kearc::fail "kearc opamp: $key $length um was not swept for $device, which has L [join $swept {, }] um"
     }
-    set path [kearc::gmid::table_path $device $length saturation]
+    set path [kearc::gmid::table_path $device $length $kind]
     if {![file readable $path]} {
         kearc::fail "kearc opamp: $path is missing, run bin/kearc gmid first"
     }
-    return [kearc::gmid::load $device $length]
+    return [kearc::gmid::read_table $path $kind]
 }
 
 # Read every table the sizing needs
@@ -97,7 +97,10 @@ proc kearc::opamp::tables {spec} {
     dict for {role about} [roles $spec] {
         set length [expr {$role eq "input" ? [dict get $spec input_length] : [dict get $about length]}]
         set key [expr {$role eq "input" ? "input_length" : "the $role length"}]
-        dict set result $role [table $key [dict get $about device] $length]
+
+        # Take the input devices at their own drain level, below the input cascodes
+        set kind [expr {$role eq "input" ? "pair" : "saturation"}]
+        dict set result $role [table $key [dict get $about device] $length $kind]
     }
     set device [dict get $spec leg_device]
     set length [dict get $spec leg_length]

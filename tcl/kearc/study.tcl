@@ -33,6 +33,9 @@ namespace eval kearc::study {
     variable branch 20e-6
     variable bias_current 0.4e-3
 
+    # Agreement of the supply floor with the operating points
+    variable floor_tolerance 0.05
+
     # Tail of the input pair, with its own gm/ID and length
     variable tail_gm_id 12.0
     variable tail_length 0.5
@@ -516,7 +519,7 @@ proc kearc::study::evaluate {spec kit corners range workers excesses} {
     # Read the tables
     set tail_rows [kearc::gmid::load pfet_01v8 $tail_length]
     foreach length $input_lengths {
-        dict set input_rows $length [kearc::gmid::load pfet_01v8 $length]
+        dict set input_rows $length [kearc::gmid::load_pair pfet_01v8 $length]
     }
     foreach device $leg_devices {
         set rows [kearc::gmid::load_triode {*}$device]
@@ -1317,7 +1320,7 @@ proc kearc::study::main {argv} {
     set points [kearc::opamp::operating_points [dict get $plan setting] [dict get $plan sized] \
         [dict get $plan instances] $cases [dict get $params workers]]
     lassign [floor_lines $plan $points $cases] lines worst
-    set verdict [expr {abs($worst) <= 0.05 ? "PASS" : "FAIL"}]
+    set verdict [floor_check $worst]
     puts [format "%s study-floor-check: %+.2f %%, at most 5 %% between the floor and kearc opamp's supply (tt and ff_rc_low_hot)" \
         $verdict [expr {100 * $worst}]]
     set noise_lines [list "## Measured noise of the specification's point" ""]
@@ -1423,7 +1426,7 @@ proc kearc::study::floor_lines {plan points cases} {
         [expr {1e3 * [dict get $tt legs]}]] ""
     lappend out "| Case | Legs (mA) | Class A (mA) | Tails (mA) | Shift (mA) | Bias branches (mA) | Floor (mA) | kearc opamp (mA) | Difference |"
     lappend out "|---|---|---|---|---|---|---|---|---|"
-    set worst 0.0
+    set differences {}
     foreach case $cases {
         set floor [floor $plan $case]
         set sum 0.0
@@ -1431,16 +1434,41 @@ proc kearc::study::floor_lines {plan points cases} {
             set sum [expr {$sum + [dict get $points $name $case supply]}]
         }
         set difference [expr {[dict get $floor total] / $sum - 1}]
-        if {abs($difference) > abs($worst)} {
-            set worst $difference
-        }
+        lappend differences [list $case $difference]
         lappend out [format "| %s | %.3f | %.3f | %.3f | %.3f | %.3f | %.3f | %.3f | %+.1f %% |" $case [expr {1e3 * [dict get $floor legs]}] \
             [expr {1e3 * [dict get $floor class_a]}] [expr {1e3 * [dict get $floor tails]}] [expr {1e3 * [dict get $floor shift]}] \
             [expr {1e3 * [dict get $floor bias]}] [expr {1e3 * [dict get $floor total]}] [expr {1e3 * $sum}] [expr {100 * $difference}]]
     }
     lappend out ""
     lappend out "The floor column adds each op-amp's twice larger branch, its output DC current and its bias branches, from kearc's own currents. The kearc opamp column is the supply current of the five op-amps' operating points with their legs' DC sinks and the shift resistors' DC current, as `bin/kearc opamp` prints it, without the 0.4 mA of the bias, replica and monitor. The two agree within 5 %, which checks the derivation against the simulated op-amps." ""
-    return [list $out $worst]
+    return [list $out [lindex [worst_difference $differences] 1]]
+}
+
+# Pair of largest magnitude from a list of {label difference} pairs
+proc kearc::study::worst_difference {pairs} {
+    if {![llength $pairs]} {
+        kearc::fail "kearc study: no difference to compare"
+    }
+    set worst ""
+    foreach pair $pairs {
+        if {[llength $pair] != 2 || ![kearc::measure::number [lindex $pair 1]]} {
+            kearc::fail "kearc study: difference '$pair' is not a label and a number"
+        }
+        if {$worst eq "" || abs([lindex $pair 1]) > abs([lindex $worst 1])} {
+            set worst $pair
+        }
+    }
+    return $worst
+}
+
+# Verdict of the floor's check against the operating points
+# The floor and kearc opamp's supply lines agree within floor_tolerance.
+proc kearc::study::floor_check {worst} {
+    variable floor_tolerance
+    if {![kearc::measure::number $worst]} {
+        kearc::fail "kearc study: the floor's difference '$worst' is not a number"
+    }
+    return [expr {abs($worst) <= $floor_tolerance ? "PASS" : "FAIL"}]
 }
 
 # Input gm of each op-amp from its noise weight, as a dict

@@ -244,6 +244,7 @@ proc kearc::tones::prepare {folder bench plan corner targets} {
         @F1@ [lindex $tones 0] @F2@ [lindex $tones 1] \
         @LEVEL1@ [format %.6g [lindex $targets 0]] @LEVEL2@ [format %.6g [lindex $targets 1]] \
         @OP_PRINTS@ [join [dict get $control op] \n] @SAVES@ [join [dict get $control saves]] \
+        @LATCH@ [join [kearc::bq2bench::latch_lines $bench [dict get $spec vdd]] \n] \
         @TRAN_PRINTS@ [join [dict get $control tran] \n] \
         @TSTEP@ [format %.10g [expr {$window / $points}]] @TSTOP@ [format %.10g [expr {$settle + $window}]] \
         @TSTART@ [format %.10g $settle] @TMAX@ [format %.10g $tmax]]

@@ -106,29 +106,35 @@ noise against supply study, which rewrites doc/study.md and doc/study.svg.
 The study computes, for each candidate base capacitance, input common mode,
 leg device, leg Vds, injection set and input gm, the output noise at the
 R-high, 85 C corner and the supply current at the R-low, 85 C corners. It
-records its chosen point, which specs/lpf5.tcl carries, and the margins.
+records its chosen point and the margins. specs/lpf5.tcl still carries an
+earlier choice of the study, at vicm 0.55 V, until the design point revision
+chooses again.
 
 | Row | Limit | Chosen point, worse of with and without tc |
 |---|---|---|
-| noise at ss_rc_high_hot | 400 uVrms | 457 uVrms |
-| supply at R low, 85 C | 3.0 mA | 4.47 mA |
+| noise at ss_rc_high_hot | 400 uVrms | 484 uVrms |
+| supply at R low, 85 C | 3.0 mA | 4.62 mA |
 
-No candidate point meets both rows, and both stay pending. The input pair's
-tail headroom at ss, -40 C holds vicm to 0.55 V, so the level-shift resistors
-draw about 1 mA and add noise, and the last biquad's op-amps need more gm than
-the supply leaves for them. doc/study.md gives the figures.
+No candidate point meets both rows, and both stay pending. In the quick
+model, whose pair runs at gm/ID 14 over a tail at 12, the tail headroom at
+ss, -40 C holds vicm to 0.50 V, so the level-shift resistors draw about 1 mA
+and add noise, and the last biquad's op-amps need more gm than the supply
+leaves for them. kearc opamp, with the pair at 15 over a tail at 16, allows
+vicm up to 0.621 V. Both read the pair's Vsg at its own 0.3 V of drain, which
+lies some 70 mV above the Vsg at 0.9 V. doc/study.md gives the figures.
 
 The study chose legs on the input resistors only. The op-amp's section bench
 then showed that the last biquad loses about two thirds of its Q that way and
 cannot be centred, so specs/lpf5.tcl and specs/lpf3.tcl put legs at both ends
-of every resistor between op-amps. The study gives that point 411 uVrms and
-6.80 mA, the worse of with and without the temperature factor.
+of every resistor between op-amps. The study gives its chosen point with legs at
+both ends 434 uVrms and 6.94 mA, the worse of with and without the
+temperature factor.
 
 Those are the quick model's figures, which only rank the candidates. Its
 op-amp noise takes each op-amp's excess over 4kT/gm from the measured
 method at the specification's point (4.0 to 6.9), in place of the 2 it
-assumed before. With
-the op-amps sized for noise by `bin/kearc opamp`, the measured method gives
+assumed before. With the op-amps sized for noise by `bin/kearc opamp`, the
+measured method gives
 the specification's point 477 uVrms at ss_rc_high_hot, and the op-amps with
 their legs and the shift current draw 7.33 mA at ff_rc_low_hot with the
 temperature factor, before the 0.4 mA of the bias. doc/study.md gives both,

@@ -48,19 +48,23 @@ and 0.2 V at tt. A triode table, DEVICE_lLENGTH_triode.tab, sweeps the gate
 from 0.4 V to 1.8 V in 10 mV steps at each drain level of 0.05 V to 0.30 V in
 50 mV steps. The triode sweep of nfet_03v3_nvt starts at 0.2 V instead, with
 161 rows per drain level and corner, so that a leg's gate can sit 0.4 V below
-a common mode of 0.6 V. For the pfet, every voltage and current is a
-magnitude, so vgs means Vsg.
+a common mode of 0.6 V. A pair table, pfet_01v8_lLENGTH_pair.tab, is the
+saturation sweep of pfet_01v8 with the drain at 0.3 V, where the input
+cascode holds the op-amp's input devices. There a device of L 0.15 um needs
+some 70 mV more Vsg for the same current than at 0.9 V, so the input pair's
+Vsg and density come from this table. For the pfet, every voltage and
+current is a magnitude, so vgs means Vsg.
 
 | Column | Table | Unit | Meaning |
 |---|---|---|---|
-| corner | both | | corner name from the limits file |
-| temp | both | C | temperature of the corner |
-| vgs | both | V | gate to source |
-| vds | both | V | drain to source |
-| id_w | both | A/um | drain current per um of width |
-| gm_id | saturation | 1/V | gm over Id |
-| gds_id | saturation | 1/V | gds over Id |
-| vdsat | both | V | the model's own saturation voltage |
+| corner | all | | corner name from the limits file |
+| temp | all | C | temperature of the corner |
+| vgs | all | V | gate to source |
+| vds | all | V | drain to source |
+| id_w | all | A/um | drain current per um of width |
+| gm_id | saturation, pair | 1/V | gm over Id |
+| gds_id | saturation, pair | 1/V | gds over Id |
+| vdsat | all | V | the model's own saturation voltage |
 | gm_w | triode | S/um | dId/dVgs at fixed Vds, per um |
 | id_gm | triode | V | Id over gm |
 
@@ -91,12 +95,13 @@ rows.
 
 ## Reading the tables in Tcl
 
-Three procs read the tables for the synthesis steps.
+Four procs read the tables for the synthesis steps.
 
 | Call | Result |
 |---|---|
 | `kearc::gmid::load DEVICE LENGTH_UM` | the rows of a saturation table, each a dict of its columns |
 | `kearc::gmid::load_triode DEVICE LENGTH_UM` | the rows of a triode table |
+| `kearc::gmid::load_pair DEVICE LENGTH_UM` | the rows of a pair table |
 | `kearc::gmid::interpolate ROWS CORNER XKEY XVALUE YKEY ?FILTER?` | YKEY interpolated linearly where XKEY equals XVALUE |
 
 For example, the source-gate voltage of pfet_01v8 at L 0.15 um at a gm/ID of

@@ -6,7 +6,7 @@ Every integrator of the filter uses one fully differential folded-cascode op-amp
 
     tclsh benches/opamp.tcl spec=specs/lpf5.tcl check=specs/lpf3.tcl page=doc/opamp.md
 
-on 4 workers, which took 84 s.
+on 4 workers, which took 79 s.
 
 ## Design
 
@@ -71,11 +71,11 @@ Each op-amp gets its own bias currents. Its input gm is the specification's inpu
 
 | Op-amp | gm at tt (mS) | Tail (uA) | Peak (uA) | IBTAIL (uA) | IBFOLD (uA) | IBCM (uA) | IBCAS (uA) | Folding source sized at |
 |---|---|---|---|---|---|---|---|---|
-| fos | 1.10 | 146.7 | 88.0 | 6.11 | 5.00 | 14.63 | 4.76 | the floor |
-| bq1a | 2.60 | 346.7 | 53.6 | 14.44 | 5.00 | 18.30 | 4.76 | the floor |
+| fos | 1.10 | 146.7 | 87.4 | 6.11 | 5.00 | 14.63 | 4.76 | the floor |
+| bq1a | 2.60 | 346.7 | 53.8 | 14.44 | 5.00 | 18.30 | 4.76 | the floor |
 | bq1b | 1.50 | 200.0 | 132.5 | 8.33 | 5.00 | 26.34 | 4.76 | the floor |
-| bq2a | 3.00 | 400.0 | 93.0 | 16.67 | 5.00 | 21.23 | 4.76 | the floor |
-| bq2b | 1.60 | 213.3 | 90.9 | 8.89 | 5.00 | 16.46 | 4.76 | the floor |
+| bq2a | 3.00 | 400.0 | 93.6 | 16.67 | 5.00 | 21.23 | 4.76 | the floor |
+| bq2b | 1.60 | 213.3 | 91.4 | 8.89 | 5.00 | 16.46 | 4.76 | the floor |
 
 ## Requirements
 
@@ -99,39 +99,39 @@ The last biquad sets the op-amp's speed. A biquad's Q moves by about 2 Q f0 / fu
 
 ## Headroom
 
-The tail keeps +118 mV beyond its 150 mV reserve above saturation at ss, -40 C, from the tables. The operating point of each op-amp at the two extremes, with its legs, output DC current and bias currents of that corner, gives the following. Each case also runs with the resistors' physical temperature factor, which ngspice does not apply. The folding node is given against the legs' reserve of their Vds and 0.1 V for their cascode. `bin/kearc opamp` prints every branch current and every device.
+The tail keeps +71 mV beyond its 150 mV reserve above saturation at ss, -40 C, from the tables. The operating point of each op-amp at the two extremes, with its legs, output DC current and bias currents of that corner, gives the following. Each case also runs with the resistors' physical temperature factor, which ngspice does not apply. The folding node is given against the legs' reserve of their Vds and 0.1 V for their cascode. `bin/kearc opamp` prints every branch current and every device.
 
 `bin/kearc opamp` refuses a point whose legs leave triode at the bottom of the swing at any corner, by the model's own vdsat, and a point whose stacks under or over the output do not fit at any corner and mode, from the tables at each device's DC current. Under the output at the bottom of the swing, the leg's Vds, the leg cascode's 0.1 V and the nfet cascode's saturation voltage leave at least +33 mV (bq1b at ff_rc_low_hot/physical). Over the output at the top of the swing, the load's and the pfet cascode's saturation voltages leave at least +27 mV (bq1b at ff_rc_low_hot/physical).
 
 | Op-amp | Case | Tail (uA) | Leg (uA) | nfet cascode (uA) | Peak (uA) | Output (V) | Folding node over reserve (mV) | Least Vds - Vdsat (mV) | Supply (mA) |
 |---|---|---|---|---|---|---|---|---|---|
-| fos | ss_rc_high_cold/sim | 89.3 | 161.8 | 121.9 | 76.6 | 0.867 | +51 | +49 XPBC | 0.527 |
-| fos | ss_rc_high_cold/physical | 76.1 | 138.4 | 105.1 | 65.5 | 0.867 | +56 | +49 XPBC | 0.453 |
-| fos | ff_rc_low_hot/sim | 210.6 | 299.0 | 199.9 | 103.6 | 0.902 | +55 | +125 XET | 0.900 |
-| fos | ff_rc_low_hot/physical | 243.0 | 339.9 | 225.1 | 117.8 | 0.904 | +49 | +110 XET | 1.021 |
-| bq1a | ss_rc_high_cold/sim | 209.2 | 303.0 | 202.6 | 46.6 | 0.863 | +32 | +49 XPBC | 0.764 |
-| bq1a | ss_rc_high_cold/physical | 178.2 | 259.1 | 173.6 | 39.9 | 0.864 | +38 | +49 XPBC | 0.655 |
-| bq1a | ff_rc_low_hot/sim | 491.1 | 559.8 | 320.2 | 63.1 | 0.898 | +30 | +99 XET | 1.369 |
-| bq1a | ff_rc_low_hot/physical | 566.7 | 636.4 | 359.6 | 71.7 | 0.900 | +24 | +83 XET | 1.555 |
-| bq1b | ss_rc_high_cold/sim | 121.4 | 288.5 | 232.1 | 115.3 | 0.865 | +26 | +49 XPBC | 0.876 |
-| bq1b | ss_rc_high_cold/physical | 103.4 | 246.8 | 198.6 | 98.6 | 0.866 | +33 | +49 XPBC | 0.751 |
-| bq1b | ff_rc_low_hot/sim | 285.8 | 533.1 | 396.0 | 156.0 | 0.894 | +18 | +36 XLP | 1.515 |
-| bq1b | ff_rc_low_hot/physical | 329.8 | 606.0 | 447.7 | 177.3 | 0.894 | +11 | +6 XLP | 1.721 |
-| bq2a | ss_rc_high_cold/sim | 241.0 | 342.4 | 226.1 | 81.0 | 0.861 | +27 | +49 XPBC | 0.884 |
-| bq2a | ss_rc_high_cold/physical | 205.3 | 292.8 | 193.8 | 69.2 | 0.862 | +33 | +49 XPBC | 0.758 |
-| bq2a | ff_rc_low_hot/sim | 565.4 | 632.7 | 355.8 | 109.5 | 0.897 | +24 | +81 XET | 1.577 |
-| bq2a | ff_rc_low_hot/physical | 652.4 | 719.2 | 399.6 | 124.5 | 0.899 | +18 | +58 XLP | 1.791 |
-| bq2b | ss_rc_high_cold/sim | 129.4 | 226.9 | 166.5 | 79.1 | 0.867 | +39 | +49 XPBC | 0.617 |
-| bq2b | ss_rc_high_cold/physical | 110.2 | 194.1 | 142.7 | 67.6 | 0.868 | +45 | +49 XPBC | 0.530 |
-| bq2b | ff_rc_low_hot/sim | 304.5 | 419.3 | 274.4 | 107.0 | 0.899 | +38 | +111 XET | 1.090 |
-| bq2b | ff_rc_low_hot/physical | 351.4 | 476.6 | 307.4 | 121.6 | 0.901 | +32 | +96 XET | 1.238 |
+| fos | ss_rc_high_cold/sim | 88.7 | 161.8 | 122.2 | 76.1 | 0.866 | +51 | +49 XPBC | 0.527 |
+| fos | ss_rc_high_cold/physical | 75.5 | 138.4 | 105.4 | 65.1 | 0.866 | +56 | +49 XPBC | 0.453 |
+| fos | ff_rc_low_hot/sim | 210.5 | 299.0 | 199.9 | 102.9 | 0.902 | +55 | +125 XET | 0.900 |
+| fos | ff_rc_low_hot/physical | 242.7 | 339.9 | 225.2 | 117.0 | 0.903 | +49 | +110 XET | 1.021 |
+| bq1a | ss_rc_high_cold/sim | 207.6 | 303.0 | 203.4 | 46.8 | 0.862 | +32 | +49 XPBC | 0.763 |
+| bq1a | ss_rc_high_cold/physical | 176.7 | 259.1 | 174.4 | 40.0 | 0.862 | +38 | +49 XPBC | 0.655 |
+| bq1a | ff_rc_low_hot/sim | 490.8 | 559.8 | 320.3 | 63.3 | 0.898 | +30 | +99 XET | 1.369 |
+| bq1a | ff_rc_low_hot/physical | 565.9 | 636.4 | 360.0 | 72.0 | 0.900 | +24 | +83 XET | 1.555 |
+| bq1b | ss_rc_high_cold/sim | 120.5 | 288.5 | 232.5 | 115.3 | 0.864 | +26 | +49 XPBC | 0.875 |
+| bq1b | ss_rc_high_cold/physical | 102.6 | 246.8 | 199.1 | 98.6 | 0.864 | +32 | +49 XPBC | 0.751 |
+| bq1b | ff_rc_low_hot/sim | 285.6 | 533.1 | 396.1 | 156.0 | 0.894 | +18 | +36 XLP | 1.515 |
+| bq1b | ff_rc_low_hot/physical | 329.3 | 606.0 | 447.9 | 177.3 | 0.894 | +11 | +6 XLP | 1.721 |
+| bq2a | ss_rc_high_cold/sim | 239.2 | 342.4 | 227.0 | 81.5 | 0.860 | +27 | +49 XPBC | 0.883 |
+| bq2a | ss_rc_high_cold/physical | 203.6 | 292.8 | 194.7 | 69.7 | 0.860 | +33 | +49 XPBC | 0.758 |
+| bq2a | ff_rc_low_hot/sim | 565.1 | 632.7 | 355.9 | 110.2 | 0.897 | +24 | +81 XET | 1.577 |
+| bq2a | ff_rc_low_hot/physical | 651.5 | 719.2 | 400.0 | 125.3 | 0.899 | +18 | +58 XLP | 1.791 |
+| bq2b | ss_rc_high_cold/sim | 128.4 | 226.9 | 166.9 | 79.5 | 0.866 | +39 | +49 XPBC | 0.617 |
+| bq2b | ss_rc_high_cold/physical | 109.3 | 194.1 | 143.1 | 68.0 | 0.866 | +45 | +49 XPBC | 0.530 |
+| bq2b | ff_rc_low_hot/sim | 304.4 | 419.3 | 274.5 | 107.6 | 0.899 | +38 | +111 XET | 1.090 |
+| bq2b | ff_rc_low_hot/physical | 350.9 | 476.6 | 307.7 | 122.3 | 0.901 | +32 | +96 XET | 1.238 |
 
 All five op-amps with their legs and the shift resistors' DC current draw the following. The supply row's limit is 3.0 mA for the whole filter, bias included.
 
 | Case | Legs (mA) | Output DC (mA) | Op-amps in all (mA) |
 |---|---|---|---|
-| ss_rc_high_cold/sim | 2.645 | 0.659 | 3.667 |
-| ss_rc_high_cold/physical | 2.262 | 0.564 | 3.147 |
+| ss_rc_high_cold/sim | 2.645 | 0.659 | 3.666 |
+| ss_rc_high_cold/physical | 2.262 | 0.564 | 3.146 |
 | ff_rc_low_hot/sim | 4.888 | 0.892 | 6.451 |
 | ff_rc_low_hot/physical | 5.556 | 1.014 | 7.325 |
 
@@ -141,18 +141,18 @@ Each op-amp runs in its own integrator: its input resistors from sources at the 
 
 | Figure | fos | bq1a | bq1b | bq2a | bq2b |
 |---|---|---|---|---|---|
-| open-loop differential gain into the integrator's load (dB) | 11.5 at ff_rc_high_cold (tt 12.4) | 23 at ff_rc_low_cold (tt 23.8) | 10.1 at ff_rc_high_cold (tt 11) | 20.8 at ff_rc_low_cold (tt 21.7) | 17.3 at ff_rc_high_cold (tt 18.2) |
-| unity-gain frequency of the differential loop gain (MHz) | 143 at ff_rc_high_cold (tt 185) | 316 at ff_rc_high_cold (tt 401) | 188 at ff_rc_high_cold (tt 243) | 369 at ff_rc_high_cold (tt 463) | 204 at ff_rc_high_cold (tt 262) |
-| phase margin of the differential loop (deg) | 78.6 at ss_rc_low_hot (tt 84) | 73.7 at ss_rc_low_hot (tt 80.1) | 83.3 at ss_rc_low_hot (tt 88.3) | 69.2 at ss_rc_low_hot (tt 75.6) | 77.2 at ss_rc_low_hot (tt 82.9) |
-| DC gain of the common-mode loop (dB) | 16.6 at ff_rc_high_cold (tt 19.5) | 21.4 at ff_rc_high_cold (tt 25.5) | 17 at ff_rc_low_cold (tt 19.4) | 19.2 at ff_rc_high_cold (tt 23.1) | 19.9 at ff_rc_high_cold (tt 23.1) |
-| unity-gain frequency of the common-mode loop (MHz) | 37 at ff_rc_high_cold (tt 47.8) | 23.3 at ff_rc_high_cold (tt 32.7) | 52.6 at ff_rc_high_cold (tt 63.4) | 25.2 at ff_rc_high_cold (tt 35.9) | 29.5 at ff_rc_high_cold (tt 40.4) |
-| phase margin of the common-mode loop (deg) | 59.7 at ss_rc_high_hot (tt 63.7) | 60.6 at ss_rc_high_hot (tt 65.1) | 65.1 at ss_rc_high_hot (tt 69.2) | 67.9 at ss_rc_high_hot (tt 72.3) | 67.8 at ss_rc_high_hot (tt 72) |
-| output common mode against vocm (mV) | -42.2 at ff_rc_high_cold (tt -12.3) | -55.6 at ff_rc_high_cold (tt -16.2) | -43.9 at ff_rc_high_cold (tt -16.2) | -56.1 at ff_rc_high_cold (tt -17.2) | -46.9 at ff_rc_high_cold (tt -14) |
-| differential output at 1 dB of gain loss (V) | 0.778 at ss_rc_high_cold (tt 0.852) | 0.744 at ff_rc_high_cold (tt 0.912) | 0.632 at ff_rc_low_hot (tt 0.727) | 0.586 at ff_rc_high_cold (tt 0.875) | 0.708 at ff_rc_low_hot (tt 0.763) |
-| least Vds - Vdsat of the output stack at vocm +- peak (V) | -0.0043 at ff_rc_low_hot XPCP (tt 0.0156) | 5.03e-05 at ff_rc_low_hot XPCP (tt 0.0199) | 0.00564 at ss_rc_low_hot XPCP (tt 0.0258) | 0.00249 at ss_rc_low_hot XPCP (tt 0.0224) | -0.00194 at ff_rc_low_hot XPCP (tt 0.0179) |
-| input-referred noise from 1 kHz to 10 MHz (uVrms) | 40.9 at ff_rc_high_hot (tt 34.4) | 21.7 at ff_rc_high_hot (tt 18.1) | 36 at ff_rc_high_hot (tt 30) | 20.3 at ff_rc_high_hot (tt 16.9) | 30.7 at ff_rc_high_hot (tt 25.7) |
-| input-referred density at 1 MHz (nV/rtHz) | 12.6 at ff_rc_high_hot (tt 10.7) | 6.88 at ff_rc_high_hot (tt 5.75) | 11.1 at ff_rc_high_hot (tt 9.31) | 6.4 at ff_rc_high_hot (tt 5.35) | 9.59 at ff_rc_high_hot (tt 8.06) |
-| input-referred density at 10 MHz (nV/rtHz) | 12.7 at ff_rc_high_hot (tt 10.5) | 6.56 at ff_rc_high_hot (tt 5.4) | 11 at ff_rc_high_hot (tt 9.05) | 6.12 at ff_rc_high_hot (tt 5.02) | 9.49 at ff_rc_high_hot (tt 7.83) |
+| open-loop differential gain into the integrator's load (dB) | 11.5 at ff_rc_high_cold (tt 12.4) | 22.9 at ff_rc_low_cold (tt 23.8) | 10.1 at ff_rc_high_cold (tt 11) | 20.8 at ff_rc_low_cold (tt 21.7) | 17.3 at ff_rc_high_cold (tt 18.2) |
+| unity-gain frequency of the differential loop gain (MHz) | 143 at ff_rc_high_cold (tt 185) | 317 at ff_rc_high_cold (tt 401) | 188 at ff_rc_high_cold (tt 243) | 370 at ff_rc_high_cold (tt 463) | 204 at ff_rc_high_cold (tt 262) |
+| phase margin of the differential loop (deg) | 78.6 at ss_rc_low_hot (tt 84) | 73.6 at ss_rc_low_hot (tt 80.1) | 83.2 at ss_rc_low_hot (tt 88.3) | 69.2 at ss_rc_low_hot (tt 75.6) | 77.2 at ss_rc_low_hot (tt 82.9) |
+| DC gain of the common-mode loop (dB) | 16.7 at ff_rc_high_cold (tt 19.5) | 21.5 at ff_rc_high_cold (tt 25.5) | 16.9 at ff_rc_low_cold (tt 19.4) | 19.3 at ff_rc_high_cold (tt 23.1) | 20 at ff_rc_high_cold (tt 23.1) |
+| unity-gain frequency of the common-mode loop (MHz) | 37.5 at ff_rc_high_cold (tt 47.8) | 23.4 at ff_rc_high_cold (tt 32.7) | 53.2 at ff_rc_high_cold (tt 63.4) | 25.3 at ff_rc_high_cold (tt 35.9) | 29.7 at ff_rc_high_cold (tt 40.4) |
+| phase margin of the common-mode loop (deg) | 59.7 at ss_rc_high_hot (tt 63.7) | 60.6 at ss_rc_high_hot (tt 65.1) | 65.2 at ss_rc_high_hot (tt 69.2) | 68 at ss_rc_high_hot (tt 72.3) | 67.9 at ss_rc_high_hot (tt 72) |
+| output common mode against vocm (mV) | -41.6 at ff_rc_high_cold (tt -12.3) | -55.1 at ff_rc_high_cold (tt -16.2) | -43.4 at ff_rc_low_cold (tt -16.2) | -55.7 at ff_rc_high_cold (tt -17.2) | -46.5 at ff_rc_high_cold (tt -14) |
+| differential output at 1 dB of gain loss (V) | 0.745 at ss_rc_high_cold (tt 0.852) | 0.779 at ff_rc_high_cold (tt 0.912) | 0.632 at ff_rc_low_hot (tt 0.727) | 0.564 at ss_rc_low_cold (tt 0.875) | 0.708 at ff_rc_low_hot (tt 0.763) |
+| least Vds - Vdsat of the output stack at vocm +- peak (V) | -0.00431 at ff_rc_low_hot XPCP (tt 0.0156) | 4.22e-05 at ff_rc_low_hot XPCP (tt 0.0199) | 0.00566 at ss_rc_low_hot XPCP (tt 0.0258) | 0.00256 at ss_rc_low_hot XPCP (tt 0.0224) | -0.00195 at ff_rc_low_hot XPCP (tt 0.0179) |
+| input-referred noise from 1 kHz to 10 MHz (uVrms) | 40.9 at ff_rc_high_hot (tt 34.4) | 21.7 at ff_rc_high_hot (tt 18.1) | 36 at ff_rc_high_hot (tt 30) | 20.2 at ff_rc_high_hot (tt 16.9) | 30.7 at ff_rc_high_hot (tt 25.7) |
+| input-referred density at 1 MHz (nV/rtHz) | 12.6 at ff_rc_high_hot (tt 10.7) | 6.87 at ff_rc_high_hot (tt 5.75) | 11.1 at ff_rc_high_hot (tt 9.31) | 6.4 at ff_rc_high_hot (tt 5.35) | 9.58 at ff_rc_high_hot (tt 8.06) |
+| input-referred density at 10 MHz (nV/rtHz) | 12.7 at ff_rc_high_hot (tt 10.5) | 6.55 at ff_rc_high_hot (tt 5.4) | 11 at ff_rc_high_hot (tt 9.05) | 6.11 at ff_rc_high_hot (tt 5.02) | 9.48 at ff_rc_high_hot (tt 7.83) |
 
 The project holds both loops to 60 degrees of phase margin, the swing to 0.8 V differential and every output-stack device above saturation at 0.4 V peak. A figure that misses is listed in tests/misses, and doc/design_review.rst gives the reason.
 
@@ -165,57 +165,57 @@ Shift of Q against the ideal section, in %.
 | corner | none | inputs/-8 | inputs/+0 | inputs/+8 | both/-8 | both/+0 | both/+8 |
 |---|---|---|---|---|---|---|---|
 | tt | -59.89 | -65.06 | -65.56 | -66.06 | -9.51 | -1.40 | +7.73 |
-| ss_rc_low_cold | -60.18 | -65.30 | -65.79 | -66.29 | -10.65 | -2.73 | +6.17 |
-| ss_rc_low_hot | -58.94 | -64.24 | -64.74 | -65.25 | -10.30 | -2.65 | +5.91 |
-| ss_rc_high_cold | -59.63 | -64.91 | -65.42 | -65.93 | -7.67 | +0.82 | +10.42 |
-| ss_rc_high_hot | -58.26 | -63.75 | -64.27 | -64.79 | -7.33 | +0.83 | +10.02 |
-| ff_rc_low_cold | -62.25 | -66.94 | -67.41 | -67.89 | -11.91 | -3.65 | +5.66 |
-| ff_rc_low_hot | -60.87 | -65.76 | -66.25 | -95.59 | -11.61 | -3.70 | +5.20 |
-| ff_rc_high_cold | -61.76 | -66.58 | -67.06 | -67.55 | -8.96 | -0.09 | +9.98 |
-| ff_rc_high_hot | -60.19 | -65.28 | -65.77 | -66.28 | -8.64 | -0.19 | +9.35 |
+| ss_rc_low_cold | -60.25 | -65.36 | -65.85 | -66.35 | -10.67 | -2.73 | +6.18 |
+| ss_rc_low_hot | -58.90 | -64.21 | -64.71 | -65.22 | -10.29 | -2.65 | +5.90 |
+| ss_rc_high_cold | -59.80 | -65.04 | -65.54 | -66.05 | -7.71 | +0.83 | +10.49 |
+| ss_rc_high_hot | -58.29 | -63.78 | -64.29 | -64.81 | -7.34 | +0.83 | +10.03 |
+| ff_rc_low_cold | -62.27 | -66.95 | -67.43 | -67.91 | -11.92 | -3.65 | +5.67 |
+| ff_rc_low_hot | -60.88 | -65.78 | -66.26 | -66.74 | -11.61 | -3.70 | +5.20 |
+| ff_rc_high_cold | -61.72 | -66.55 | -67.03 | -67.53 | -8.95 | -0.09 | +9.96 |
+| ff_rc_high_hot | -60.17 | -65.26 | -65.76 | -66.26 | -8.63 | -0.19 | +9.34 |
 
 Shift of f0 against the ideal section, in %.
 
 | corner | none | inputs/-8 | inputs/+0 | inputs/+8 | both/-8 | both/+0 | both/+8 |
 |---|---|---|---|---|---|---|---|
 | tt | -26.14 | -9.26 | -7.73 | -6.18 | -4.08 | -2.01 | +0.09 |
-| ss_rc_low_cold | -26.01 | -9.01 | -7.46 | -5.90 | -3.83 | -1.75 | +0.36 |
-| ss_rc_low_hot | -24.86 | -8.64 | -7.17 | -5.68 | -3.70 | -1.72 | +0.29 |
-| ss_rc_high_cold | -26.54 | -9.66 | -8.12 | -6.57 | -4.41 | -2.32 | -0.21 |
-| ss_rc_high_hot | -25.29 | -9.23 | -7.77 | -6.30 | -4.23 | -2.26 | -0.27 |
-| ff_rc_low_cold | -27.80 | -9.55 | -7.88 | -6.20 | -4.05 | -1.81 | +0.47 |
-| ff_rc_low_hot | -26.39 | -9.11 | -7.54 | +891.56 | -3.90 | -1.78 | +0.36 |
-| ff_rc_high_cold | -28.33 | -10.21 | -8.55 | -6.88 | -4.63 | -2.39 | -0.12 |
-| ff_rc_high_hot | -26.78 | -9.70 | -8.14 | -6.57 | -4.42 | -2.32 | -0.19 |
+| ss_rc_low_cold | -26.08 | -9.03 | -7.48 | -5.91 | -3.84 | -1.75 | +0.36 |
+| ss_rc_low_hot | -24.83 | -8.63 | -7.16 | -5.68 | -3.69 | -1.71 | +0.29 |
+| ss_rc_high_cold | -26.69 | -9.71 | -8.16 | -6.60 | -4.43 | -2.34 | -0.21 |
+| ss_rc_high_hot | -25.32 | -9.24 | -7.78 | -6.31 | -4.24 | -2.26 | -0.27 |
+| ff_rc_low_cold | -27.82 | -9.56 | -7.89 | -6.21 | -4.06 | -1.81 | +0.47 |
+| ff_rc_low_hot | -26.40 | -9.11 | -7.54 | -5.95 | -3.90 | -1.78 | +0.36 |
+| ff_rc_high_cold | -28.29 | -10.20 | -8.54 | -6.87 | -4.63 | -2.39 | -0.12 |
+| ff_rc_high_hot | -26.77 | -9.69 | -8.13 | -6.57 | -4.42 | -2.32 | -0.19 |
 
 Worst shift and spread over the corners of each setting, in %.
 
 | Setting | f0 worst | f0 spread | Q worst | Q spread |
 |---|---|---|---|---|
-| none | -28.33 at ff_rc_high_cold | 3.48 | -62.25 at ff_rc_low_cold | 3.99 |
-| inputs/-8 | -10.21 at ff_rc_high_cold | 1.57 | -66.94 at ff_rc_low_cold | 3.19 |
-| inputs/+0 | -8.55 at ff_rc_high_cold | 1.39 | -67.41 at ff_rc_low_cold | 3.14 |
-| inputs/+8 | +891.56 at ff_rc_low_hot | 898.44 | -95.59 at ff_rc_low_hot | 30.80 |
-| both/-8 | -4.63 at ff_rc_high_cold | 0.94 | -11.91 at ff_rc_low_cold | 4.58 |
-| both/+0 | -2.39 at ff_rc_high_cold | 0.67 | -3.70 at ff_rc_low_hot | 4.52 |
-| both/+8 | +0.47 at ff_rc_low_cold | 0.73 | +10.42 at ss_rc_high_cold | 5.22 |
+| none | -28.29 at ff_rc_high_cold | 3.47 | -62.27 at ff_rc_low_cold | 3.98 |
+| inputs/-8 | -10.20 at ff_rc_high_cold | 1.57 | -66.95 at ff_rc_low_cold | 3.18 |
+| inputs/+0 | -8.54 at ff_rc_high_cold | 1.38 | -67.43 at ff_rc_low_cold | 3.13 |
+| inputs/+8 | -6.87 at ff_rc_high_cold | 1.20 | -67.91 at ff_rc_low_cold | 3.09 |
+| both/-8 | -4.63 at ff_rc_high_cold | 0.93 | -11.92 at ff_rc_low_cold | 4.58 |
+| both/+0 | -2.39 at ff_rc_high_cold | 0.67 | -3.70 at ff_rc_low_hot | 4.53 |
+| both/+8 | +0.47 at ff_rc_low_cold | 0.73 | +10.49 at ss_rc_high_cold | 5.29 |
 
-With legs on the input resistors only, Q falls by 67%, because the op-amps still drive the resistors into the other summing node and the shift resistors, whose current, amplified at the summing node by its conductance over the input gm, damps the loop. That cannot be centred, so the design puts legs at both ends. Then the spread of Q over the corners is 4.52% without tracking error and 22.33% with it, against the ripple budget's 1%. At tt, Q moves by 1.08% per % of tracking error, so the legs would have to track within 0.93% for the tracking alone to keep Q within 1%, and the corner spread already exceeds the budget. doc/design_review.rst, row P16, gives what was tried.
+With legs on the input resistors only, Q falls by 67%, because the op-amps still drive the resistors into the other summing node and the shift resistors, whose current, amplified at the summing node by its conductance over the input gm, damps the loop. That cannot be centred, so the design puts legs at both ends. Then the spread of Q over the corners is 4.53% without tracking error and 22.40% with it, against the ripple budget's 1%. At tt, Q moves by 1.08% per % of tracking error, so the legs would have to track within 0.93% for the tracking alone to keep Q within 1%, and the corner spread already exceeds the budget. doc/design_review.rst, row P16, gives what was tried.
 
 ## Noise contribution
 
-The filter's output noise at ss_rc_high_hot comes from the measured method. The resistors and shift resistors are the filter's own .noise with ideal op-amps. Each op-amp adds its noise bench's input-referred spectrum, with the thermal noise of its own unit chains, through its noise gain in the filter, and its legs add the kit's drain-current noise spectrum at their bias (white factor 3.96 times 4kT gm, with flicker noise in band) per half, referred through the input pair's gm. The total is 476.7 uVrms against the noise row's 400 uVrms.
+The filter's output noise at ss_rc_high_hot comes from the measured method. The resistors and shift resistors are the filter's own .noise with ideal op-amps. Each op-amp adds its noise bench's input-referred spectrum, with the thermal noise of its own unit chains, through its noise gain in the filter, and its legs add the kit's drain-current noise spectrum at their bias (white factor 3.96 times 4kT gm, with flicker noise in band) per half, referred through the input pair's gm. The total is 477.0 uVrms against the noise row's 400 uVrms.
 
 | Part | Output noise (uVrms) | Op-amp (uVrms) | Legs (uVrms) | Input gm (mS) |
 |---|---|---|---|---|
 | resistors and shift resistors | 357.3 |  |  |  |
-| fos | 120.3 | 103.4 | 61.6 | 0.96 |
-| bq1a | 151.0 | 128.0 | 80.1 | 2.22 |
-| bq1b | 143.1 | 122.6 | 73.8 | 1.30 |
-| bq2a | 161.2 | 137.2 | 84.5 | 2.54 |
-| bq2b | 125.8 | 108.5 | 63.6 | 1.39 |
-| op-amps and legs | 315.5 | 269.7 | 163.8 |  |
-| total | 476.7 |  |  |  |
+| fos | 120.5 | 103.5 | 61.7 | 0.96 |
+| bq1a | 151.2 | 128.2 | 80.2 | 2.22 |
+| bq1b | 143.3 | 122.8 | 73.9 | 1.30 |
+| bq2a | 161.4 | 137.4 | 84.6 | 2.54 |
+| bq2b | 126.0 | 108.7 | 63.7 | 1.39 |
+| op-amps and legs | 315.9 | 270.0 | 164.0 |  |
+| total | 477.0 |  |  |  |
 
 ## Another specification
 

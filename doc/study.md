@@ -6,23 +6,23 @@ This study fixes the design point of lpf5 before any filter layout. It sizes the
 
 ## Outcome
 
-No point meets both rows. Of the 1400 usable points, the one below comes nearest, at 1.491 times the limit of its worse row. The noise and supply rows therefore stay pending with these figures.
+No point meets both rows. Of the 700 usable points, the one below comes nearest, at 1.539 times the limit of its worse row. The noise and supply rows therefore stay pending with these figures.
 
 | Design point | Value |
 |---|---|
 | base capacitance | 5.227 pF (the built bank at k = 1) |
-| op-amp input common mode | 0.55 V |
+| op-amp input common mode | 0.50 V |
 | legs | nfet_03v3_nvt, L 0.9 um, Vds 0.30 V, on inputs |
 | input pair | pfet_01v8, L 0.15 um, gm at least 1.0 mS at tt |
-| tail headroom at ss, -40 C | +7 mV beyond the 150 mV reserve |
-| Q spread of the last biquad | 6.9 % per 8 % of tracking error, estimated |
+| tail headroom at ss, -40 C | +10 mV beyond the 150 mV reserve |
+| Q spread of the last biquad | 7.0 % per 8 % of tracking error, estimated |
 
 | Row | Without temperature coefficient | With it | Limit | Margin |
 |---|---|---|---|---|
-| noise at ss_rc_high_hot (uVrms) | 457 | 421 | 400 | -57 |
-| resistors and shift resistors (uVrms) | 357 | 329 | | |
-| op-amps and legs (uVrms) | 285 | 263 | | |
-| supply at ff_rc_low_hot and ss_rc_low_hot (mA) | 3.98 | 4.47 | 3.0 | -1.47 |
+| noise at ss_rc_high_hot (uVrms) | 484 | 445 | 400 | -84 |
+| resistors and shift resistors (uVrms) | 375 | 345 | | |
+| op-amps and legs (uVrms) | 306 | 282 | | |
+| supply at ff_rc_low_hot and ss_rc_low_hot (mA) | 4.10 | 4.62 | 3.0 | -1.62 |
 
 Each row is held to the worse of its two columns. The kit's res_xhigh_po has no temperature coefficient in ngspice, so the first column is what the benches will see. The second applies the body's tc1 and tc2, which lower the resistance by some 13% at 85 C. Lower resistance means a larger tuned capacitance and less noise, but more leg and shift current.
 
@@ -31,23 +31,23 @@ The input gm of each op-amp is at least the point's figure. An op-amp whose legs
 | Op-amp | Input gm at tt (mS) |
 |---|---|
 | fos | 1.00 |
-| bq1a | 3.80 |
+| bq1a | 3.76 |
 | bq1b | 1.00 |
-| bq2a | 3.30 |
-| bq2b | 1.60 |
+| bq2a | 3.27 |
+| bq2b | 1.58 |
 
 The supply current is largest at ff_rc_low_hot, with the temperature coefficient. It is made up as follows.
 
 | Part | Legs (mA) | Tail and branches (mA) | Drawn (mA) |
 |---|---|---|---|
-| op-amp fos | 0.129 | 0.294 | 0.294 |
-| op-amp bq1a | 1.049 | 1.005 | 1.049 |
-| op-amp bq1b | 0.174 | 0.294 | 0.294 |
-| op-amp bq2a | 0.916 | 0.877 | 0.916 |
-| op-amp bq2b | 0.466 | 0.446 | 0.466 |
-| level shift | | | 1.056 |
+| op-amp fos | 0.129 | 0.291 | 0.291 |
+| op-amp bq1a | 1.049 | 0.985 | 1.049 |
+| op-amp bq1b | 0.174 | 0.291 | 0.291 |
+| op-amp bq2a | 0.916 | 0.860 | 0.916 |
+| op-amp bq2b | 0.466 | 0.438 | 0.466 |
+| level shift | | | 1.202 |
 | bias, replica and monitor | | | 0.400 |
-| total | | | 4.474 |
+| total | | | 4.616 |
 
 ## Noise against supply current
 
@@ -57,13 +57,13 @@ The plot shows the best usable point of each base capacitance and vicm, and as a
 
 | Base (pF) | Vicm (V) | Legs | Input gm (mS) | Noise (uVrms) | With tc | Supply (mA) | With tc | Score |
 |---|---|---|---|---|---|---|---|---|
-| 3.000 | 0.55 | nfet_03v3_nvt, L 0.9 um, Vds 0.30 V, on inputs | 2.0 | 529 | 487 | 3.32 | 3.76 | 1.323 |
-| 4.000 | 0.55 | nfet_03v3_nvt, L 0.9 um, Vds 0.25 V, on inputs | 1.0 | 501 | 461 | 3.23 | 3.63 | 1.251 |
-| 5.000 | 0.55 | nfet_03v3_nvt, L 0.9 um, Vds 0.30 V, on inputs | 1.0 | 455 | 419 | 3.79 | 4.26 | 1.422 |
-| 5.227 | 0.55 | nfet_03v3_nvt, L 0.9 um, Vds 0.30 V, on inputs | 1.0 | 457 | 421 | 3.98 | 4.47 | 1.491 |
-| 6.000 | 0.55 | nfet_03v3_nvt, L 0.9 um, Vds 0.30 V, on inputs | 1.0 | 404 | 372 | 4.27 | 4.81 | 1.602 |
-| 7.000 | 0.55 | nfet_03v3_nvt, L 0.9 um, Vds 0.30 V, on inputs | 1.0 | 386 | 355 | 5.12 | 5.77 | 1.923 |
-| 8.000 | 0.55 | nfet_03v3_nvt, L 0.9 um, Vds 0.30 V, on inputs | 1.0 | 370 | 341 | 5.55 | 6.26 | 2.087 |
+| 3.000 | 0.50 | nfet_03v3_nvt, L 0.5 um, Vds 0.30 V, on inputs | 1.5 | 552 | 508 | 3.66 | 4.13 | 1.380 |
+| 4.000 | 0.50 | nfet_03v3_nvt, L 0.9 um, Vds 0.25 V, on inputs | 1.0 | 531 | 489 | 3.33 | 3.74 | 1.326 |
+| 5.000 | 0.50 | nfet_03v3_nvt, L 0.9 um, Vds 0.30 V, on inputs | 1.0 | 482 | 444 | 3.92 | 4.40 | 1.467 |
+| 5.227 | 0.50 | nfet_03v3_nvt, L 0.9 um, Vds 0.30 V, on inputs | 1.0 | 484 | 445 | 4.10 | 4.62 | 1.539 |
+| 6.000 | 0.50 | nfet_03v3_nvt, L 0.9 um, Vds 0.30 V, on inputs | 1.0 | 428 | 394 | 4.42 | 4.98 | 1.659 |
+| 7.000 | 0.50 | nfet_03v3_nvt, L 0.9 um, Vds 0.30 V, on inputs | 1.0 | 408 | 375 | 5.29 | 5.96 | 1.988 |
+| 8.000 | 0.50 | nfet_03v3_nvt, L 0.9 um, Vds 0.30 V, on inputs | 1.0 | 391 | 360 | 5.75 | 6.49 | 2.162 |
 
 ## Input common mode and headroom
 
@@ -71,12 +71,12 @@ A higher Vicm needs less shift current and adds less shift-resistor noise, but t
 
 | Vicm (V) | Tail margin (mV) | Best noise (uVrms) | With tc | Supply (mA) | With tc |
 |---|---|---|---|---|---|
-| 0.50 | +57 | 483 | 445 | 4.11 | 4.62 |
-| 0.55 | +7 | 457 | 421 | 3.98 | 4.47 |
-| 0.60 | -43 | 435 | 401 | 3.85 | 4.32 |
-| 0.65 | -93 | 417 | 384 | 3.71 | 4.17 |
-| 0.70 | -143 | 400 | 369 | 3.58 | 4.02 |
-| 0.75 | -193 | 386 | 356 | 3.45 | 3.87 |
+| 0.50 | +10 | 484 | 445 | 4.10 | 4.62 |
+| 0.55 | -40 | 458 | 422 | 3.97 | 4.47 |
+| 0.60 | -90 | 436 | 402 | 3.84 | 4.32 |
+| 0.65 | -140 | 417 | 384 | 3.71 | 4.17 |
+| 0.70 | -190 | 401 | 369 | 3.58 | 4.02 |
+| 0.75 | -240 | 387 | 356 | 3.44 | 3.87 |
 
 ## Leg device
 
@@ -84,12 +84,12 @@ Each leg device is shown at its best Vds. A leg must keep 90% of its gm with its
 
 | Device | L (um) | Vds (V) | gm held | Noise (uVrms) | With tc | Supply (mA) | With tc |
 |---|---|---|---|---|---|---|---|
-| nfet_03v3_nvt | 0.5 | 0.30 | 123% | 441 | 406 | 5.29 | 5.96 |
-| nfet_03v3_nvt | 0.9 | 0.30 | 117% | 457 | 421 | 3.98 | 4.47 |
-| nfet_01v8 | 0.5 | 0.30 | 0% | 539 | 497 | 2.61 | 2.92 |
-| nfet_01v8 | 0.9 | 0.30 | 0% | 540 | 497 | 2.61 | 2.92 |
-| nfet_01v8_lvt | 0.5 | 0.30 | 1% | 543 | 500 | 2.62 | 2.94 |
-| nfet_01v8_lvt | 0.9 | 0.15 | 3% | 539 | 496 | 2.77 | 3.10 |
+| nfet_03v3_nvt | 0.5 | 0.30 | 123% | 465 | 428 | 5.41 | 6.10 |
+| nfet_03v3_nvt | 0.9 | 0.30 | 117% | 484 | 445 | 4.10 | 4.62 |
+| nfet_01v8 | 0.5 | 0.30 | 0% | 575 | 530 | 2.73 | 3.06 |
+| nfet_01v8 | 0.9 | 0.30 | 0% | 576 | 531 | 2.73 | 3.06 |
+| nfet_01v8_lvt | 0.5 | 0.30 | 1% | 580 | 534 | 2.74 | 3.07 |
+| nfet_01v8_lvt | 0.9 | 0.15 | 3% | 576 | 530 | 2.89 | 3.24 |
 
 ## Legs at both ends
 
@@ -97,8 +97,8 @@ Legs at the driving end of each resistor between op-amps cut the Q spread that t
 
 | Legs | Noise (uVrms) | With tc | Supply (mA) | With tc | Q spread |
 |---|---|---|---|---|---|
-| inputs | 457 | 421 | 3.98 | 4.47 | 6.9 % |
-| both | 411 | 378 | 6.03 | 6.80 | 2.1 % |
+| inputs | 484 | 445 | 4.10 | 4.62 | 7.0 % |
+| both | 434 | 400 | 6.16 | 6.94 | 2.1 % |
 
 ## Measured noise of the specification's point
 
@@ -106,12 +106,12 @@ The figures above rank candidates with a quick model. The noise of a sized point
 
 | Corner | Total (uVrms) | Resistors (uVrms) | Op-amps (uVrms) | Legs (uVrms) |
 |---|---|---|---|---|
-| ss_rc_high_hot | 476.7 | 357.3 | 269.7 | 163.8 |
-| ff_rc_high_hot | 493.5 | 357.3 | 296.7 | 166.8 |
+| ss_rc_high_hot | 477.0 | 357.3 | 270.0 | 164.0 |
+| ff_rc_high_hot | 493.3 | 357.3 | 296.5 | 166.6 |
 
 ## The supply floor
 
-Every output branch of an op-amp is class A, so the DC current of its nfet cascode must exceed the peak current the cascode swings. The peaks come from two-tone runs of each section with the filter's own levels at tone pairs from 0.5 to 4.6 MHz (specs/lpf5.peaks, written by `make peaks`). At tt they sum to 458 uA a side over the five op-amps, 0.56 of the 823 uA that the resistor currents at 0.4 V read. At 5.227 pF the class-A part alone is twice that with the 20 % margin that kearc opamp keeps, 1.10 mA at tt.
+Every output branch of an op-amp is class A, so the DC current of its nfet cascode must exceed the peak current the cascode swings. The peaks come from two-tone runs of each section with the filter's own levels at tone pairs from 0.5 to 4.6 MHz (specs/lpf5.peaks, written by `make peaks`). At tt they sum to 459 uA a side over the five op-amps, 0.56 of the 823 uA that the resistor currents at 0.4 V read. At 5.227 pF the class-A part alone is twice that with the 20 % margin that kearc opamp keeps, 1.10 mA at tt.
 
 At each folding node the legs and the folding source carry the pfet load's DC current plus half the tail, and the load's DC current is what the cascode carries plus the output's DC current. Each side therefore sinks the larger of its legs' current and its peak with margin plus half the tail, and an op-amp draws twice that, twice its output DC current and its bias branches. With its tail paid whatever the legs carry, an op-amp draws at least twice its peak plus its tail, plus its shift current and its share of the bias.
 
@@ -119,25 +119,25 @@ A leg that stays in triode at the bottom of a 0.4 V swing has Id/gm of at least 
 
 | Case | Legs (mA) | Class A (mA) | Tails (mA) | Shift (mA) | Bias branches (mA) | Floor (mA) | kearc opamp (mA) | Difference |
 |---|---|---|---|---|---|---|---|---|
-| tt/sim | 3.652 | 1.099 | 1.307 | 0.757 | 0.466 | 4.875 | 4.854 | +0.4 % |
-| ff_rc_low_hot/sim | 4.947 | 1.294 | 1.894 | 0.892 | 0.642 | 6.481 | 6.451 | +0.5 % |
-| ff_rc_low_hot/physical | 5.623 | 1.471 | 2.190 | 1.014 | 0.724 | 7.361 | 7.325 | +0.5 % |
+| tt/sim | 3.652 | 1.101 | 1.307 | 0.757 | 0.466 | 4.875 | 4.854 | +0.4 % |
+| ff_rc_low_hot/sim | 4.947 | 1.296 | 1.893 | 0.892 | 0.642 | 6.480 | 6.451 | +0.5 % |
+| ff_rc_low_hot/physical | 5.623 | 1.473 | 2.187 | 1.014 | 0.724 | 7.360 | 7.325 | +0.5 % |
 
 The floor column adds each op-amp's twice larger branch, its output DC current and its bias branches, from kearc's own currents. The kearc opamp column is the supply current of the five op-amps' operating points with their legs' DC sinks and the shift resistors' DC current, as `bin/kearc opamp` prints it, without the 0.4 mA of the bias, replica and monitor. The two agree within 5 %, which checks the derivation against the simulated op-amps.
 
 ## Method
 
-The candidates are base capacitances of 3.0, 4.0, 5.0, 6.0, 7.0, 8.0 pF and the built bank's, Vicm from 0.50 V to 0.75 V, the leg devices nfet_03v3_nvt at L 0.5 um, nfet_03v3_nvt at L 0.9 um, nfet_01v8 at L 0.5 um, nfet_01v8 at L 0.9 um, nfet_01v8_lvt at L 0.5 um, nfet_01v8_lvt at L 0.9 um, leg Vds of 0.10, 0.15, 0.20, 0.25, 0.30 V, legs on the input resistors only or at both ends, input pair lengths of 0.15 and 0.25 um, and an input gm of 1.0, 1.5, 2.0, 3.0, 4.0 mS. That gives 12600 points, of which 1400 are usable.
+The candidates are base capacitances of 3.0, 4.0, 5.0, 6.0, 7.0, 8.0 pF and the built bank's, Vicm from 0.50 V to 0.75 V, the leg devices nfet_03v3_nvt at L 0.5 um, nfet_03v3_nvt at L 0.9 um, nfet_01v8 at L 0.5 um, nfet_01v8 at L 0.9 um, nfet_01v8_lvt at L 0.5 um, nfet_01v8_lvt at L 0.9 um, leg Vds of 0.10, 0.15, 0.20, 0.25, 0.30 V, legs on the input resistors only or at both ends, input pair lengths of 0.15 and 0.25 um, and an input gm of 1.0, 1.5, 2.0, 3.0, 4.0 mS. That gives 12600 points, of which 700 are usable.
 
 kearc values sized every pair of base capacitance and vicm.
 
 | Figure | How it is found |
 |---|---|
 | resistor noise | ngspice .noise from 1 kHz to 10 MHz on the quantized values with ideal resistors and op-amps, each resistor at its corner value and each capacitor at its nominal value divided by the same factor, as the code search would tune it |
-| op-amp noise | an AC run per op-amp with 1 V in series with its input gives its noise gain, which weighs a white input noise of 4kT e / gm plus the legs' channel noise 4kT gamma G_legs / gm^2 on each side, gamma from the triode table's Id/gm. Each op-amp's excess e is its own part of the measured noise at the specification's point against 4kT/gm through its noise gain, fos 6.88, bq1a 4.11, bq1b 6.60, bq2a 3.98, bq2b 5.06 |
+| op-amp noise | an AC run per op-amp with 1 V in series with its input gives its noise gain, which weighs a white input noise of 4kT e / gm plus the legs' channel noise 4kT gamma G_legs / gm^2 on each side, gamma from the triode table's Id/gm. Each op-amp's excess e is its own part of the measured noise at the specification's point against 4kT/gm through its noise gain, fos 6.88, bq1a 4.11, bq1b 6.60, bq2a 3.99, bq2b 5.06 |
 | leg current | the gm of every leg is 1/R at the corner, times Id/gm at a gate of 0.9 V and the leg's Vds from the triode table |
 | tail current | the constant-gm bias holds gm R, so the input device sized at gm/ID 14 at tt runs at the current density that gives gm/r at the corner |
 | allocation | 20 uA in each output branch, 0.4 mA for the bias, replica and monitor |
 | tail headroom | VDD minus Vicm, minus the input device's Vsg at its corner current, minus the Vdsat of a pfet_01v8 tail of L 0.5 um at gm/ID 12, minus 150 mV |
 
-The op-amp's own noise takes the excess of the specification's op-amps, flicker noise and all, so a candidate whose op-amps would run their loads and folding sources at other currents is ranked with the specification's ratio of those to the input pair. The level-shift path's share of the op-amp's output current and the bias noise are not modelled, and the common-mode loop is taken to hold. The run took 51 s on 4 workers.
+The op-amp's own noise takes the excess of the specification's op-amps, flicker noise and all, so a candidate whose op-amps would run their loads and folding sources at other currents is ranked with the specification's ratio of those to the input pair. The level-shift path's share of the op-amp's output current and the bias noise are not modelled, and the common-mode loop is taken to hold. The run took 43 s on 4 workers.
