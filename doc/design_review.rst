@@ -456,6 +456,14 @@ redesign.
        stack-against-point, opamp-vicm-reaches as a listed miss),
        tests/gmid.test (gmid-pair-drain).
      - covered
+   * - P22
+     - The loop and Q figures of doc/opamp.md come from ideal integrating
+       capacitors, while the extracted banks' VG switches load the summing
+       nodes.
+     - moderate
+     - doc/opamp.md and the ripple row of signoff/pending now say so.
+     - No bench yet.
+     - open
    * - T16
      - The legs' floor and the class-A floor add through the tails. At each
        folding node the legs and the folding source carry the pfet load's

@@ -137,7 +137,7 @@ All five op-amps with their legs and the shift resistors' DC current draw the fo
 
 ## Benches at nine corners
 
-Each op-amp runs in its own integrator: its input resistors from sources at the driving nets' DC level, its local resistor, its integrating capacitor at C/r as the code search would tune it, the resistors it drives ended at vicm, its shift resistors, and its legs as the case's DC current at the folding nodes. Resistors are ideal at their tt value times r of the corner. The loop bench breaks the differential loop at the outputs by Middlebrook's double injection, balanced on both halves, and the common-mode loop at CMC. The swing bench ramps the differential input slowly and reads the gain as the slope of the output, and holds the outputs at vocm +- 0.4 V for the headroom. The noise bench refers the op-amp's noise to its input with the network's resistors noiseless, and adds 4kT/R across each of the op-amp's own unit chains, since ngspice gives the kit's resistor no thermal noise. Each cell gives the worst reading over the nine corners, its corner and the reading at tt.
+Each op-amp runs in its own integrator: its input resistors from sources at the driving nets' DC level, its local resistor, an ideal integrating capacitor at C/r in place of the bank, as the code search would tune it, the resistors it drives ended at vicm, its shift resistors, and its legs as the case's DC current at the folding nodes. Resistors are ideal at their tt value times r of the corner. The loop bench breaks the differential loop at the outputs by Middlebrook's double injection, balanced on both halves, and the common-mode loop at CMC. The bank's VG switches load the summing node, so with the extracted bank in place the differential loop crosses well below the unity-gain frequencies in the table. The swing bench ramps the differential input slowly and reads the gain as the slope of the output, and holds the outputs at vocm +- 0.4 V for the headroom. The noise bench refers the op-amp's noise to its input with the network's resistors noiseless, and adds 4kT/R across each of the op-amp's own unit chains, since ngspice gives the kit's resistor no thermal noise. Each cell gives the worst reading over the nine corners, its corner and the reading at tt.
 
 | Figure | fos | bq1a | bq1b | bq2a | bq2b |
 |---|---|---|---|---|---|
@@ -158,7 +158,7 @@ The project holds both loops to 60 degrees of phase margin, the swing to 0.8 V d
 
 ## The last biquad with and without injection
 
-The section bench runs the last biquad alone with its two transistor-level op-amps and their bias currents, its resistors at the corner and its capacitors at C/r, against the same section with ideal op-amps. Injection is ideal here, a DC sink of the leg current and a controlled source of gm = (1 + e) / R_k per leg, with e of -8%, 0 and +8%, legs on the input resistors only and at both ends, and none. Without injection the legs' DC current stays, so the op-amps keep their operating point. f0 is where the phase has turned by 90 degrees and Q is the gain there over the DC gain. The ideal section reads f0 4.9675 MHz and Q 5.5449 against the design's 4.9707 MHz and 5.5564.
+The section bench runs the last biquad alone with its two transistor-level op-amps and their bias currents, its resistors at the corner and ideal capacitors at C/r in place of the banks, against the same section with ideal op-amps. Injection is ideal here, a DC sink of the leg current and a controlled source of gm = (1 + e) / R_k per leg, with e of -8%, 0 and +8%, legs on the input resistors only and at both ends, and none. Without injection the legs' DC current stays, so the op-amps keep their operating point. f0 is where the phase has turned by 90 degrees and Q is the gain there over the DC gain. The ideal section reads f0 4.9675 MHz and Q 5.5449 against the design's 4.9707 MHz and 5.5564. With the extracted banks in place, Q was seen above the ideal section's at every corner, so the shifts and spreads below hold for ideal capacitors only.
 
 Shift of Q against the ideal section, in %.
 
@@ -229,4 +229,4 @@ lpf3 names lpf5 as the owner of its op-amp, so `bin/kearc opamp specs/lpf3.tcl` 
 
 ## What the benches leave out
 
-The legs are ideal, so their output conductance, their drains' capacitance on the folding nodes and the replica's error are not in these figures. The bias currents are ideal and noiseless. The benches run at the nine simulated corners, and the operating points also with the physical temperature factor.
+The legs are ideal, so their output conductance, their drains' capacitance on the folding nodes and the replica's error are not in these figures. The integrating capacitors are ideal, so the banks' switch capacitance on the summing nodes is not in these figures. The bias currents are ideal and noiseless. The benches run at the nine simulated corners, and the operating points also with the physical temperature factor.
